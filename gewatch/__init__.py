@@ -1,0 +1,1 @@
+"""Standard cells for the frequency-independent warning flip-flop on SKY130."""

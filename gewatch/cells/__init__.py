@@ -1,0 +1,30 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import isolation
+
+GENERATORS = {
+    "ge_isolo_1": isolation.ge_isolo_1,
+}
+
+
+@dataclass
+class Built:
+    name: str
+    layout: db.Layout
+    cell: db.Cell
+    devices: list
+
+
+def build(name):
+    try:
+        generator = GENERATORS[name]
+    except KeyError:
+        raise KeyError(f"no generator for cell {name!r}") from None
+    canvas = generator()
+    return Built(name, canvas.layout, canvas.cell, canvas.devices)
+
+
+def build_all():
+    return [build(name) for name in GENERATORS]

@@ -1,0 +1,287 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .layers import layer
+from .rules import refused_anywhere, um
+
+DBU = 0.001
+ROW_HEIGHT = 2720
+SITE_WIDTH = 460
+RAIL_WIDTH = 480
+NWELL_BOTTOM = 1305
+NWELL_TOP = 2910
+NWELL_OVERHANG = 190
+HVTP_BOTTOM = 1250
+NSDM_TOP = 1015
+PSDM_BOTTOM = 1355
+
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt", "p_svt": "pfet_01v8"}
+
+
+class GeometryError(ValueError):
+    pass
+
+
+def nm(name):
+    """A rule of the table in database units."""
+    return int(round(um(name) / DBU))
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    gate: str
+    x: int
+
+
+@dataclass
+class Canvas:
+    layout: db.Layout
+    cell: db.Cell
+    devices: list = field(default_factory=list)
+    npc: db.Region = field(default_factory=db.Region)
+    pins: dict = field(default_factory=dict)
+
+    def box(self, name, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise GeometryError(f"empty {name} box ({x0}, {y0}, {x1}, {y1}) in {self.cell.name}")
+        index = self.layout.layer(*layer(name))
+        return self.cell.shapes(index).insert(db.Box(x0, y0, x1, y1))
+
+    def text(self, name, string, x, y):
+        index = self.layout.layer(*layer(name))
+        self.cell.shapes(index).insert(db.Text(string, db.Trans(x, y)))
+
+
+def new_canvas(name):
+    layout = db.Layout()
+    layout.dbu = DBU
+    return Canvas(layout, layout.create_cell(name))
+
+
+# CONTACT ARRAYS
+
+def cut_count(span, size, spacing, enclosure):
+    """How many cuts of a given size fit in a span with the given enclosure at both ends."""
+    if span <= 0 or size <= 0 or spacing <= 0 or enclosure < 0:
+        raise GeometryError(f"bad cut span {span}, size {size}, spacing {spacing}, enclosure {enclosure}")
+    room = span - 2 * enclosure
+    if room < size:
+        return 0
+    return (room - size) // (size + spacing) + 1
+
+
+def cut_positions(low, high, size, spacing, enclosure, count=None):
+    """Lower edges of cuts centred in [low, high]."""
+    most = cut_count(high - low, size, spacing, enclosure)
+    if count is None:
+        count = most
+    if count < 1 or count > most:
+        raise GeometryError(f"{count} cuts do not fit between {low} and {high} (room for {most})")
+    extent = count * size + (count - 1) * spacing
+    start = (low + high - extent) // 2
+    return [start + i * (size + spacing) for i in range(count)]
+
+
+def contact_array(canvas, cut, x0, y0, x1, y1, size, spacing, enclosure_x, enclosure_y, count=None):
+    """Cuts in one column or row, centred in a box and kept the enclosures from its edges."""
+    if x1 - x0 >= y1 - y0:
+        xs = cut_positions(x0, x1, size, spacing, enclosure_x, count)
+        ys = cut_positions(y0, y1, size, spacing, enclosure_y, 1)
+    else:
+        xs = cut_positions(x0, x1, size, spacing, enclosure_x, 1)
+        ys = cut_positions(y0, y1, size, spacing, enclosure_y, count)
+    for x in xs:
+        for y in ys:
+            canvas.box(cut, x, y, x + size, y + size)
+    return [(x, y) for x in xs for y in ys]
+
+
+# TRANSISTORS
+
+def contacted_pitch():
+    return nm("licon.size") + 2 * nm("licon.gate_spacing") + nm("poly.width")
+
+
+def diffusion_end():
+    """Distance from a gate's edge to the end of the diffusion beyond a contact."""
+    return max(nm("licon.gate_spacing") + nm("licon.size") + nm("licon.diff_enclosure"),
+               nm("diff.gate_extension"))
+
+
+def fet_row(canvas, kind, gates, y0, w, x0=None, x1=None, l=None, poly_low=None, poly_high=None):
+    """Fingers sharing one diffusion strip.
+
+    gates is a list of (x centre, gate net) in database units. Poly runs from poly_low to
+    poly_high, by default just the gate extension beyond the diffusion.
+    """
+    if kind not in MODELS:
+        raise GeometryError(f"unknown device kind {kind!r}")
+    if w <= 0:
+        raise GeometryError(f"device width {w} is not positive")
+    l = nm("poly.width") if l is None else l
+    if l < nm("poly.width"):
+        raise GeometryError(f"gate length {l} is under the poly width rule")
+    if w < nm("diff.width"):
+        raise GeometryError(f"device width {w} is under the diffusion width rule")
+    if not gates:
+        raise GeometryError("a transistor row needs at least one gate")
+    model = MODELS[kind]
+    if refused_anywhere(model, w * DBU, l * DBU):
+        raise GeometryError(f"{model} W={w * DBU} L={l * DBU} is refused by the models")
+    centres = sorted(x for x, _ in gates)
+    for left, right in zip(centres, centres[1:]):
+        if right - left < l + nm("poly.spacing"):
+            raise GeometryError(f"gates at {left} and {right} break the poly spacing")
+    end = diffusion_end()
+    x0 = centres[0] - l // 2 - end if x0 is None else x0
+    x1 = centres[-1] + l // 2 + end if x1 is None else x1
+    canvas.box("diff", x0, y0, x1, y0 + w)
+    extension = nm("poly.gate_extension")
+    low = y0 - extension if poly_low is None else poly_low
+    high = y0 + w + extension if poly_high is None else poly_high
+    for x, net in gates:
+        canvas.box("poly", x - l // 2, low, x + l // 2, high)
+        canvas.devices.append(Device(model, round(w * DBU, 3), round(l * DBU, 3), net, x))
+    return x0, x1
+
+
+def diff_contacts(canvas, x, y0, y1, count=None):
+    """A column of diffusion contacts centred on x between y0 and y1, with its li1 cover."""
+    size = nm("licon.size")
+    cuts = contact_array(canvas, "licon1", x - size // 2, y0, x + size // 2 + size % 2, y1,
+                         size, nm("licon.spacing"), 0, nm("licon.diff_enclosure_one"), count)
+    top = cuts[-1][1] + size
+    bottom = cuts[0][1]
+    return bottom, top
+
+
+def li_cover(canvas, x0, y0, x1, y1):
+    canvas.box("li1", x0, y0, x1, y1)
+
+
+def poly_contact(canvas, x, y, pad_width=None):
+    """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes."""
+    size = nm("licon.size")
+    half = size // 2
+    side = nm("licon.poly_enclosure")
+    end = nm("licon.poly_enclosure_one")
+    pad = size + 2 * side if pad_width is None else pad_width
+    canvas.box("licon1", x - half, y - half, x + half + size % 2, y + half + size % 2)
+    canvas.box("poly", x - pad // 2, y - half - end, x + pad // 2, y + half + end)
+    grow = nm("npc.licon_enclosure")
+    canvas.npc.insert(db.Box(x - half - grow, y - half - grow, x + half + grow, y + half + grow))
+    return (x - half, y - half, x + half, y + half)
+
+
+# STACKS AND TIES
+
+def li_met1_stack(canvas, x, y, met1=True):
+    """mcon on li1 at (x, y), with a met1 landing that keeps the one-direction enclosure."""
+    size = nm("mcon.size")
+    half = size // 2
+    canvas.box("mcon", x - half, y - half, x + half, y + half)
+    canvas.box("li1", x - half, y - half, x + half, y + half)
+    if met1:
+        side = nm("met1.mcon_enclosure")
+        end = nm("met1.mcon_enclosure_one")
+        canvas.box("met1", x - half - side, y - half - end, x + half + side, y + half + end)
+
+
+def well_tie(canvas, kind, x0, y0, x1, y1):
+    """A substrate or n-well tap with its contacts, implant and li1 cover."""
+    if kind not in ("n", "p"):
+        raise GeometryError(f"unknown tie kind {kind!r}")
+    canvas.box("tap", x0, y0, x1, y1)
+    size = nm("licon.size")
+    enclosure = nm("licon.diff_enclosure_one")
+    cuts = contact_array(canvas, "licon1", x0, y0, x1, y1, size, nm("licon.spacing"),
+                         enclosure, enclosure)
+    implant = nm("sdm.diff_enclosure")
+    canvas.box("nsdm" if kind == "n" else "psdm", x0 - implant, y0 - implant, x1 + implant, y1 + implant)
+    low = min(y for _, y in cuts)
+    high = max(y for _, y in cuts) + size
+    left = min(x for x, _ in cuts)
+    right = max(x for x, _ in cuts) + size
+    canvas.box("li1", left, low - nm("li.licon_enclosure_one"), right, high + nm("li.licon_enclosure_one"))
+    return cuts
+
+
+# PINS AND TEMPLATE
+
+def pin(canvas, name, box, metal="li1"):
+    x0, y0, x1, y1 = box
+    canvas.box(f"{metal}.pin", x0, y0, x1, y1)
+    canvas.text(f"{metal}.label", name, (x0 + x1) // 2, (y0 + y1) // 2)
+    canvas.pins[name] = (metal, box)
+
+
+def sites(width):
+    if width <= 0 or width % SITE_WIDTH:
+        raise GeometryError(f"cell width {width} is not a whole number of sites")
+    return width // SITE_WIDTH
+
+
+def row_template(canvas, width, nsdm_top=NSDM_TOP, psdm_bottom=PSDM_BOTTOM):
+    """Rails, wells, implants, threshold layer and markers of a single-height cell."""
+    sites(width)
+    height = ROW_HEIGHT
+    half = RAIL_WIDTH // 2
+    canvas.box("met1", 0, -half, width, half)
+    canvas.box("met1", 0, height - half, width, height + half)
+    li_half = nm("li.width") // 2
+    canvas.box("li1", 0, -li_half, width, li_half)
+    canvas.box("li1", 0, height - li_half, width, height + li_half)
+    for x in range(SITE_WIDTH // 2, width, SITE_WIDTH):
+        li_met1_stack(canvas, x, 0, met1=False)
+        li_met1_stack(canvas, x, height, met1=False)
+    pin(canvas, "VGND", (0, -half, width, half), "met1")
+    pin(canvas, "VPWR", (0, height - half, width, height + half), "met1")
+
+    canvas.box("nwell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP)
+    canvas.box("nsdm", 0, -NWELL_OVERHANG, width, nsdm_top)
+    canvas.box("psdm", 0, psdm_bottom, width, NWELL_TOP)
+    canvas.box("hvtp", 0, HVTP_BOTTOM, width, height)
+    canvas.box("areaid.standardc", 0, 0, width, height)
+    canvas.box("prBoundary.boundary", 0, 0, width, height)
+
+    tag = SITE_WIDTH // 2 - nm("licon.size") // 2
+    canvas.box("nwell.pin", tag, height - li_half, tag + nm("licon.size"), height + li_half)
+    canvas.text("nwell.label", "VPB", SITE_WIDTH // 2, height)
+    canvas.box("pwell.pin", tag, -li_half, tag + nm("licon.size"), li_half)
+    canvas.text("pwell.label", "VNB", SITE_WIDTH // 2, 0)
+
+
+def close(canvas):
+    """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule."""
+    if canvas.npc.is_empty():
+        return
+    spacing = nm("npc.spacing")
+    boxes = [polygon.bbox() for polygon in canvas.npc.merged().each()]
+    joined = True
+    while joined:
+        joined = False
+        for i, first in enumerate(boxes):
+            for second in boxes[i + 1:]:
+                if first.enlarged(spacing - 1, spacing - 1).overlaps(second):
+                    boxes.remove(first)
+                    boxes.remove(second)
+                    boxes.append(first + second)
+                    joined = True
+                    break
+            if joined:
+                break
+    cuts = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("licon1"))))
+    diffusion = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("diff"))))
+    on_diffusion = cuts & diffusion
+    npc = db.Region()
+    for box in boxes:
+        npc.insert(box)
+    clash = npc.sized(nm("licon.npc_spacing") - 1) & on_diffusion
+    if not clash.is_empty():
+        raise GeometryError(f"nitride cut in {canvas.cell.name} comes near a diffusion contact at {clash.bbox()}")
+    index = canvas.layout.layer(*layer("npc"))
+    canvas.cell.shapes(index).insert(npc)

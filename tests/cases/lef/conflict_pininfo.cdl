@@ -1,0 +1,4 @@
+.SUBCKT ge_probe_1 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+*.PININFO A:O
+.ENDS
