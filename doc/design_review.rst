@@ -1,0 +1,223 @@
+Design review findings
+======================
+
+gewatch implements the warning flip-flop of the paper "Frequency-Independent Warning Detection
+Sequential for Dynamic Voltage and Frequency Scaling in ASICs" (Sections II and III) with its window
+generators, delay select, level shifters and isolation cells. This note lists the findings R1 to R10
+of the design review of the architecture and the cases of a second review of the plan's cases. For
+each we give the failing case, the fix in the plan and in our design, and the test, signoff check or
+run that covers it. Where that check belongs to a part that is not built yet, we say so and name
+what will cover it.
+
+Today only ge_isolo_1 is drawn. It is 6 sites wide, 2.76 × 2.72 µm or 7.507 µm², with its gates at
+a contacted pitch of 0.42 µm, and signoff's drc, abutment, lvs, pex, lef and original checks pass
+for it. Our own tests are these.
+
+- tests/test_rules.py reads each rule's cited line from the kit file. A wrong line, a value 0.005 µm
+  off and a missing kit file fail.
+- tests/test_primitives.py checks finger and contact counts and refuses garbled arguments.
+- tests/test_devices.py simulates an ngspice operating point of every device size that the
+  generator emits, at tt and ss.
+- tests/test_lef.py covers the LEF writer.
+- tests/test_area.py holds each drawn cell's LEF SIZE to its binding area row of the specification.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. A single-height shifter has no legal VDDH island
+     - The row above puts VDDL n-well 0.19 µm into the cell, so the island must end below
+       y = 1.26 µm. The same shifter mirrored below needs 1.27 µm across VGND, so the island must
+       start above 0.635 µm and is 0.625 µm tall, under the 0.84 µm minimum n-well width.
+     - critical
+     - The shifters are double height on the unithddbl site, with the island in the middle band
+       and bounded on all four sides (the architecture, section Dual-supply cells). An island
+       that merges with its mirror across VGND was not taken, because it fails Magic's diff/tap.9
+       against the kit's n-diffusion under VGND.
+     - Not built yet. Signoff drc and abutment on ge_lsup_1, ge_lsup_2 and ge_lsiso_1, which
+       pair each double-height cell with every single-height cell in every flip. Their rows are
+       open in signoff/pending.
+   * - R2. Long-channel PMOS sizes stop ngspice at ss
+     - pfet_01v8_hvt at W = 0.42 µm and L from 0.45 to 0.6 µm gives a fatal BSIM4 parameter
+       error with the ss models, while L = 0.35 and 0.8 µm run. A keeper, delay stage or shifter
+       load of such a size would crash every ss check of its cell.
+     - major
+     - The rule table (gewatch/rules.py) lists the refused sizes and the generator never emits
+       them. The kit's dlygate4sd3_1 holds such a device, so the comparison quotes its Liberty at
+       ss and says why.
+     - tests/test_devices.py, which exists. It fails on any fatal message, and a planted
+       0.42/0.5 µm pfet_01v8_hvt at ss must be reported as refused. Its ngspice start-up clears
+       ng_nomodcheck, since that setting skips the parameter check. The comparison is not built
+       yet.
+   * - R3. The warning flip-flops' setup and hold went unjudged
+     - Under ``vectors`` signoff simulates no constraint, and the sweep ended at the clock edge.
+       A characteriser that wrote the capture hold (−28 ps at tt) instead of the short-path hold
+       (−70 ps) would pass, and static timing would pass a 20 ps path that warns falsely.
+     - major
+     - WARN is modelled by a statetable without ``vectors``. The short-path relation is a hold
+       of D against WIN falling. The sweep runs to T/4 after the edge and reports warn_end_ps.
+     - Not built yet. Signoff arcs on ge_wdff_1 and ge_wdet_1, or a 'tool:' row with our bench
+       that puts D at the Liberty constraint and 30 % inside it. A test that compares the
+       Liberty setup and hold of ge_wdff_1 with the sweep's bisected borders.
+   * - R4. The sweep's step was as large as the lead it judges
+     - 200 steps over T/2 at a 4 ns period give a 10 ps step against the 10 ps lead bound. A
+       true lead of 1 ps reads 0 or 10 ps, and a 6 ps band of unwarned corruption is missed for
+       40 % of grid offsets.
+     - major
+     - A coarse grid of at least 50 points per data edge finds the warning regions. The three
+       borders are then bisected to 0.5 ps in the same ngspice session, and a negative lead
+       counts as unwarned.
+     - Not built yet. Rows sweep_lead and sweep_unwarned, open in signoff/pending. A test of the
+       sweep's counting with a lead just under 10 ps and an unwarned band narrower than one grid
+       step.
+   * - R5. Other cells came before the central cells and the block
+     - The plan built ge_isohi_1, ge_wwgen_2, ge_lsup_2 and ge_lsiso_1 before the routed block,
+       and the block waited for ge_dlysel_4, while the requirements put the central cells and the
+       block first.
+     - major
+     - The five central cells come first, then the block with those five (a kit delay cell
+       stands in for ge_dlysel_4), then the rest of the core (the architecture, section Order of
+       work).
+     - The issue order, and signoff's routed check. Its uses row for each cell that the block
+       does not use yet stays open in signoff/pending.
+   * - R6. The warning relations fail at the lowest VDDL
+     - From tt to ss, 1.20 V, −40 °C an inverter chain slows 9 times and the falling setup of a
+       flop of the permitted devices 21 times. A delay sized at ss_100C_1v60 for a 10 ps lead
+       leaves a lead of −1.23 ns there, and falling data corrupts Q with no warning. Relation 3
+       also fails there at a 4 ns period.
+     - critical
+     - One VDDL floor of 1.20 V for every cell. t_buf and t_win are sized at ss, 1.20 V, −40 °C,
+       and the period at that supply is 20 ns. A stretch row bounds the lead at 60 ps to reward a
+       delay line that tracks the setup.
+     - Not built yet. Rows sweep_*_low_vddl and discrete_*_11_low_vddl, judged at the slow
+       corner at −40 °C and 100 °C and open in signoff/pending.
+   * - R7. A warning could be too short to set the always-on flag
+     - At the limit of relation 3 WARN lasts about t_WD, 70 ps at tt. The flag register
+       sky130_fd_sc_hd__dfrtp_1 needs a clock pulse of 154 ps at tt and 326 ps at ss_100C_1v60,
+       and the shifter before it loses part of the pulse.
+     - major
+     - Relation 3 adds t_flag. The sweep counts a warning only when WARN lasts t_flag, and it
+       judges the warning at the flag register behind ge_lsup_1 once that exists.
+     - Not built yet. The sweep's warning criterion and the flag path of the routed block.
+   * - R8. The shifter's worst temperature was not simulated
+     - A plain cross-coupled shifter at ss flips down to 1.04 V at −40 °C and 0.94 V at 100 °C,
+       with a falling delay at 1.20 V of 960 ps and 477 ps. Benches at the corner temperatures
+       alone would report a margin of 0.26 V where the worst is 0.16 V.
+     - major
+     - The shifter rows are judged at −40 °C and 100 °C, and the datasheet gives the margin at
+       the worse temperature.
+     - Not built yet. Rows shifter_delay_* and shifter_static_*, open in signoff/pending, and
+       the stretch rows shifter_lowest_*.
+   * - R9. CI would take about 130 minutes on two cores
+     - Loading the models takes 6 s per ngspice process, an arc point 0.75 s and a sweep step
+       about 3 s. Tables of 7 × 7, 12-step constraints at every point and 200-step sweeps come to
+       about 93 core-minutes of characterisation and 123 of sweeps, before signoff's own runs.
+     - critical
+     - One process serves all points of an arc. Tables are 5 × 5 on the kit's index values and
+       constraints 3 × 3 with 10 bisection steps. The sweeps bisect their borders, the low-VDDL
+       rows run at the slow corner only, and the budget is kept in processes and runs.
+     - The CI stage times reported in each closing note, with the run held to two cores. Today's
+       CI has no characterisation and no benches.
+   * - R10. Area bounds did not match the gate pitch or the kit
+     - With gates at the 0.46 µm site pitch the eight transistors of ge_isolo_1 need 2.80 µm
+       against the kit's 2.76 µm and miss the 7.51 µm² bound. The plan also gave ge_lsup_2
+       37.54 µm² against the kit's 35.03 µm², and ge_lsiso_1 40.04 µm² against 42.54 µm².
+     - minor
+     - Gates sit at the smallest contacted pitch of the rule table. licon.gate_spacing is
+       0.05 µm for standard-cell gates in the Magic tech file, which with the 0.17 µm contact and
+       0.15 µm poly gives 0.42 µm. The specification carries the corrected bounds.
+     - tests/test_primitives.py for the pitch, tests/test_rules.py for the citation and
+       tests/test_area.py for the area of ge_isolo_1. Signoff's area row measures the GDS
+       bounding box with the n-well and rail overhang, so it stays a 'tool:' row. The other
+       cells' area rows are not built yet.
+
+Cases from the second review
+----------------------------
+
+We found five further cases by reading the plan. All five concern parts that are not built yet
+(the sweep benches, ge_wdff_1, ge_wdet_1, the Liberty characteriser and the routed block), and no
+simulation was run for them. Each entry gives the rule that the later part must follow and what will
+cover it.
+
+Arrivals after the clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep counts every arrival after the window closes as unwarned corruption. At tt and a 4 ns
+period the grid runs to T/4, 1000 ps after the edge. Data arriving 600 ps after the edge is rightly
+not captured, so a correct cell would fail sweep_unwarned, whose bound is 0.
+
+The sweep bench counts unwarned corruption only over arrivals up to and including the rising clock
+edge, and it requires the last warning to lie at or after the edge. Later grid points feed
+warn_regions and warn_end_ps only.
+
+Covered by the rows sweep_unwarned, sweep_unwarned_low_vddl and discrete_unwarned_*, open in
+signoff/pending, and by a test of the sweep's counting with an arrival after the edge, which is not
+built yet.
+
+Skew between CLK and WIN
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nothing limits how late WIN opens after the flip-flop's own clock in a routed block. At ss, 1.20 V
+and −40 °C one FO4 stage takes 734 ps, and a skew of 50 ps on WIN, far less than one stage, is
+enough to lose the 10 ps lead.
+
+The window generator and the flip-flop it serves take their clock from the same clock-tree leaf. A
+permitted CLK-to-WIN skew is budgeted in relation 1 and applied in the sweep, and the Liberty of the
+detector cells carries a limit on WIN rising after CLK rising.
+
+Not built yet. The sweep rows and the routed block's timing will cover it.
+
+Lead measured to gross failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep judges a capture at the next falling clock edge, so its lead runs to gross capture
+failure. The Liberty setup is the latest arrival at which Q still settles within 10 % of its nominal
+delay, and that border comes before gross failure. The sweep's lead therefore includes a span that
+static timing does not allow.
+
+In both sweeps a capture counts as correct only if Q reaches its value and settles within 110 % of
+its nominal clock-to-Q delay, the same criterion as the Liberty setup.
+
+Covered by the sweep_lead rows, open in signoff/pending, and by a test that compares the bisected
+capture border with the Liberty setup of ge_wdff_1, which is not built yet.
+
+Minimum clock high time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Relation 3 sets the shortest CLK high time for which a warning still reaches the flag register,
+with the pulse lost up to that register. No timing view carries it, so static timing would accept a
+clock whose high phase drops the warning.
+
+The Liberty of ge_wdff_1 and ge_wdet_1 characterises relation 3 as a minimum high pulse width on
+CLK.
+
+Covered by signoff's arcs check, which re-simulates the pulse width, once those cells exist.
+
+Sweep and constraint run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planned sweeps and constraint tables exceed the 60-minute CI limit. The two sweeps need about
+1492 transients at 3 s each, or 37 minutes on two cores, and the constraint tables of ge_wdff_1
+another 1080 transients.
+
+Each CI stage is budgeted by its count of transients. Each transient starts from a settled state
+just before the clock edge and stops once its outputs are judged. The time is proven on ge_wdff_1
+before the other cells follow.
+
+Covered by the CI stage times in each closing note. Today's CI has no benches and is far from the
+limit.
+
+Keeping the rows
+----------------
+
+A finding whose test or check is not built yet stays open in signoff/pending with the row of the
+part that will cover it. We drop or narrow a row only when that part and its test exist and pass,
+and we add no row there unless its reason starts with 'tool:'.

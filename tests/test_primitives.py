@@ -1,0 +1,160 @@
+import klayout.db as db
+import pytest
+
+from gewatch import layers
+from gewatch import primitives as p
+from gewatch.cells import build
+
+
+def shapes(canvas, name):
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layers.layer(name))))
+
+
+# CONTACT COUNTS
+
+def test_diffusion_contacts_at_smallest_and_just_too_small_widths():
+    size, spacing, enclosure = p.nm("licon.size"), p.nm("licon.spacing"), p.nm("licon.diff_enclosure_one")
+    one = size + 2 * enclosure
+    two = 2 * size + spacing + 2 * enclosure
+    assert p.cut_count(one, size, spacing, enclosure) == 1
+    assert p.cut_count(one - 1, size, spacing, enclosure) == 0
+    assert p.cut_count(two, size, spacing, enclosure) == 2
+    assert p.cut_count(two - 1, size, spacing, enclosure) == 1
+
+
+@pytest.mark.parametrize("width, count", [(420, 1), (650, 2), (1000, 3)])
+def test_diffusion_contact_column(width, count):
+    canvas = p.new_canvas("probe")
+    p.diff_contacts(canvas, 500, 235, 235 + width)
+    cuts = list(shapes(canvas, "licon1").each())
+    assert len(cuts) == count
+    for cut in cuts:
+        box = cut.bbox()
+        assert box.width() == box.height() == p.nm("licon.size")
+        assert box.bottom - 235 >= p.nm("licon.diff_enclosure_one")
+        assert 235 + width - box.top >= p.nm("licon.diff_enclosure_one")
+
+
+def test_too_many_contacts_refused():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="do not fit"):
+        p.diff_contacts(canvas, 500, 235, 655, count=2)
+
+
+# TRANSISTORS
+
+def test_fingers_share_one_diffusion():
+    canvas = p.new_canvas("probe")
+    pitch = p.contacted_pitch()
+    p.fet_row(canvas, "n", [(500, "A"), (500 + pitch, "B"), (500 + 2 * pitch, "C")], 235, 420)
+    assert pitch == 420
+    assert len(canvas.devices) == 3
+    assert [device.gate for device in canvas.devices] == ["A", "B", "C"]
+    assert {(device.model, device.w, device.l) for device in canvas.devices} == {("nfet_01v8", 0.42, 0.15)}
+    assert shapes(canvas, "diff").merged().count() == 1
+    assert shapes(canvas, "poly").merged().count() == 3
+    gates = shapes(canvas, "poly") & shapes(canvas, "diff")
+    assert gates.count() == 3
+    assert all(gate.bbox().width() == 150 and gate.bbox().height() == 420 for gate in gates.each())
+
+
+def test_gates_closer_than_poly_spacing_refused():
+    canvas = p.new_canvas("probe")
+    close = p.nm("poly.width") + p.nm("poly.spacing") - 1
+    with pytest.raises(p.GeometryError, match="poly spacing"):
+        p.fet_row(canvas, "p", [(500, "A"), (500 + close, "B")], 2065, 420)
+
+
+def test_refused_size_never_drawn():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="refused"):
+        p.fet_row(canvas, "p", [(500, "A")], 2065, 420, l=500)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("n", [(500, "A")], 235, -420), "not positive"),
+    (("n", [(500, "A")], 235, 100), "diffusion width"),
+    (("x", [(500, "A")], 235, 420), "unknown device kind"),
+    (("n", [], 235, 420), "at least one gate"),
+])
+def test_garbled_transistor_arguments(arguments, message):
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match=message):
+        p.fet_row(canvas, *arguments)
+
+
+def test_unknown_layer_name():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(layers.LayerError, match="unknown layer"):
+        canvas.box("polysilicon", 0, 0, 100, 100)
+
+
+def test_empty_box_refused():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="empty"):
+        canvas.box("li1", 100, 0, 100, 100)
+
+
+def test_width_off_the_site_grid_refused():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="sites"):
+        p.row_template(canvas, 6 * p.SITE_WIDTH + 10)
+
+
+# STACKS, TIES AND NITRIDE CUT
+
+def test_li_met1_stack_enclosures():
+    canvas = p.new_canvas("probe")
+    p.li_met1_stack(canvas, 1000, 1000)
+    metal = shapes(canvas, "met1").bbox()
+    cut = shapes(canvas, "mcon").bbox()
+    assert cut.left - metal.left == p.nm("met1.mcon_enclosure")
+    assert cut.bottom - metal.bottom == p.nm("met1.mcon_enclosure_one")
+
+
+def test_well_tie_implant_and_contacts():
+    canvas = p.new_canvas("probe")
+    cuts = p.well_tie(canvas, "n", 0, 0, 340, 340)
+    assert len(cuts) == 1
+    implant = shapes(canvas, "nsdm").bbox()
+    assert implant.left == -p.nm("sdm.diff_enclosure")
+    with pytest.raises(p.GeometryError, match="tie kind"):
+        p.well_tie(canvas, "q", 0, 0, 340, 340)
+
+
+def test_nearby_nitride_cuts_are_joined():
+    canvas = p.new_canvas("probe")
+    p.poly_contact(canvas, 500, 1200)
+    p.poly_contact(canvas, 920, 1740)
+    p.poly_contact(canvas, 2500, 1200)
+    p.close(canvas)
+    assert shapes(canvas, "npc").merged().count() == 2
+
+
+def test_nitride_cut_near_diffusion_contact_refused():
+    canvas = p.new_canvas("probe")
+    p.fet_row(canvas, "n", [(500, "A")], 235, 420)
+    p.diff_contacts(canvas, 290, 235, 655)
+    p.poly_contact(canvas, 500, 740)
+    with pytest.raises(p.GeometryError, match="nitride"):
+        p.close(canvas)
+
+
+# FIRST CELL
+
+def test_isolation_cell_devices_and_pins():
+    built = build("ge_isolo_1")
+    sizes = sorted((device.model, device.w) for device in built.devices)
+    assert sizes == sorted([("nfet_01v8", 0.42)] * 3 + [("nfet_01v8", 0.65)]
+                           + [("pfet_01v8_hvt", 0.42)] * 3 + [("pfet_01v8_hvt", 1.0)])
+    boundary = built.layout.layer(*layers.layer("areaid.standardc"))
+    box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
+    assert (box.width(), box.height()) == (6 * p.SITE_WIDTH, p.ROW_HEIGHT)
+    labels = built.layout.layer(*layers.layer("li1.label"))
+    names = {shape.text.string for shape in built.cell.shapes(labels).each()}
+    assert names == {"A", "ISO", "X"}
+
+
+def test_unknown_cell_refused():
+    with pytest.raises(KeyError, match="no generator"):
+        build("ge_nothing_1")

@@ -1,0 +1,42 @@
+# gewatch
+
+gewatch is a small standard-cell library for SKY130 built around the warning flip-flop of the paper
+"Frequency-Independent Warning Detection Sequential for Dynamic Voltage and Frequency Scaling in
+ASICs". A delayed copy of the data is watched inside a window that opens on the rising clock edge
+and closes a fixed gate delay later, so a late arrival raises WARN while the main flip-flop still
+captures correctly, at any clock period. A controller lowers the scaled supply until the first
+warning.
+
+Beside the flip-flop the library holds its window generators, a selectable delay line, and the level
+shifters and isolation cells that carry warnings to an always-on supply. Every layout is generated
+by Python scripts on klayout.db from a rule table read out of the kit's own files, and every view is
+derived from that layout or from our own simulations. The cells sit in the sky130_fd_sc_hd row and
+abut the kit's cells.
+
+## Set-up
+
+We need Python 3.10 or newer with the packages of `pyproject.toml`, the sky130A kit under
+`$PDK_ROOT`, ngspice, OpenROAD and the `signoff` command. `signoff` is the project's sign-off tool,
+and only a run whose last line is SIGNOFF PASS is signed off.
+
+```
+make        # rebuild GDS, LEF and Verilog, then run signoff
+make test   # the tests
+```
+
+`make install-views` copies rebuilt LEF and Verilog over the committed ones after a deliberate
+change. CI runs `.ci/run`, which installs what it needs and runs both of the above.
+
+## Cells
+
+| Cell | Function | Sites | State |
+|---|---|---|---|
+| ge_isolo_1 | X = A AND NOT ISO, clamped low while ISO is high | 6 | drawn |
+| ge_isohi_1 | X = A OR ISO, clamped high | | not drawn yet |
+| ge_wwgen_1, ge_wwgen_2 | window generators | | not drawn yet |
+| ge_wdet_1, ge_wdff_1 | warning detector and warning flip-flop | | not drawn yet |
+| ge_dlysel_4 | four-tap delay select | | not drawn yet |
+| ge_lsup_1, ge_lsup_2, ge_lsiso_1 | level shifters, double height | | not drawn yet |
+
+What is not met yet is listed in `signoff/pending`. The design review table is in
+`doc/design_review.rst`.
