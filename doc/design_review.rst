@@ -4,8 +4,8 @@ Design review findings
 gewatch implements the warning flip-flop of the paper "Frequency-Independent Warning Detection
 Sequential for Dynamic Voltage and Frequency Scaling in ASICs" (Sections II and III) with its window
 generators, delay select, level shifters and isolation cells. This note lists the findings R1 to R10
-of the design review of the architecture and the cases of a second review of the plan's cases. For
-each we give the failing case, the fix in the plan and in our design, and the test, signoff check or
+of the design review of the architecture and five cases that a second reading of the plan raised.
+For each we give the failing case, the fix in the plan and in our design, and the test, signoff check or
 run that covers it. Where that check belongs to a part that is not built yet, we say so and name
 what will cover it.
 
@@ -142,7 +142,7 @@ Findings of the design review
 Cases from the second review
 ----------------------------
 
-We found five further cases by reading the plan. All five concern parts that are not built yet
+A second reading of the plan and the specification raised five further cases. All five concern parts that are not built yet
 (the sweep benches, ge_wdff_1, ge_wdet_1, the Liberty characteriser and the routed block), and no
 simulation was run for them. Each entry gives the rule that the later part must follow and what will
 cover it.

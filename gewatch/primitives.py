@@ -191,6 +191,17 @@ def li_met1_stack(canvas, x, y, met1=True):
         canvas.box("met1", x - half - side, y - half - end, x + half + side, y + half + end)
 
 
+def via_stack(canvas, x, y):
+    """via between met1 and met2 at (x, y), each metal kept its one-direction enclosure."""
+    size = nm("via.size")
+    half = size // 2
+    canvas.box("via", x - half, y - half, x - half + size, y - half + size)
+    for metal in ("met1", "met2"):
+        side = nm(f"{metal}.via_enclosure")
+        end = nm(f"{metal}.via_enclosure_one")
+        canvas.box(metal, x - half - side, y - half - end, x - half + size + side, y - half + size + end)
+
+
 def well_tie(canvas, kind, x0, y0, x1, y1):
     """A substrate or n-well tap with its contacts, implant and li1 cover."""
     if kind not in ("n", "p"):

@@ -7,7 +7,7 @@ MAGIC = "magic"
 KLAYOUT = "klayout"
 
 # Magic gives lengths in nanometres, the KLayout deck in micrometres.
-_NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?(?![\w.])")
+_NUMBER = re.compile(r"(?<!\w)(?<!\d\.)\d+(?:\.\d+)?(?!\w)(?!\.\d)")
 
 
 class RuleError(ValueError):
@@ -93,6 +93,17 @@ RULES = {rule.name: rule for rule in [
     Rule("met1.area", 0.083, MAGIC, 4475, "(met1.6)", "um2"),
     Rule("met1.mcon_enclosure", 0.03, MAGIC, 4477, "(met1.4)"),
     Rule("met1.mcon_enclosure_one", 0.06, MAGIC, 4479, "(met1.5)"),
+
+    # Via and metal 2
+    Rule("via.size", 0.15, KLAYOUT, 592, '"via.1a_a"'),
+    Rule("via.spacing", 0.17, KLAYOUT, 596, '"via.2"'),
+    Rule("met1.via_enclosure", 0.055, KLAYOUT, 604, '"via.4a"'),
+    Rule("met1.via_enclosure_one", 0.085, KLAYOUT, 607, '"via.5a"'),
+    Rule("met2.width", 0.14, KLAYOUT, 618, '"m2.1"'),
+    Rule("met2.spacing", 0.14, KLAYOUT, 625, '"m2.2"'),
+    Rule("met2.area", 0.0676, KLAYOUT, 629, '"m2.6"', "um2"),
+    Rule("met2.via_enclosure", 0.055, KLAYOUT, 635, '"m2.4"'),
+    Rule("met2.via_enclosure_one", 0.085, KLAYOUT, 638, '"m2.5"'),
 ]}
 
 
@@ -141,8 +152,8 @@ def _numbers(text, source, unit):
     return values
 
 
-def _statement(lines, index):
-    """The cited line with its continuation lines and, above it, the lines of its block."""
+def _statement(lines, index, source):
+    """The cited line with its continuation lines and the lines of its block around it."""
     start = index
     while start > 0 and index - start < 8:
         above = lines[start - 1].rstrip()
@@ -152,6 +163,10 @@ def _statement(lines, index):
     end = index
     while end + 1 < len(lines) and lines[end].rstrip().endswith("\\"):
         end += 1
+    # KLayout names a rule in the output call a few lines below its measurement
+    if source == KLAYOUT:
+        while end + 1 < len(lines) and end - index < 4 and lines[end + 1].strip():
+            end += 1
     return "\n".join(lines[start:end + 1])
 
 
@@ -165,6 +180,6 @@ def check_citation(rule, root=None, text=None):
     cited = lines[rule.line - 1]
     if round(rule.value, 6) not in _numbers(cited, rule.source, rule.unit):
         raise RuleError(f"{rule.name}: {rule.value} um is not on {rule.source} line {rule.line}: {cited.strip()}")
-    if rule.label not in _statement(lines, rule.line - 1):
+    if rule.label not in _statement(lines, rule.line - 1, rule.source):
         raise RuleError(f"{rule.name}: {rule.label} is not at {rule.source} line {rule.line}")
     return cited.strip()

@@ -158,3 +158,14 @@ def test_isolation_cell_devices_and_pins():
 def test_unknown_cell_refused():
     with pytest.raises(KeyError, match="no generator"):
         build("ge_nothing_1")
+
+
+def test_via_stack_enclosures():
+    canvas = p.new_canvas("probe")
+    p.via_stack(canvas, 1000, 1000)
+    cut = shapes(canvas, "via").bbox()
+    assert cut.width() == p.nm("via.size")
+    for metal in ("met1", "met2"):
+        box = shapes(canvas, metal).bbox()
+        assert cut.left - box.left == p.nm(f"{metal}.via_enclosure")
+        assert cut.bottom - box.bottom == p.nm(f"{metal}.via_enclosure_one")
