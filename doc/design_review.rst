@@ -51,12 +51,17 @@ Findings of the design review
        load of such a size would crash every ss check of its cell.
      - major
      - The rule table (gewatch/rules.py) lists the refused sizes and the generator never emits
-       them. The kit's dlygate4sd3_1 holds such a device, so the comparison quotes its Liberty at
-       ss and says why.
-     - tests/test_devices.py, which exists. It fails on any fatal message, and a planted
-       0.42/0.5 µm pfet_01v8_hvt at ss must be reported as refused. Its ngspice start-up clears
-       ng_nomodcheck, since that setting skips the parameter check. The comparison is not built
-       yet.
+       them. A sweep of 1366 sizes per corner by ``python3 -m gewatch.devices --sweep`` found the
+       refused region wider than the finding says. At ss it starts at L = 0.425 µm for W = 0.42 µm,
+       reaches W = 0.455 µm, and appears again for W from 1.0 to 1.025 µm near L = 0.48 µm. The ff
+       models refuse W from 0.945 to 0.995 µm at L = 0.5 µm. Every refusal is a pfet_01v8_hvt.
+       The refusal is only reported while ng_nomodcheck is unset. The kit's spinit and signoff's
+       own start-up set it, and a refused size then simulates without a message and with wrong
+       currents, so our checks unset it. The kit's dlygate4sd3_1 holds such a device, so the
+       comparison quotes its Liberty at ss and says why.
+     - tests/test_devices.py. It simulates every emitted size at tt, at ss at 100 °C and at ss at
+       −40 °C, fails on any refusal, and requires a planted 0.42/0.5 µm pfet_01v8_hvt at ss to be
+       reported as refused. The comparison is not built yet.
    * - R3. The warning flip-flops' setup and hold went unjudged
      - Under ``vectors`` signoff simulates no constraint, and the sweep ended at the clock edge.
        A characteriser that wrote the capture hold (−28 ps at tt) instead of the short-path hold

@@ -26,12 +26,11 @@ OPTIONS = ".option seed=1 itl1=100 gminsteps=10 srcsteps=10"
 # because that setting skips the BSIM4 parameter check and lets a refused size simulate.
 START_UP = "set ngbehavior=hsa\nset num_threads=1\nunset ng_nomodcheck\n"
 
-SWEEP_WIDTHS = (0.42, 0.5, 0.55, 0.64, 0.65, 0.75, 0.84, 1.0, 1.26, 2.0)
-SWEEP_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.45, 0.5, 0.6, 0.8, 1.0, 2.0)
-
 BEGIN = "GEWATCH BEGIN"
 END = "GEWATCH END"
 NO_CHECK = "GEWATCH NOMODCHECK"
+HSPICE_MODE = "Compatibility modes selected: hs a"
+PRINT_GROUP = 50
 
 _CURRENT = re.compile(r"^vsize(\d+)#branch\s*=\s*(\S+)\s*$")
 _CHECKING = re.compile(r"^Checking parameters for BSIM.* model xsize(\d+):")
@@ -39,7 +38,8 @@ _FATAL = re.compile(r"^Fatal:\s*(.*?)\.?\s*$")
 _INSTANCE = re.compile(r"device instance m\.xsize(\d+)\.")
 _SETUP = re.compile(r"Could not find include file|Unable to (?:open|find)|[Cc]an(?:'|no)t (?:open|find)|"
                     r"No such file|[Uu]nknown subckt|[Uu]nknown subcircuit|could not find a valid modelname|"
-                    r"Unknown model type|^Error on line|Undefined parameter|Too (?:few|many) parameters")
+                    r"Unknown model type|^Error on line|Undefined parameter|Too (?:few|many) parameters|"
+                    r"section definition .* not found|fatal error in ngspice")
 _TROUBLE = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                       r"singular matrix|stepping failed|[Nn]o convergence|Warning from checkvalid")
 
@@ -136,13 +136,11 @@ def emitted_sizes():
     return unique_sizes(device for cell in cells.build_all() for device in cell.devices)
 
 
-def sweep_sizes(widths=SWEEP_WIDTHS, lengths=SWEEP_LENGTHS, models=MODELS):
-    return [Size(model, w, l) for model in models for w in widths for l in lengths]
-
-
 # DECK
 
 def deck(sizes, corner, models):
+    # ngspice checks the model parameters at a circuit's first analysis and not again after a
+    # change of temperature, so each run holds one temperature.
     lines = [f"* gewatch device sizes at {corner}",
              f".lib {models} {corner.process}",
              f".temp {corner.temperature:g}",
@@ -158,17 +156,18 @@ def deck(sizes, corner, models):
             lines.append(f"vsize{index} source{index} 0 {SUPPLY:g}")
             lines.append(f"xsize{index} 0 0 source{index} source{index} {PREFIX}{size.model} w={size.w:g} l={size.l:g}")
 
-    branches = " ".join(f"vsize{index}#branch" for index in range(1, len(sizes) + 1))
     lines += [".control",
               "if $?ng_nomodcheck",
               f"echo {NO_CHECK}",
               "end",
               f"echo {BEGIN}",
-              "op",
-              f"print {branches}",
-              f"echo {END}",
-              ".endc",
-              ".end"]
+              "op"]
+
+    # ngspice's print takes a limited number of vectors
+    for first in range(1, len(sizes) + 1, PRINT_GROUP):
+        last = min(first + PRINT_GROUP, len(sizes) + 1)
+        lines.append("print " + " ".join(f"vsize{index}#branch" for index in range(first, last)))
+    lines += [f"echo {END}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -182,8 +181,10 @@ def parse(text, count):
     for line in lines:
         if _SETUP.search(line):
             raise DeviceError(f"ngspice could not load the deck: {line.strip()}")
+    if HSPICE_MODE not in text:
+        raise DeviceError(f"ngspice did not read the start-up file: log has no {HSPICE_MODE!r}")
     if not any(line.strip() == BEGIN for line in lines):
-        raise DeviceError(f"ngspice log has no line {BEGIN!r}")
+        raise DeviceError(f"ngspice stopped before the run: log has no line {BEGIN!r}")
     if not any(line.strip() == END for line in lines):
         raise DeviceError(f"ngspice log has no line {END!r}, so the run stopped early")
 
@@ -202,28 +203,25 @@ def parse(text, count):
     if currents and len(currents) != count:
         raise DeviceError(f"ngspice log gives {len(currents)} currents for {count} sizes")
 
-    # A check block begins with its model line and holds the Fatal lines that belong to it.
-    refused, block = {}, None
+    # A check block opens with its model line and collects Fatal lines. ngspice then names the
+    # device it stops on, and only that name attributes the block's lines to a size.
+    refused, block, fatals = {}, None, []
     for line in lines:
         stripped = line.strip()
         checking = _CHECKING.match(stripped)
-        if checking:
-            block = int(checking[1])
-            continue
         fatal = _FATAL.match(stripped)
-        if fatal and block is not None:
-            refused.setdefault(block, []).append(fatal[1])
-            continue
         instance = _INSTANCE.search(stripped)
-        if instance:
+        if checking:
+            block, fatals = int(checking[1]), []
+        elif fatal:
+            fatals.append(fatal[1])
+        elif instance:
             index = int(instance[1])
-            refused.setdefault(index, [])
-            block = None
-    for index in refused:
-        if not 1 <= index <= count:
-            raise DeviceError(f"ngspice names a device xsize{index} that the deck does not have")
-    refused = {index: "fatal BSIM4 parameter error: " + "; ".join(messages) if messages else "fatal model error"
-               for index, messages in refused.items()}
+            if not 1 <= index <= count:
+                raise DeviceError(f"ngspice names a device xsize{index} that the deck does not have")
+            messages = fatals if block == index else []
+            refused[index] = "fatal BSIM4 parameter error: " + "; ".join(messages) if messages else "fatal model error"
+            block, fatals = None, []
 
     troubles = [line.strip() for line in lines if _TROUBLE.search(line)]
     if not currents and not troubles:
@@ -261,18 +259,19 @@ def _simulate(folder, name, sizes, corner, models, ngspice):
         raise DeviceError(f"{path.with_suffix('.log')}: {error}") from None
 
 
-def _halves(sizes):
-    middle = len(sizes) // 2
-    return [part for part in (sizes[:middle], sizes[middle:]) if part]
+def _split(sizes, parts):
+    parts = min(parts, len(sizes))
+    return [tuple(sizes[part * len(sizes) // parts:(part + 1) * len(sizes) // parts]) for part in range(parts)]
 
 
-def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs=None, build=BUILD):
+def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs=None, build=BUILD, label=None):
     """Outcome of every size at every corner, as {corner: [Outcome]} in the order of the sizes.
 
     All sizes of a corner share one ngspice run. A run that fails is split: a size that ngspice
-    names is run alone, and the rest in two halves, until each size has a verdict of its own.
+    names is run alone, and the rest in parts, until each size has a verdict of its own.
     """
     sizes = unique_sizes(devices)
+    corner_list = list(dict.fromkeys(corner_list))
     if not sizes:
         raise DeviceError("no device sizes to simulate")
     if models is None:
@@ -290,7 +289,7 @@ def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs
     for corner in corner_list:
         if corner.process not in PROCESSES:
             raise DeviceError(f"unknown process corner {corner.process!r}, expected one of {', '.join(PROCESSES)}")
-        folder = Path(build) / corner.process
+        folder = Path(build) / corner.process / (label or "")
         folder.mkdir(parents=True, exist_ok=True)
         if corner.process not in {other.process for other in folders}:
             for old in [*folder.glob("*.spice"), *folder.glob("*.log"), *folder.glob("bsim4*.out")]:
@@ -298,13 +297,14 @@ def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs
             (folder / ".spiceinit").write_text(START_UP)
         folders[corner] = folder
 
-    # Every run settles a size or splits its batch, so a corner needs fewer than 3 runs a size.
-    limit = sum(3 * len(sizes) + 1 for _ in corner_list)
+    # Every run settles a size or splits its batch, so no corner needs more runs than this.
+    limit = len(corner_list) * (3 * len(sizes) + 1)
     verdicts = {corner: {} for corner in corner_list}
     pending = [(corner, tuple(sizes)) for corner in corner_list]
     runs, names = 0, {corner: 0 for corner in corner_list}
     named_in_batch = set()
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+    workers = jobs or os.cpu_count() or 1
+    with ThreadPoolExecutor(workers) as pool:
         while pending:
             if runs + len(pending) > limit:
                 raise DeviceError(f"device check needs more than {limit} ngspice runs")
@@ -316,7 +316,7 @@ def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs
             results = [future.result() for future in futures]
             runs += len(pending)
 
-            following = []
+            failed = []
             for (corner, batch), run in zip(pending, results):
                 if complete(run, len(batch)):
                     if len(batch) == 1 and (corner, batch[0]) in named_in_batch:
@@ -327,12 +327,17 @@ def survey(devices, corner_list, root=None, models=None, ngspice="ngspice", jobs
                     message = run.refused.get(1) or run.trouble or "no operating point"
                     verdicts[corner][batch[0]] = Outcome(batch[0], corner, False, message)
                 else:
-                    named = [batch[index - 1] for index in sorted(run.refused)]
-                    rest = [size for size in batch if size not in named]
-                    named_in_batch.update((corner, size) for size in named)
-                    following += [(corner, (size,)) for size in named]
-                    following += [(corner, tuple(part)) for part in _halves(rest)]
-            pending = following
+                    failed.append((corner, batch, run))
+
+            # Failed batches share the pool, so each is cut into as many parts as leaves it full.
+            parts = max(2, workers // max(1, len(failed)))
+            pending = []
+            for corner, batch, run in failed:
+                named = [batch[index - 1] for index in sorted(run.refused)]
+                rest = [size for size in batch if size not in named]
+                named_in_batch.update((corner, size) for size in named)
+                pending += [(corner, (size,)) for size in named]
+                pending += [(corner, part) for part in _split(rest, parts)]
 
     return {corner: [verdicts[corner][size] for size in sizes] for corner in corner_list}
 
@@ -343,19 +348,50 @@ def operating_points(devices, process, temperature=25.0, **options):
     return survey(devices, [corner], **options)[corner]
 
 
-# SWEEP
+# SWEEP GRIDS
+
+SWEEP_WIDTHS = (0.42, 0.5, 0.55, 0.64, 0.65, 0.75, 0.84, 1.0, 1.26, 2.0)
+SWEEP_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.45, 0.5, 0.6, 0.8, 1.0, 2.0)
+
+# The three models share bins that end at these widths and lengths. A bin parameter varies as
+# a/L + b/W + c/(L W), so one that turns negative inside a bin does so at a corner of it too.
+# Each corner is taken on both sides, 5 nm apart, as a size on the border may fall in either bin.
+BIN_WIDTHS = (0.42, 0.545, 0.55, 0.555, 0.995, 1.0, 1.005, 2.0)
+BIN_LENGTHS = (0.15, 0.175, 0.18, 0.185, 0.245, 0.25, 0.255, 0.495, 0.5, 0.505, 0.995, 1.0, 1.005, 2.0)
+
+
+def steps(first, last, step=0.005):
+    return tuple(round(first + step * index, 3) for index in range(round((last - first) / step) + 1))
+
+
+# Each refused region on the 5 nm grid, with accepted sizes on every side
+BORDERS = (
+    ("pfet_01v8_hvt", steps(0.42, 0.47), steps(0.40, 0.63)),
+    ("pfet_01v8_hvt", steps(0.93, 1.04), steps(0.46, 0.52)),
+)
+
+
+def grid(widths, lengths, models=MODELS):
+    return [Size(model, w, l) for model in models for w in widths for l in lengths]
+
+
+def sweep_sizes():
+    sizes = grid(SWEEP_WIDTHS, SWEEP_LENGTHS) + grid(BIN_WIDTHS, BIN_LENGTHS)
+    for model, widths, lengths in BORDERS:
+        sizes += grid(widths, lengths, (model,))
+    return unique_sizes(sizes)
+
 
 def sweep(processes=("tt", "ss"), jobs=None, build=BUILD):
     return survey(sweep_sizes(), corners(processes), jobs=jobs, build=build)
 
 
 def sweep_table(found):
-    """One row for each model and width, one column for each length; R marks a refusal."""
-    columns = [corner for corner in found]
+    """The brief grid at each corner, a row for each model and width; R marks a refusal."""
     lines = []
-    for corner in columns:
-        refused = {outcome.size for outcome in found[corner] if not outcome.accepted}
-        lines.append(f"{corner}: {len(refused)} of {len(found[corner])} sizes refused")
+    for corner, outcomes in found.items():
+        refused = {outcome.size for outcome in outcomes if not outcome.accepted}
+        lines.append(f"{corner}: {len(refused)} of {len(outcomes)} sizes refused")
         lines.append(f"{'model':<14} {'w':>5}  " + " ".join(f"{length:>5g}" for length in SWEEP_LENGTHS))
         for model in MODELS:
             for width in SWEEP_WIDTHS:
@@ -365,13 +401,55 @@ def sweep_table(found):
     return "\n".join(lines)
 
 
+def refused_rows(found):
+    """Runs of refused lengths at one model, width and process, over every temperature swept.
+
+    A run ends at the first swept length that every temperature accepts, so a row never spans an
+    accepted size. Returns (model, w, l_min, l_max, process, message) in the order of REFUSED.
+    """
+    verdicts = {}
+    for corner, outcomes in found.items():
+        for outcome in outcomes:
+            key = (outcome.size.model, outcome.size.w, corner.process)
+            refusals = verdicts.setdefault(key, {})
+            if not outcome.accepted:
+                refusals.setdefault(outcome.size.l, []).append(outcome.message)
+            else:
+                refusals.setdefault(outcome.size.l, [])
+
+    rows = []
+    for (model, width, process), refusals in sorted(verdicts.items()):
+        run = []
+        for length in sorted(refusals) + [None]:
+            if length is not None and refusals[length]:
+                run.append(length)
+                continue
+            if run:
+                messages = [message for length in run for message in refusals[length]]
+                rows.append((model, width, run[0], run[-1], process, _summary(messages)))
+            run = []
+    return rows
+
+
+def _summary(messages):
+    names = []
+    for message in messages:
+        for name in re.findall(r"(\w+) = \S+ is (?:negative|not positive)", message):
+            if name not in names:
+                names.append(name)
+    if not names:
+        return messages[0]
+    return "fatal BSIM4 parameter error, negative " + " and ".join(sorted(names))
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gewatch.devices",
                                      description="Simulate an operating point of every device size that the generator emits.")
     parser.add_argument("--corner", action="append", choices=PROCESSES, help="process corner (default tt and ss)")
-    parser.add_argument("--sweep", action="store_true", help="check the sweep grid instead of the emitted sizes")
+    parser.add_argument("--sweep", action="store_true",
+                        help="check the sweep grid instead of the emitted sizes (about 15 minutes on 8 cores)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: all cores)")
     arguments = parser.parse_args(argv)
     processes = arguments.corner or ["tt", "ss"]
@@ -385,6 +463,8 @@ def main(argv=None):
 
     if arguments.sweep:
         print(sweep_table(found))
+        for row in refused_rows(found):
+            print("Refused({!r}, {}, {}, {}, {!r}, {!r}),".format(*row))
     refused = 0
     for outcomes in found.values():
         for outcome in outcomes:

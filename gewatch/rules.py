@@ -109,9 +109,39 @@ RULES = {rule.name: rule for rule in [
 
 # SIZES THAT THE MODELS REFUSE
 
+# One entry for each refused width on the 5 nm grid. All are pfet_01v8_hvt; the ranges are the
+# borders found by python3 -m gewatch.devices --sweep --corner tt --corner ss --corner ff.
 REFUSED = [
-    Refused("pfet_01v8_hvt", 0.42, 0.45, 0.6, "ss",
-            "fatal BSIM4 parameter error, negative Pclm and Dsub"),
+    # ss, narrow devices near the 0.5 um bin border
+    Refused("pfet_01v8_hvt", 0.42, 0.425, 0.6, "ss", "fatal BSIM4 parameter error, negative Dsub and Pclm"),
+    Refused("pfet_01v8_hvt", 0.425, 0.43, 0.58, "ss", "fatal BSIM4 parameter error, negative Dsub and Pclm"),
+    Refused("pfet_01v8_hvt", 0.43, 0.44, 0.565, "ss", "fatal BSIM4 parameter error, negative Dsub and Pclm"),
+    Refused("pfet_01v8_hvt", 0.435, 0.45, 0.55, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.44, 0.46, 0.535, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.445, 0.47, 0.515, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.45, 0.48, 0.5, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.455, 0.49, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+
+    # ss, devices just over 1 um wide, in the bin below 0.5 um
+    Refused("pfet_01v8_hvt", 1.0, 0.475, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 1.005, 0.48, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 1.01, 0.485, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 1.015, 0.49, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 1.02, 0.49, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 1.025, 0.495, 0.495, "ss", "fatal BSIM4 parameter error, negative Pclm"),
+
+    # ff, devices just under 1 um wide, in the bin from 0.5 um
+    Refused("pfet_01v8_hvt", 0.945, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.95, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.955, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.96, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.965, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.97, 0.5, 0.5, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.975, 0.5, 0.505, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.98, 0.5, 0.505, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.985, 0.5, 0.505, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.99, 0.5, 0.505, "ff", "fatal BSIM4 parameter error, negative Pclm"),
+    Refused("pfet_01v8_hvt", 0.995, 0.5, 0.505, "ff", "fatal BSIM4 parameter error, negative Pclm"),
 ]
 
 
