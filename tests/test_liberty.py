@@ -1,0 +1,318 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gewatch import liberty
+from gewatch.liberty import Cell, Corner, InputPin, Leakage, LibertyError, OutputPin, PowerArc, Table, TimingArc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "liberty"
+TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+SLEWS = [0.01, 0.0531329, 0.1224745, 0.2823108, 1.5]
+LOADS = [0.0005, 0.0034855, 0.0092028, 0.0242979, 0.169383]
+COMPLAINT = re.compile(r"(?im)^.*\b(warning|error)\b.*$")
+
+
+# MADE-UP CELLS
+def table(base, per_slew, per_load, slews=SLEWS, loads=LOADS):
+    return Table(list(slews), list(loads),
+                 [[round(base + per_slew * slew + per_load * load, 6) for load in loads] for slew in slews])
+
+
+def timing(pin, sense, when, offset=0.0):
+    return TimingArc(pin, sense, when,
+                     table(0.08 + offset, 0.30, 5.0), table(0.02, 0.10, 8.0),
+                     table(0.10 + offset, 0.25, 4.0), table(0.02, 0.08, 6.0))
+
+
+def power(pin, when):
+    return PowerArc(pin, when, table(0.011, 0.001, 0.05), table(0.008, 0.001, -0.02))
+
+
+def isolation_cell():
+    return Cell(
+        "ge_probe_iso_1", 7.5072,
+        [InputPin("A", 0.00171, 0.001572, {"isolation_cell_data_pin": "true"}),
+         InputPin("ISO", 0.00162, 0.001496, {"isolation_cell_enable_pin": "true"})],
+        [OutputPin("X", "(A&!ISO)", 0.169383,
+                   [timing("A", "positive_unate", "!ISO"), timing("ISO", "negative_unate", "A", 0.02)],
+                   [power("A", "!ISO"), power("ISO", "A")])],
+        [Leakage("!A&!ISO", 0.0064238), Leakage("!A&ISO", 0.0066454),
+         Leakage("A&!ISO", 0.0011725), Leakage("A&ISO", 0.0069574)],
+        {"is_isolation_cell": "true"})
+
+
+def inverter_cell():
+    return Cell(
+        "ge_probe_inv_1", 3.7536,
+        [InputPin("A", 0.00239, 0.002214)],
+        [OutputPin("Y", "(!A)", 0.181284, [timing("A", "negative_unate", None)], [power("A", None)])],
+        [Leakage("A", 0.0104575), Leakage("!A", 0.0001958)])
+
+
+def probe_cells():
+    return [isolation_cell(), inverter_cell()]
+
+
+def write_probe(folder, cells=None):
+    return liberty.write_library(TYPICAL, cells or probe_cells(), Path(folder) / "gewatch__tt_025C_1v80.lib")
+
+
+# TOOLS
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def opensta(path):
+    """OpenSTA's complaints and report for one Liberty. OpenSTA 3.x prints its warnings to stdout."""
+    result = subprocess.run([tool("sta"), "-no_init", "-exit", str(CASES / "read.tcl")],
+                            env={**os.environ, "GEWATCH_LIBERTY": str(path)},
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    return result.returncode, [match.group() for match in COMPLAINT.finditer(output)], output
+
+
+def yosys(path):
+    result = subprocess.run([tool("yosys"), "-p", f'read_liberty -lib "{path}"'],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    return result.returncode, [match.group() for match in COMPLAINT.finditer(output)], output
+
+
+# READERS OF OUR LIBRARY
+def test_opensta_reads_probe_library_without_warning(tmp_path):
+    path = write_probe(tmp_path)
+    code, complaints, output = opensta(path)
+    assert code == 0, output
+    assert complaints == [], output
+    assert "CELLS 2" in output
+    assert "clamp/X (ge_probe_iso_1)" in output and "invert/Y (ge_probe_inv_1)" in output
+    arrival = float(re.search(r"([\d.]+)\s+data arrival time", output).group(1))
+    assert arrival > 0.1
+
+
+def test_opensta_complaint_is_caught(tmp_path):
+    path = write_probe(tmp_path)
+    path.write_text(path.read_text().replace('timing_sense : "positive_unate"', 'timing_sense : "sideways"'))
+    _, complaints, output = opensta(path)
+    assert any("sideways" in line for line in complaints), output
+
+
+def test_yosys_reads_probe_library_without_warning(tmp_path):
+    path = write_probe(tmp_path)
+    code, complaints, output = yosys(path)
+    assert code == 0, output
+    assert complaints == [], output
+    assert "Imported 2 cell types" in output
+
+
+def test_yosys_refusal_is_caught(tmp_path):
+    path = write_probe(tmp_path)
+    path.write_text(path.read_text().replace('direction : "output"', 'direction : "sideways"', 1))
+    code, complaints, output = yosys(path)
+    assert code != 0 and complaints, output
+
+
+# FORMAT
+def test_round_trip_gives_back_the_numbers(tmp_path):
+    cells = probe_cells()
+    cells[0].outputs[0].timing[0].cell_rise.values[2][2] = 0.1234567891
+    text = liberty.format_library(TYPICAL, cells)
+    header, read = liberty.read_library(text)
+    assert read == cells
+    assert header["name"] == "gewatch__tt_025C_1v80"
+    assert header["corner"] == TYPICAL
+    assert header["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
+    assert liberty.read_library(write_probe(tmp_path, cells))[1] == cells
+
+
+def test_output_is_deterministic_and_marked_generated():
+    first = liberty.format_library(TYPICAL, probe_cells())
+    assert first == liberty.format_library(TYPICAL, probe_cells())
+    assert first.splitlines()[0] == "/* Generated by gewatch/characterise.py through make lib. Do not edit this file. */"
+    assert 'library ("gewatch__tt_025C_1v80")' in first
+    assert 'lu_table_template ("delay_template_5x5")' in first
+    assert 'power_lut_template ("power_template_5x5")' in first
+
+
+def test_means_and_conditions():
+    text = liberty.format_library(TYPICAL, probe_cells())
+    iso = text[text.index('cell ("ge_probe_iso_1")'):text.index('cell ("ge_probe_inv_1")')]
+    leakage = float(re.search(r"cell_leakage_power : ([\d.]+)", iso).group(1))
+    assert leakage == pytest.approx((0.0064238 + 0.0066454 + 0.0011725 + 0.0069574) / 4, rel=1e-9)
+    enable = iso[iso.index('pin ("ISO")'):]
+    assert float(re.search(r"\bcapacitance : ([\d.]+)", enable).group(1)) == pytest.approx((0.00162 + 0.001496) / 2)
+    assert 'when : "!ISO";' in iso and "sdf_cond : \"ISO == 1'b0\";" in iso
+    assert 'sdf_cond : "A == 1\'b1";' in iso
+    for name, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        assert re.search(rf'pg_pin \("{name}"\) {{\s*pg_type : "{kind}";', iso)
+
+
+@pytest.mark.parametrize("edge", ["rise_transition", "fall_transition"])
+def test_max_transition_is_the_greatest_slew_of_either_edge(edge):
+    cell = inverter_cell()
+    getattr(cell.outputs[0].timing[0], edge).values[4][4] = 1.75
+    text = liberty.format_library(TYPICAL, [cell])
+    output = text[text.index('pin ("Y")'):]
+    assert float(re.search(r"max_transition : ([\d.]+)", output).group(1)) == 1.75
+
+
+def test_two_point_axis_is_written():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_rise = table(0.08, 0.3, 5.0, SLEWS[:2], LOADS[:2])
+    text = liberty.format_library(TYPICAL, [cell])
+    assert 'lu_table_template ("delay_template_2x2")' in text
+    assert liberty.read_library(text)[1] == [cell]
+
+
+# REFUSALS
+def refused(cell, match):
+    with pytest.raises(LibertyError, match=match):
+        liberty.format_library(TYPICAL, [cell])
+
+
+def test_row_one_value_short_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_fall.values[2] = cell.outputs[0].timing[0].cell_fall.values[2][:4]
+    refused(cell, "row 2 has 4 values for 5 points of index_2")
+
+
+def test_index_one_point_short_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].rise_transition.index_2 = LOADS[:4]
+    refused(cell, "row 0 has 5 values for 4 points of index_2")
+    cell = inverter_cell()
+    cell.outputs[0].power[0].fall_power.index_1 = SLEWS[:4]
+    refused(cell, "5 rows for 4 points of index_1")
+
+
+def test_one_point_axis_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_rise = table(0.08, 0.3, 5.0, SLEWS[:1], LOADS)
+    refused(cell, "index_1 has 1 points, at least 2")
+
+
+def test_falling_index_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_rise.index_2 = [LOADS[1], LOADS[0], *LOADS[2:]]
+    refused(cell, "index_2 does not rise strictly")
+
+
+def test_nan_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_rise.values[1][3] = math.nan
+    refused(cell, r"value \[1\]\[3\] is NaN")
+    cell = inverter_cell()
+    cell.inputs[0].fall_capacitance = math.nan
+    refused(cell, "fall_capacitance is NaN")
+    cell = inverter_cell()
+    cell.leakage[0].value = math.inf
+    refused(cell, "is inf")
+
+
+def test_unknown_sense_is_refused():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].sense = "negative"
+    refused(cell, "unknown timing sense 'negative'")
+
+
+def test_condition_on_unknown_pin_is_refused():
+    cell = isolation_cell()
+    cell.outputs[0].timing[0].when = "!SLEEP"
+    refused(cell, "names SLEEP, which is no input")
+
+
+def test_empty_cell_list_is_refused():
+    with pytest.raises(LibertyError, match="no cell"):
+        liberty.format_library(TYPICAL, [])
+
+
+def test_doubled_cell_is_refused():
+    with pytest.raises(LibertyError, match="appears twice"):
+        liberty.format_library(TYPICAL, [inverter_cell(), inverter_cell()])
+
+
+# GARBLED INPUT
+@pytest.mark.parametrize("share", [0.3, 0.5, 0.9])
+def test_truncated_text_fails(share):
+    text = liberty.format_library(TYPICAL, probe_cells())
+    with pytest.raises(LibertyError, match="ends inside"):
+        liberty.read_library(text[:int(len(text) * share)])
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('values("0.', 'values("zero, 0.', "'zero' is not a number"),
+    ('area : 3.', 'area : ;', "attribute area has no value"),
+    ('index_1("', 'index_1("0.005, ', r"values are 5 rows of \[5, 5, 5, 5, 5\], not 6 of 5"),
+    ('cell_rise ("delay_template_5x5") {', 'cell_rise ("delay_template_5x5") {\n index_1("0.01");', "index_1 twice"),
+    ('pin ("A") {', 'pin ("A") { }', "attribute or group name expected"),
+    ('/* Generated', '/* Generated */ }', "attribute or group name expected"),
+])
+def test_garbled_text_fails(old, new, match):
+    text = liberty.format_library(TYPICAL, [inverter_cell()])
+    if old.startswith("/*"):
+        text = text.replace(old, new, 1)
+    else:
+        start = text.index('cell ("ge_probe_inv_1")')
+        text = text[:start] + text[start:].replace(old, new, 1)
+    with pytest.raises(LibertyError, match=match):
+        liberty.read_library(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no Liberty file"):
+        liberty.read_library(tmp_path / "absent.lib")
+
+
+# THE KIT'S LIBERTY
+def test_kit_cell_is_read():
+    cell = liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__inv_1")
+    assert cell.name == "sky130_fd_sc_hd__inv_1"
+    assert cell.area == pytest.approx(3.7536)
+    (output,) = cell.outputs
+    assert output.function == "(!A)"
+    (arc,) = output.timing
+    assert arc.related_pin == "A" and arc.sense == "negative_unate"
+    assert len(arc.cell_rise.index_1) == 7 and len(arc.cell_rise.index_2) == 7
+    assert len(arc.cell_rise.values) == 7 and all(len(row) == 7 for row in arc.cell_rise.values)
+    assert arc.cell_rise.index_1[0] == 0.01 and arc.cell_rise.index_1[-1] == 1.5
+
+
+def test_missing_kit_cell_fails():
+    path = liberty.kit_liberty("tt_025C_1v80")
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__nocell_1"):
+        liberty.read_cell(path, "sky130_fd_sc_hd__nocell_1")
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__inv$"):
+        liberty.read_cell(path, "sky130_fd_sc_hd__inv")
+
+
+def test_sequential_kit_cell_fails_clearly():
+    with pytest.raises(LibertyError, match="only combinational cells"):
+        liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_truncated_kit_file_fails(tmp_path):
+    text = liberty.kit_liberty("tt_025C_1v80").read_text()
+    end = text.index('cell ("sky130_fd_sc_hd__inv_2")')
+    path = tmp_path / "cut.lib"
+    path.write_text(text[:end])
+    with pytest.raises(LibertyError, match="truncated"):
+        liberty.read_cell(path, "sky130_fd_sc_hd__inv_1")
+
+
+def test_own_file_cell_is_read(tmp_path):
+    assert liberty.read_cell(write_probe(tmp_path), "ge_probe_inv_1") == inverter_cell()
+
+
+def test_kit_liberty_of_unknown_kit_fails():
+    assert liberty.kit_liberty("tt_025C_1v80").name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    with pytest.raises(LibertyError, match="no kit Liberty for corner nokit_025C_1v80"):
+        liberty.kit_liberty("nokit_025C_1v80")

@@ -1,0 +1,170 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gewatch import liberty, verilog
+from gewatch.liberty import Cell, Corner, InputPin, Leakage, OutputPin, PowerArc, Table, TimingArc
+
+TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+SLEWS = [0.01, 0.0531329, 0.1224745, 0.2823108, 1.5]
+LOADS = [0.0005, 0.0034855, 0.0092028, 0.0242979, 0.169383]
+PATH = re.compile(r"^\s*(?:if \((?P<condition>[^)]*)\) )?\((?P<source>\w+) => (?P<sink>\w+)\) = \((?P<rise>[^,]+), (?P<fall>[^)]+)\);$",
+                  re.MULTILINE)
+
+
+# MADE-UP LIBERTY
+def table(seed, slews=SLEWS, loads=LOADS):
+    """Every entry differs, so a delay read from the wrong point shows."""
+    return Table(list(slews), list(loads),
+                 [[round(seed + 0.1 * i + 0.01 * j, 6) for j in range(len(loads))] for i in range(len(slews))])
+
+
+def arc(pin, sense, when, seed, slews=SLEWS, loads=LOADS):
+    return TimingArc(pin, sense, when, table(seed, slews, loads), table(seed + 2, slews, loads),
+                     table(seed + 1, slews, loads), table(seed + 3, slews, loads))
+
+
+def isolo(timing=None):
+    return Cell(
+        "ge_isolo_1", 7.5072,
+        [InputPin("A", 0.00171, 0.001572), InputPin("ISO", 0.00162, 0.001496)],
+        [OutputPin("X", "(A&!ISO)", 0.169383,
+                   timing if timing is not None else [arc("A", "positive_unate", "!ISO", 0.1),
+                                                      arc("ISO", "negative_unate", "A", 0.5)],
+                   [PowerArc("A", "!ISO", table(0.01), table(0.02))])],
+        [Leakage("!A&!ISO", 0.0064), Leakage("!A&ISO", 0.0066), Leakage("A&!ISO", 0.0012), Leakage("A&ISO", 0.0070)],
+        {"is_isolation_cell": "true"})
+
+
+def other():
+    return Cell("ge_other_1", 3.7536, [InputPin("A", 0.0024, 0.0022)],
+                [OutputPin("Y", "(!A)", 0.18, [arc("A", "negative_unate", None, 0.2)], [])],
+                [Leakage("A", 0.0105), Leakage("!A", 0.0002)])
+
+
+def generate(folder, cells):
+    lib = liberty.write_library(TYPICAL, cells, Path(folder) / "gewatch__tt_025C_1v80.lib")
+    code = verilog.main(["-o", str(Path(folder) / "verilog"), "--liberty", str(lib), "ge_isolo_1"])
+    return code, Path(folder) / "verilog" / "ge_isolo_1.v", lib
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+# SPECIFY BLOCK
+def test_specify_delays_are_the_table_middles(tmp_path):
+    cell = isolo()
+    code, path, lib = generate(tmp_path, [cell])
+    assert code == 0
+    text = path.read_text()
+    paths = {(match["source"], match["sink"]): (float(match["rise"]), float(match["fall"]))
+             for match in PATH.finditer(text)}
+    timing = cell.outputs[0].timing
+    assert paths == {("A", "X"): (timing[0].cell_rise.values[2][2], timing[0].cell_fall.values[2][2]),
+                     ("ISO", "X"): (timing[1].cell_rise.values[2][2], timing[1].cell_fall.values[2][2])}
+    assert paths[("A", "X")] == (0.32, 1.32)
+    assert f"input transition 0.1225 ns and load 0.009203 pF, the middle point of each table of {lib.name}." in text
+    assert text.index("\n    specify\n") > text.index("assign X")
+
+
+def test_middle_of_a_seven_point_table(tmp_path):
+    slews = [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5]
+    loads = [0.0005, 0.0013201, 0.0034855, 0.0092028, 0.0242979, 0.0641533, 0.169383]
+    timing = [arc("A", "positive_unate", "!ISO", 0.1, slews, loads), arc("ISO", "negative_unate", "A", 0.5, slews, loads)]
+    code, path, _ = generate(tmp_path, [isolo(timing)])
+    assert code == 0
+    assert "(A => X) = (0.43, 1.43);" in path.read_text()
+    assert "input transition 0.1225 ns and load 0.009203 pF" in path.read_text()
+
+
+def test_iverilog_and_yosys_read_the_model(tmp_path):
+    code, path, _ = generate(tmp_path, [isolo()])
+    assert code == 0
+    for command in ([tool("iverilog"), "-o", "/dev/null", str(path)],
+                    [tool("iverilog"), "-gspecify", "-o", "/dev/null", str(path)],
+                    [tool("yosys"), "-p", f'read_verilog "{path}"']):
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        output = result.stdout + result.stderr
+        assert result.returncode == 0, output
+        assert not re.search(r"(?i)\b(warning|error)\b", output), output
+
+
+def test_side_states_give_conditional_paths(tmp_path):
+    timing = [arc("A", "positive_unate", "!ISO", 0.1), arc("ISO", "negative_unate", "A", 0.5),
+              arc("ISO", "negative_unate", "A&!ISO", 0.7)]
+    code, path, _ = generate(tmp_path, [isolo(timing)])
+    assert code == 0
+    text = path.read_text()
+    assert "(A => X) = (0.32, 1.32);" in text
+    assert "if (A) (ISO => X) = (0.72, 1.72);" in text
+    assert "if (A & ~ISO) (ISO => X) = (0.92, 1.92);" in text
+    result = subprocess.run([tool("iverilog"), "-o", "/dev/null", str(path)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_without_liberty_there_is_no_specify(tmp_path):
+    assert verilog.main(["-o", str(tmp_path), "ge_isolo_1"]) == 0
+    text = (tmp_path / "ge_isolo_1.v").read_text()
+    assert "specify" not in text and "Path delays" not in text
+
+
+# REFUSALS
+def test_liberty_without_the_cell_fails(tmp_path, capsys):
+    code, path, lib = generate(tmp_path, [other()])
+    assert code == 1
+    assert f"{lib} has no cell ge_isolo_1" in capsys.readouterr().err
+    assert not path.exists()
+
+
+def test_cell_without_timing_fails(tmp_path, capsys):
+    code, path, _ = generate(tmp_path, [isolo([])])
+    assert code == 1
+    assert "has no timing on X" in capsys.readouterr().err
+    assert not path.exists()
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert verilog.main(["-o", str(tmp_path), "--liberty", str(tmp_path / "absent.lib"), "ge_isolo_1"]) == 1
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_pins_that_disagree_fail():
+    cell = isolo()
+    cell.inputs[1].name = "SLEEP"
+    cell.outputs[0].timing[1].related_pin = "SLEEP"
+    with pytest.raises(verilog.VerilogError, match="has inputs"):
+        verilog.render("ge_isolo_1", cell, "probe.lib")
+
+
+def test_arc_from_a_pin_the_model_lacks_fails():
+    cell = isolo()
+    cell.outputs[0].timing[1].related_pin = "SLEEP"
+    with pytest.raises(verilog.VerilogError, match="arcs to X from SLEEP, which the model lacks"):
+        verilog.render("ge_isolo_1", cell, "probe.lib")
+
+
+def test_cell_without_model_fails(tmp_path, capsys):
+    assert verilog.main(["-o", str(tmp_path), "ge_nomodel_1"]) == 1
+    assert "no Verilog model for cell 'ge_nomodel_1'" in capsys.readouterr().err
+
+
+def test_unconditioned_arc_beside_another_fails():
+    timing = [arc("A", "positive_unate", "!ISO", 0.1), arc("ISO", "negative_unate", None, 0.5),
+              arc("ISO", "negative_unate", "A", 0.7)]
+    with pytest.raises(verilog.VerilogError, match="not all with a when"):
+        verilog.render("ge_isolo_1", isolo(timing), "probe.lib")
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_tables_with_other_middles_fail(which):
+    timing = [arc("A", "positive_unate", "!ISO", 0.1), arc("ISO", "negative_unate", "A", 0.5)]
+    timing[which].cell_fall.index_2 = [*LOADS[:2], 0.01, *LOADS[3:]]
+    with pytest.raises(verilog.VerilogError, match="middle points differ"):
+        verilog.render("ge_isolo_1", isolo(timing), "probe.lib")
