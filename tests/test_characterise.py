@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from gewatch import characterise as c
-from gewatch import kit, liberty
+from gewatch import gds, kit, liberty
 from gewatch.catalog import spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +100,7 @@ def wiring(netlist, net):
 
 
 def test_pin_capacitance_against_gate_area():
+    gds.write("ge_isolo_1", ROOT / "build" / "gds")
     subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_isolo_1"], cwd=ROOT, check=True,
                    capture_output=True)
     hand = (gate_capacitance("nfet_01v8", 0.42, 0.15) + gate_capacitance("pfet_01v8_hvt", 0.42, 0.15)
