@@ -20,12 +20,23 @@ We need Python 3.10 or newer with the packages of `pyproject.toml`, the sky130A 
 and only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make        # rebuild GDS, LEF and Verilog, then run signoff
+make        # rebuild GDS, LEF, Liberty and Verilog, then run signoff
 make test   # the tests
 ```
 
-`make install-views` copies rebuilt LEF and Verilog over the committed ones after a deliberate
-change. CI runs `.ci/run`, which installs what it needs and runs both of the above.
+`make lib` characterises every drawn cell at both corners of the specification with our own
+ngspice runs on the netlist that `signoff extract` writes, and `make install-views` copies rebuilt
+LEF, Liberty and Verilog over the committed ones after a deliberate change. CI runs `.ci/run`, which
+installs what it needs and runs both of the above.
+
+## Views
+
+| View | Made by | Committed |
+|---|---|---|
+| GDS | `gewatch/gds.py` from the generators in `gewatch/cells/` | no |
+| LEF | `gewatch/lef.py`, read from the GDS | `lef/CELL.lef` |
+| Liberty | `gewatch/characterise.py` and `gewatch/liberty.py` | `lib/gewatch__CORNER.lib` |
+| Verilog | `gewatch/verilog.py`, path delays from the typical Liberty | `verilog/CELL.v` |
 
 ## Cells
 
