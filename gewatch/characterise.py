@@ -152,22 +152,26 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     return "\n".join(lines)
 
 
-def capacitance_deck(cell_spec, corner, netlist, slew, load):
+def quiet_bench(cell_spec, corner, netlist, title, load=None):
+    """The cell with every input on its own DC source, up to the start of the control block."""
     order = ports(netlist, cell_spec.name)
     nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    lines = [header(corner, netlist, f"{cell_spec.name} {title} at {corner.name}"), f"Vdd vdd 0 {corner.vdd}"]
+    lines += [f"V{pin.lower()} {pin.lower()} 0 0" for pin in cell_spec.inputs]
+    lines.append(instance(cell_spec.name, order, nodes))
+    if load is not None:
+        lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
+    return lines + [".control", "set num_threads=1"]
+
+
+def capacitance_deck(cell_spec, corner, netlist, slew, load):
     vdd = corner.vdd
     ramp = ramp_time(slew) * 1e-9
     half = window(slew, load * 1e-12)
     start = 1e-10
     stop = start + 2 * half
-    lines = [header(corner, netlist, f"{cell_spec.name} pin capacitance at {corner.name}"), f"Vdd vdd 0 {vdd}"]
+    lines = quiet_bench(cell_spec, corner, netlist, "pin capacitance", load)
     arcs = {arc.pin: arc for arc in cell_spec.arcs}
-    for pin in cell_spec.inputs:
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 0")
-    lines.append(instance(cell_spec.name, order, nodes))
-    for output in cell_spec.outputs:
-        lines.append(f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}")
-    lines += [".control", "set num_threads=1"]
     for pin in cell_spec.inputs:
         if pin not in arcs:
             raise CharacteriseError(f"{cell_spec.name}: input {pin} has no arc to sensitise it")
@@ -197,14 +201,8 @@ def when(state):
 
 
 def leakage_deck(cell_spec, corner, netlist):
-    order = ports(netlist, cell_spec.name)
-    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
     vdd = corner.vdd
-    lines = [header(corner, netlist, f"{cell_spec.name} leakage at {corner.name}"), f"Vdd vdd 0 {vdd}"]
-    for pin in cell_spec.inputs:
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 0")
-    lines.append(instance(cell_spec.name, order, nodes))
-    lines += [".control", "set num_threads=1"]
+    lines = quiet_bench(cell_spec, corner, netlist, "leakage")
     for number, state in enumerate(states(cell_spec.inputs)):
         for pin, level in state.items():
             lines.append(f"alter v{pin.lower()} dc={vdd * level}")
