@@ -343,12 +343,12 @@ def jobs_for(cell_spec, corner, netlist, slews, loads, root):
 
 
 def assemble(cell_spec, corner, results, slews, loads, area):
-    timing, power, capacitance, leakage = [], [], None, None
+    timing, power, capacitance, leakage = {}, {}, None, None
     for (kind, arc), job, log in results:
         if kind == "arc":
             arc_timing, arc_power = parse_arc(log, job, arc, corner, slews, loads)
-            timing.append(arc_timing)
-            power.append(arc_power)
+            timing.setdefault(arc.output, []).append(arc_timing)
+            power.setdefault(arc.output, []).append(arc_power)
         elif kind == "capacitance":
             capacitance = parse_capacitance(log, job, cell_spec, corner)
         else:
@@ -356,8 +356,7 @@ def assemble(cell_spec, corner, results, slews, loads, area):
     inputs = [liberty.InputPin(pin, capacitance[pin][0], capacitance[pin][1],
                                dict(cell_spec.pin_attributes.get(pin, {})))
               for pin in cell_spec.inputs]
-    outputs = [liberty.OutputPin(output, function, loads[-1],
-                                 [arc for arc in timing], [arc for arc in power])
+    outputs = [liberty.OutputPin(output, function, loads[-1], timing.get(output, []), power.get(output, []))
                for output, function in cell_spec.outputs.items()]
     return liberty.Cell(cell_spec.name, area, inputs, outputs, leakage, dict(cell_spec.attributes))
 

@@ -6,7 +6,7 @@ from . import kit
 _ENTRY = re.compile(r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>")
 
 
-class LayerError(KeyError):
+class LayerError(LookupError):
     pass
 
 

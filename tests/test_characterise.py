@@ -197,3 +197,21 @@ def test_corner_of_a_missing_kit_fails():
 
 def test_missing_netlist_fails(tmp_path):
     assert c.main(["ge_isolo_1", "--netlists", str(tmp_path), "--lef", str(ROOT / "lef")]) == 2
+
+
+def test_each_output_keeps_its_own_arcs():
+    from gewatch.catalog import Arc, CellSpec
+    two = CellSpec("ge_probe_2", ("A",), {"Y": "(A)", "Z": "(!A)"},
+                   (Arc("A", "Y", "positive_unate", None, {}), Arc("A", "Z", "negative_unate", None, {})),
+                   "sky130_fd_sc_hd__inv_1")
+    slews, loads = [0.01, 0.1], [0.001, 0.01]
+    points = [(0, 0), (0, 1), (1, 0), (1, 1)]
+    results = [(("arc", arc), job(f"A_{arc.output}"), arc_log(points)) for arc in two.arcs]
+    results.append((("capacitance", None), job("capacitance"),
+                    "PIN A\ncharge_rise = -3.0e-15\ncharge_fall = 3.0e-15\nDONE"))
+    results.append((("leakage", None), job("leakage"),
+                    "STATE 0\ncurrent_supply = -1.0e-11\nSTATE 1\ncurrent_supply = -2.0e-11\nDONE"))
+    cell = c.assemble(two, TYPICAL, results, slews, loads, 1.0)
+    assert [(pin.name, [arc.sense for arc in pin.timing]) for pin in cell.outputs] == [
+        ("Y", ["positive_unate"]), ("Z", ["negative_unate"])]
+    assert [state.value for state in cell.leakage] == pytest.approx([0.018, 0.036])
