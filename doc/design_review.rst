@@ -131,7 +131,7 @@ Findings of the design review
        rows run at the slow corner only, and the budget is kept in processes and runs.
      - The CI stage times reported in each closing note, with the run held to two cores. With
        ge_isolo_1 characterised (8 ngspice processes of 112 runs for both corners) and the
-       isolation bench, the whole run held to two cores took 271 s.
+       isolation bench, a clean clone's .ci/run held to two cores took 263 s.
    * - R10. Area bounds did not match the gate pitch or the kit
      - With gates at the 0.46 µm site pitch the eight transistors of ge_isolo_1 need 2.80 µm
        against the kit's 2.76 µm and miss the 7.51 µm² bound. The plan also gave ge_lsup_2
@@ -218,8 +218,8 @@ Each CI stage is budgeted by its count of transients. Each transient starts from
 just before the clock edge and stops once its outputs are judged. The time is proven on ge_wdff_1
 before the other cells follow.
 
-Covered by the CI stage times in each closing note. CI has no sweep yet, and its run held to two
-cores took 271 s.
+Covered by the CI stage times in each closing note. CI has no sweep yet, and a clean clone's run held to two
+cores took 263 s.
 
 Keeping the rows
 ----------------
