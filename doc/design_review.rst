@@ -149,8 +149,7 @@ Cases from the second review
 ----------------------------
 
 A second reading of the plan and the specification raised five further cases. All five concern
-parts that are not built yet
-(the sweep benches, ge_wdff_1, ge_wdet_1, the Liberty characteriser and the routed block), and no
+parts that are not built yet (the sweep benches, ge_wdff_1, ge_wdet_1 and the routed block), and no
 simulation was run for them. Each entry gives the rule that the later part must follow and what will
 cover it.
 
