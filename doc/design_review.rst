@@ -101,9 +101,13 @@ Findings of the design review
      - critical
      - One VDDL floor of 1.20 V for every cell. t_buf and t_win are sized at ss, 1.20 V, −40 °C,
        and the period at that supply is 20 ns. A stretch row bounds the lead at 60 ps to reward a
-       delay line that tracks the setup.
-     - Not built yet. Rows sweep_*_low_vddl and discrete_*_11_low_vddl, judged at the slow
-       corner at −40 °C and 100 °C and open in signoff/pending.
+       delay line that tracks the setup. ge_wwgen_1 sets its width with a long inverter
+       (L = 0.5 µm), and the window bench on its extracted netlist gives t_win = 323.5 ps at
+       tt_025C_1v80, 541.6 ps at ss_100C_1v60, and 1.72 ns and 7.45 ns at ss and 1.20 V at
+       100 °C and −40 °C, which covers the two four-inverter chains of t_buf there.
+     - Not built yet for the flip-flop. Rows sweep_*_low_vddl and discrete_*_11_low_vddl,
+       judged at the slow corner at −40 °C and 100 °C and open in signoff/pending. The window
+       widths come from ``signoff sim signoff/gewatch.toml window`` at those points.
    * - R7. A warning could be too short to set the always-on flag
      - At the limit of relation 3 WARN lasts about t_WD, 70 ps at tt. The flag register
        sky130_fd_sc_hd__dfrtp_1 needs a clock pulse of 154 ps at tt and 326 ps at ss_100C_1v60,

@@ -8,6 +8,7 @@ class Arc:
     sense: str
     when: str | None
     side: dict
+    kind: str = "combinational"
 
 
 @dataclass(frozen=True)
@@ -19,6 +20,7 @@ class CellSpec:
     kit_cell: str
     attributes: dict = field(default_factory=dict)
     pin_attributes: dict = field(default_factory=dict)
+    load_points: tuple = (0, 2, 3, 4, 6)
 
 
 # OUR CELLS
@@ -36,6 +38,18 @@ CELLS = {
         attributes={"is_isolation_cell": "true"},
         pin_attributes={"A": {"isolation_cell_data_pin": "true"},
                         "ISO": {"isolation_cell_enable_pin": "true"}},
+    ),
+    # No kit cell makes a window, so the inverter's index values serve. A pulse of a few
+    # hundred picoseconds no longer swings fully into the kit's larger loads, so the loads stop
+    # at the inverter's fourth point, with one more point halfway to the third.
+    "ge_wwgen_1": CellSpec(
+        name="ge_wwgen_1",
+        inputs=("CLK",),
+        outputs={"WIN": None},
+        arcs=(Arc("CLK", "WIN", "non_unate", None, {}, "rising_edge"),),
+        kit_cell="sky130_fd_sc_hd__inv_1",
+        pin_attributes={"CLK": {"clock": "true"}},
+        load_points=(0, 1, 2, 2.5, 3),
     ),
 }
 

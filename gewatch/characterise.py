@@ -56,12 +56,19 @@ def ports(netlist, cell):
     return match.group(1).split()
 
 
-def index_values(corner, kit_cell):
-    """The kit's own index values for this corner, thinned to a 5 x 5 grid."""
+def index_values(corner, kit_cell, load_points=TABLE_POINTS):
+    """The kit's own index values for this corner, thinned to a 5 x 5 grid.
+
+    A load point between two kit points, such as 3.5, takes their geometric mean.
+    """
     table = liberty.read_cell(liberty.kit_liberty(corner.name), kit_cell).outputs[0].timing[0].cell_rise
     if len(table.index_1) != 7 or len(table.index_2) != 7:
         raise CharacteriseError(f"{kit_cell} at {corner.name} has a {len(table.index_1)} x {len(table.index_2)} table, not 7 x 7")
-    return [table.index_1[i] for i in TABLE_POINTS], [table.index_2[i] for i in TABLE_POINTS]
+    loads = []
+    for point in load_points:
+        low, high = math.floor(point), math.ceil(point)
+        loads.append(round(math.sqrt(table.index_2[low] * table.index_2[high]), 9))
+    return [table.index_1[i] for i in TABLE_POINTS], loads
 
 
 # DECKS
@@ -124,6 +131,10 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     out = f"v({arc.output.lower()})"
     source = f"v({arc.pin.lower()})"
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    # A window opens and closes after the same rising edge
+    edges = ("rise", "rise") if arc.kind == "rising_edge" else ("rise", "fall")
+    if arc.kind == "rising_edge":
+        first, second = "rise", "fall"
     lines += [".control", "set num_threads=1"]
     for (i, slew), (j, load) in product(enumerate(slews), enumerate(loads)):
         ramp = ramp_time(slew) * 1e-9
@@ -137,8 +148,8 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
             f"alterparam half={half:.6e}",
             "reset",
             f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-            f"meas tran delay_first trig {source} val={vdd / 2} rise=1 targ {out} val={vdd / 2} {first}=1",
-            f"meas tran delay_second trig {source} val={vdd / 2} fall=1 targ {out} val={vdd / 2} {second}=1",
+            f"meas tran delay_first trig {source} val={vdd / 2} {edges[0]}=1 targ {out} val={vdd / 2} {first}=1",
+            f"meas tran delay_second trig {source} val={vdd / 2} {edges[1]}=1 targ {out} val={vdd / 2} {second}=1",
             f"meas tran slew_rise trig {out} val={vdd * SLEW_LOW} rise=1 targ {out} val={vdd * SLEW_HIGH} rise=1",
             f"meas tran slew_fall trig {out} val={vdd * SLEW_HIGH} fall=1 targ {out} val={vdd * SLEW_LOW} fall=1",
             f"meas tran current_static find i(vdd) at={start * 0.9:.6e}",
@@ -276,7 +287,12 @@ def parse_arc(log, job, arc, corner, slews, loads):
         leak = found["current_static"] * half
         first = -(found["charge_first"] - leak) * vdd
         second = -(found["charge_second"] - leak) * vdd
-        if arc.sense == "positive_unate":
+        if arc.kind == "rising_edge":
+            # Both output edges follow the rising input, so its half of the cycle carries the
+            # load's CV2 and is booked on the rising output, the other half on the falling one
+            rise, fall = found["delay_first"], found["delay_second"]
+            rise_energy, fall_energy = first - load_energy, second
+        elif arc.sense == "positive_unate":
             rise, fall = found["delay_first"], found["delay_second"]
             rise_energy, fall_energy = first - load_energy, second
         else:
@@ -298,7 +314,7 @@ def parse_arc(log, job, arc, corner, slews, loads):
                     raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: no result at point {i} {j}")
     made = {name: liberty.Table(list(slews), list(loads), rows) for name, rows in tables.items()}
     timing = liberty.TimingArc(arc.pin, arc.sense, arc.when, made["cell_rise"], made["rise_transition"],
-                               made["cell_fall"], made["fall_transition"])
+                               made["cell_fall"], made["fall_transition"], arc.kind)
     power = liberty.PowerArc(arc.pin, arc.when, made["rise_power"], made["fall_power"])
     return timing, power
 
@@ -368,7 +384,7 @@ def characterise(cells, chosen, netlists, areas, root="build/char", workers=None
     for corner in chosen:
         for name in cells:
             cell_spec = spec(name)
-            slews, loads = index_values(corner, cell_spec.kit_cell)
+            slews, loads = index_values(corner, cell_spec.kit_cell, cell_spec.load_points)
             grids[corner.name, name] = (slews, loads)
             planned += [(corner, name, key, job)
                         for key, job in jobs_for(cell_spec, corner, netlists[name], slews, loads, root)]

@@ -29,6 +29,7 @@ class TimingArc:
     rise_transition: Table
     cell_fall: Table
     fall_transition: Table
+    kind: str = "combinational"   # or "rising_edge", whose cell_rise and cell_fall both follow the rising edge
 
 
 @dataclass
@@ -50,7 +51,7 @@ class InputPin:
 @dataclass
 class OutputPin:
     name: str
-    function: str             # Liberty syntax, e.g. "(A&!ISO)"
+    function: str | None      # Liberty syntax, e.g. "(A&!ISO)"; None for a pulse output
     max_capacitance: float    # pF
     timing: list
     power: list
@@ -83,6 +84,7 @@ class Corner:
 
 # LIBRARY CONVENTIONS
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+KINDS = ("combinational", "rising_edge")
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 SUPPLIES = (
@@ -251,12 +253,15 @@ def check_cell(cell):
         here = f"{where} pin {pin.name}"
         if not NAME.fullmatch(pin.name):
             raise LibertyError(f"{where}: pin name {pin.name!r} is not a plain identifier")
-        check_expression(pin.function, inputs, f"{here} function")
+        if pin.function is not None:
+            check_expression(pin.function, inputs, f"{here} function")
         check_number(pin.max_capacitance, f"{here} max_capacitance")
         for arc in pin.timing:
             there = f"{here} timing from {arc.related_pin}"
             if arc.sense not in SENSES:
                 raise LibertyError(f"{there}: unknown timing sense {arc.sense!r}")
+            if arc.kind not in KINDS:
+                raise LibertyError(f"{there}: unknown timing type {arc.kind!r}")
             if arc.related_pin not in inputs:
                 raise LibertyError(f"{there}: {arc.related_pin} is no input of the cell")
             if arc.when is not None:
@@ -416,8 +421,9 @@ def cell_lines(cell):
         slews = [value for arc in pin.timing for table in (arc.rise_transition, arc.fall_transition)
                  for row in table.values for value in row]
         lines += [f'        pin ("{pin.name}") {{',
-                  '            direction : "output";',
-                  f'            function : "{pin.function}";',
+                  '            direction : "output";']
+        lines += [f'            function : "{pin.function}";'] if pin.function is not None else []
+        lines += [
                   f"            max_capacitance : {number(pin.max_capacitance)};",
                   f"            max_transition : {number(max(slews) if slews else INPUT_MAX_TRANSITION)};",
                   '            related_ground_pin : "VGND";',
@@ -433,9 +439,9 @@ def cell_lines(cell):
             lines.append("            }")
         for arc in pin.timing:
             lines += ["            timing () {",
-                      f'                related_pin : "{arc.related_pin}";',
-                      f'                timing_sense : "{arc.sense}";',
-                      '                timing_type : "combinational";']
+                      f'                related_pin : "{arc.related_pin}";']
+            lines += [f'                timing_sense : "{arc.sense}";'] if arc.kind == "combinational" else []
+            lines += [f'                timing_type : "{arc.kind}";']
             if arc.when is not None:
                 lines += [f'                when : "{arc.when}";',
                           f'                sdf_cond : "{sdf_condition(arc.when, f"{where} pin {pin.name}")}";']
@@ -655,13 +661,13 @@ def read_timing(group, where):
     related = required(group, "related_pin", where)
     where = f"{where} timing from {related}"
     kind = group.simple.get("timing_type", "combinational")
-    if kind != "combinational":
-        raise LibertyError(f"{where}: timing_type {kind} is not supported, only combinational arcs are read")
-    sense = required(group, "timing_sense", where)
+    if kind not in KINDS:
+        raise LibertyError(f"{where}: timing_type {kind} is not supported")
+    sense = required(group, "timing_sense", where) if kind == "combinational" else group.simple.get("timing_sense", "non_unate")
     if sense not in SENSES:
         raise LibertyError(f"{where}: unknown timing sense {sense!r}")
     return TimingArc(related, sense, group.simple.get("when"),
-                     *(optional_table(group, name, where) for name in TIMING_TABLES))
+                     *(optional_table(group, name, where) for name in TIMING_TABLES), kind)
 
 
 def read_power(group, where):
@@ -697,7 +703,7 @@ def read_cell_group(group):
             inputs.append(InputPin(pin.args[0], to_number(rise, here), to_number(fall, here), extras(pin, INPUT_KEYS)))
         elif direction == "output":
             outputs.append(OutputPin(
-                pin.args[0], required(pin, "function", here),
+                pin.args[0], pin.simple.get("function"),
                 to_number(required(pin, "max_capacitance", here), here),
                 [read_timing(arc, here) for arc in pin.all("timing")],
                 [read_power(arc, here) for arc in pin.all("internal_power")],

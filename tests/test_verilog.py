@@ -168,3 +168,50 @@ def test_tables_with_other_middles_fail(which):
     timing[which].cell_fall.index_2 = [*LOADS[:2], 0.01, *LOADS[3:]]
     with pytest.raises(verilog.VerilogError, match="middle points differ"):
         verilog.render("ge_isolo_1", isolo(timing), "probe.lib")
+
+
+# WINDOW PULSE
+
+def window_cell(kind="rising_edge"):
+    edge = TimingArc("CLK", "non_unate", None, table(0.1), table(0.2), table(0.4), table(0.3), kind)
+    return Cell("ge_wwgen_1", 12.512, [InputPin("CLK", 0.0037, 0.0037, {"clock": "true"})],
+                [OutputPin("WIN", None, 0.0095, [edge], [])], [Leakage("!CLK", 0.02), Leakage("CLK", 0.03)])
+
+
+def test_window_delays_are_the_table_middles():
+    text = verilog.render("ge_wwgen_1", window_cell(), "probe.lib")
+    middle = 2
+    assert f"window <= #({0.1 + 0.1 * middle + 0.01 * middle:.10g}) 1'b1;" in text
+    assert f"window <= #({0.4 + 0.1 * middle + 0.01 * middle:.10g}) 1'b0;" in text
+
+
+def test_window_needs_its_rising_edge_arc():
+    with pytest.raises(verilog.VerilogError, match="rising_edge"):
+        verilog.render("ge_wwgen_1", window_cell("combinational"), "probe.lib")
+    with pytest.raises(verilog.VerilogError, match="takes its delays"):
+        verilog.render("ge_wwgen_1")
+
+
+def test_window_pulse_in_simulation(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not on PATH")
+    model = tmp_path / "ge_wwgen_1.v"
+    model.write_text(verilog.render("ge_wwgen_1", window_cell(), "probe.lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg clk = 1'b0;
+    wire win;
+    ge_wwgen_1 dut (.WIN(win), .CLK(clk));
+    always @(win) $display("WIN %0d AT %0.3f", win, $realtime);
+    initial begin
+        #1 clk = 1'b1;
+        #4 clk = 1'b0;
+        #1 $finish;
+    end
+endmodule
+""")
+    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(bench), str(model)], check=True)
+    output = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+    events = [(int(value), float(time)) for value, time in re.findall(r"^WIN (\d) AT ([\d.]+)$", output, re.MULTILINE)]
+    assert events == [(0, 0.0), (1, pytest.approx(1.32)), (0, pytest.approx(1.62))]

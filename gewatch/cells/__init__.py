@@ -2,10 +2,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import isolation
+from . import isolation, window
 
 GENERATORS = {
     "ge_isolo_1": isolation.ge_isolo_1,
+    "ge_wwgen_1": window.ge_wwgen_1,
 }
 
 

@@ -44,10 +44,11 @@ installs what it needs and runs both of the above.
 |---|---|---|---|
 | ge_isolo_1 | X = A AND NOT ISO, clamped low while ISO is high | 6 | drawn |
 | ge_isohi_1 | X = A OR ISO, clamped high | | not drawn yet |
-| ge_wwgen_1, ge_wwgen_2 | window generators | | not drawn yet |
+| ge_wwgen_1 | window generator, a pulse on WIN after each rising CLK | 10 | drawn |
+| ge_wwgen_2 | window generator with a wider window | | not drawn yet |
 | ge_wdet_1, ge_wdff_1 | warning detector and warning flip-flop | | not drawn yet |
 | ge_dlysel_4 | four-tap delay select | | not drawn yet |
 | ge_lsup_1, ge_lsup_2, ge_lsiso_1 | level shifters, double height | | not drawn yet |
 
-What is not met yet is listed in `signoff/pending`. The design review table is in
-`doc/design_review.rst`.
+Notes on each drawn cell are in `doc/cells/`. What is not met yet is listed in `signoff/pending`.
+The design review table is in `doc/design_review.rst`.
