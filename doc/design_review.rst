@@ -134,8 +134,9 @@ Findings of the design review
        constraints 3 × 3 with 10 bisection steps. The sweeps bisect their borders, the low-VDDL
        rows run at the slow corner only, and the budget is kept in processes and runs.
      - The CI stage times reported in each closing note, with the run held to two cores. With
-       ge_isolo_1 characterised (8 ngspice processes of 112 runs for both corners) and the
-       isolation bench, a clean clone's .ci/run held to two cores took 263 s.
+       ge_isolo_1 and ge_wwgen_1 characterised (14 ngspice processes for both corners), the
+       isolation and window benches and two faults, a clean clone's .ci/run held to two cores
+       took 297 s.
    * - R10. Area bounds did not match the gate pitch or the kit
      - With gates at the 0.46 µm site pitch the eight transistors of ge_isolo_1 need 2.80 µm
        against the kit's 2.76 µm and miss the 7.51 µm² bound. The plan also gave ge_lsup_2
@@ -223,7 +224,7 @@ just before the clock edge and stops once its outputs are judged. The time is pr
 before the other cells follow.
 
 Covered by the CI stage times in each closing note. CI has no sweep yet, and a clean clone's run held to two
-cores took 263 s.
+cores took 297 s.
 
 Keeping the rows
 ----------------
