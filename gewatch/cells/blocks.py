@@ -5,6 +5,19 @@ from .. import primitives as p
 # loops round the inverter's own poly contact, which therefore has no li1 way out.
 
 
+def contact_loop(canvas, outer, strip_left, strip_right, strip_top, outer_top):
+    """An output that joins its n- and p-contacts at x = outer round the poly contact beside them.
+
+    The strip from strip_left to strip_right carries the loop past that contact and onto the
+    next gate's contact, which lies within it.
+    """
+    p.li_cover(canvas, outer - 85, 280, outer + 85, 870)
+    p.li_cover(canvas, outer - 85, 700, strip_right, 870)
+    p.li_cover(canvas, strip_left, 700, strip_right, strip_top)
+    p.li_cover(canvas, outer - 85, 1540, strip_right, 1710)
+    p.li_cover(canvas, outer - 85, 1540, outer + 85, outer_top)
+
+
 def nand_block(canvas, x0, nets):
     """OUT = NOT NAND(NOT IN, OTHER), with its first gate at x0; returns the pads."""
     pitch = p.contacted_pitch()
@@ -54,11 +67,7 @@ def nand_block(canvas, x0, nets):
     p.li_cover(canvas, s3b - 85, 2110, s3b + 85, 2720)
 
     # INVERTED INPUT
-    p.li_cover(canvas, s0 - 85, 280, s0 + 85, 870)
-    p.li_cover(canvas, s0 - 85, 700, gate_inverted + 85, 870)
-    p.li_cover(canvas, gate_inverted - 165, 700, gate_inverted + 85, 1910)
-    p.li_cover(canvas, s0 - 85, 1540, gate_inverted + 85, 1710)
-    p.li_cover(canvas, s0 - 85, 1540, s0 + 85, 2440)
+    contact_loop(canvas, s0, gate_inverted - 165, gate_inverted + 85, 1910, 2440)
 
     # NAND OUTPUT
     p.li_cover(canvas, s2 - 85, 2080, s2 + 85, 2440)

@@ -1,5 +1,5 @@
 from .. import primitives as p
-from .blocks import nand_block
+from .blocks import contact_loop, nand_block
 
 # WIN = CLK AND NOT (CLK through three inverters). The middle inverter is long
 # (L = 0.5 um), which sets the width and makes it grow with cold and low supply
@@ -46,11 +46,7 @@ def ge_wwgen_1():
     p.li_cover(canvas, supply - 165, 2125, supply + 165, 2720)
 
     # C1 LOOP ROUND THE CLOCK CONTACT
-    p.li_cover(canvas, outer - 85, 280, outer + 85, 870)
-    p.li_cover(canvas, outer - 85, 700, delay + 85, 870)
-    p.li_cover(canvas, supply + 45, 700, delay + 85, 1780)
-    p.li_cover(canvas, outer - 85, 1540, delay + 85, 1710)
-    p.li_cover(canvas, outer - 85, 1540, outer + 85, 2375)
+    contact_loop(canvas, outer, supply + 45, delay + 85, 1780, 2375)
 
     # C2
     p.li_cover(canvas, delayed - 85, 280, delayed + 85, 2375)
