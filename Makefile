@@ -1,18 +1,46 @@
-PYTHON ?= python3
-CELLS := $(shell $(PYTHON) -c "from gewatch.cells import GENERATORS; print(' '.join(sorted(GENERATORS)))")
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := build/lib/gewatch__tt_025C_1v80.lib
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LIB := $(CORNERS:%=build/lib/gewatch__%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard gewatch/*.py gewatch/cells/*.py)
 CHARACTERISER := gewatch/characterise.py gewatch/liberty.py gewatch/catalog.py
 
-.PHONY: all gds lef lib verilog views install-views test signoff clean
+.PHONY: all setup gds lef lib verilog views install-views test signoff clean
 
 all: views signoff
+
+# SET-UP
+# Every Python step runs in the project's own environment, made on first use. The system's
+# site packages stay visible because the kit's tools bring klayout there.
+
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# CELL LIST
+# The drawn cells are those with a generator. Make reads the list from a file that it makes
+# in the environment above, then starts again with it.
+
+ifneq ($(if $(MAKECMDGOALS),$(filter-out setup clean test,$(MAKECMDGOALS)),all),)
+include build/cells.mk
+endif
+
+build/cells.mk: gewatch/cells/__init__.py | $(SETUP)
+	mkdir -p build
+	$(PYTHON) -c "from gewatch.cells import GENERATORS; print('CELLS :=', *sorted(GENERATORS))" > $@
+
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/gewatch__%.lib)
+VERILOG = $(CELLS:%=build/verilog/%.v)
+
+# VIEWS
 
 gds: $(GDS)
 lef: $(LEF)
@@ -20,7 +48,7 @@ lib: $(LIB)
 verilog: $(VERILOG)
 views: gds lef lib verilog
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(SETUP)
 	$(PYTHON) -m gewatch.gds -o build/gds $*
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl gewatch/lef.py
@@ -42,7 +70,9 @@ install-views: lef lib verilog
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-test:
+# CHECKS
+
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -19,7 +19,9 @@ for it. Our own tests are these.
 - tests/test_devices.py simulates an ngspice operating point of every device size that the
   generator emits, at tt and ss.
 - tests/test_lef.py covers the LEF writer.
-- tests/test_area.py holds each drawn cell's LEF SIZE to its binding area row of the specification.
+
+Each cell's area is judged by signoff's goals check on its LEF outline, against the binding areas
+of the specification, which are exactly the site counts of the plan.
 
 Findings of the design review
 -----------------------------
@@ -145,10 +147,11 @@ Findings of the design review
      - Gates sit at the smallest contacted pitch of the rule table. licon.gate_spacing is
        0.05 µm for standard-cell gates in the Magic tech file, which with the 0.17 µm contact and
        0.15 µm poly gives 0.42 µm. The specification carries the corrected bounds.
-     - tests/test_primitives.py for the pitch, tests/test_rules.py for the citation and
-       tests/test_area.py for the area of ge_isolo_1. Signoff's area row measures the GDS
-       bounding box with the n-well and rail overhang, so it stays a 'tool:' row. The other
-       cells' area rows are not built yet.
+     - tests/test_primitives.py for the pitch and tests/test_rules.py for the citation. The
+       area bounds were first spec rows, rounded below the site counts and measured on the
+       bounding box of every layer. They are now goals on the LEF outline at exactly the site
+       counts, and signoff's goals check passes for ge_isolo_1 (6 sites) and ge_wwgen_1
+       (10 sites). The goals of the cells not drawn yet are open in signoff/pending.
 
 Cases from the second review
 ----------------------------

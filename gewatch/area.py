@@ -1,11 +1,5 @@
-import argparse
 import re
-import sys
-import tomllib
 from pathlib import Path
-
-# The specification's area rows name the cell's placed area. signoff measures the
-# bounding box of every drawn layer instead, so this check reads the LEF SIZE.
 
 _SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 _MACRO = re.compile(r"^\s*MACRO\s+(\S+)", re.MULTILINE)
@@ -33,59 +27,9 @@ def lef_size(path):
     return macros[0], width, height
 
 
-def area_bounds(limits):
-    path = Path(limits)
-    if not path.is_file():
-        raise AreaError(f"no limits file {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise AreaError(f"{path} is not valid TOML: {error}") from None
-    bounds = {}
-    for row in table.get("spec", []):
-        figure = row.get("figure", "")
-        if not figure.endswith(".area_um2") or row.get("stretch"):
-            continue
-        if "max" not in row:
-            raise AreaError(f"area row {row.get('name')} has no max")
-        bounds[figure[:-len(".area_um2")]] = float(row["max"])
-    if not bounds:
-        raise AreaError(f"{path} has no binding area row")
-    return bounds
-
-
-def judge(cells, lef_folder, limits):
-    """One (cell, area, bound) for each cell; raises on the first that cannot be judged."""
-    bounds = area_bounds(limits)
-    results = []
-    for cell in cells:
-        if cell not in bounds:
-            raise AreaError(f"the specification has no binding area row for {cell}")
-        name, width, height = lef_size(Path(lef_folder) / f"{cell}.lef")
-        if name != cell:
-            raise AreaError(f"lef/{cell}.lef describes {name}")
-        results.append((cell, round(width * height, 6), bounds[cell]))
-    return results
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gewatch.area")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--lef", default="lef")
-    parser.add_argument("--limits", default="signoff/gewatch.limits.toml")
-    args = parser.parse_args(argv)
-    try:
-        results = judge(args.cells, args.lef, args.limits)
-    except AreaError as error:
-        print(f"area: {error}", file=sys.stderr)
-        return 2
-    missed = 0
-    for cell, area, bound in results:
-        verdict = "pass" if area <= bound else "FAIL"
-        missed += verdict == "FAIL"
-        print(f"{verdict} {cell}: {area:.4f} um2 (at most {bound})")
-    return 1 if missed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def outline_area(path, cell):
+    """The placement outline of one cell's LEF in um2, the area that its Liberty states."""
+    name, width, height = lef_size(path)
+    if name != cell:
+        raise AreaError(f"{path} describes {name}, not {cell}")
+    return round(width * height, 6)

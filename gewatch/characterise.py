@@ -5,8 +5,9 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -17,6 +18,9 @@ from .catalog import spec
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 TABLE_POINTS = (0, 2, 3, 4, 6)
 SETTLE_PER_FARAD = 6e4
+# At ngspice's default gmin of 1e-12 S the shunts across off devices carry more than the
+# devices' own leakage at tt, so the leakage operating points run with a far smaller one.
+LEAKAGE_GMIN = 1e-15
 RUN_LIMIT_SECONDS = 1800
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -163,11 +167,13 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     return "\n".join(lines)
 
 
-def quiet_bench(cell_spec, corner, netlist, title, load=None):
+def quiet_bench(cell_spec, corner, netlist, title, load=None, gmin=None):
     """The cell with every input on its own DC source, up to the start of the control block."""
     order = ports(netlist, cell_spec.name)
     nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
     lines = [header(corner, netlist, f"{cell_spec.name} {title} at {corner.name}"), f"Vdd vdd 0 {corner.vdd}"]
+    if gmin is not None:
+        lines.append(f".options gmin={gmin:.1e}")
     lines += [f"V{pin.lower()} {pin.lower()} 0 0" for pin in cell_spec.inputs]
     lines.append(instance(cell_spec.name, order, nodes))
     if load is not None:
@@ -211,9 +217,9 @@ def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def leakage_deck(cell_spec, corner, netlist):
+def leakage_deck(cell_spec, corner, netlist, gmin=LEAKAGE_GMIN):
     vdd = corner.vdd
-    lines = quiet_bench(cell_spec, corner, netlist, "leakage")
+    lines = quiet_bench(cell_spec, corner, netlist, "leakage", gmin=gmin)
     for number, state in enumerate(states(cell_spec.inputs)):
         for pin, level in state.items():
             lines.append(f"alter v{pin.lower()} dc={vdd * level}")
@@ -244,6 +250,35 @@ def run(job):
         raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: ngspice exited {result.returncode}, "
                                 f"see {job.folder / 'ngspice.out'}")
     return log
+
+
+def run_all(jobs, workers=None, report=print):
+    """Logs of every job in order, one line reported as each process ends; fails after all have ended."""
+    workers = workers or os.cpu_count() or 1
+    logs, failures = [None] * len(jobs), []
+
+    def timed(job):
+        started = time.monotonic()
+        try:
+            return run(job), None, time.monotonic() - started
+        except CharacteriseError as error:
+            return None, error, time.monotonic() - started
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(timed, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            job = jobs[index]
+            log, error, seconds = future.result()
+            state = f"failed: {error}" if error else "done"
+            report(f"characterise: {done}/{len(jobs)} {job.cell} {job.corner} {job.name} {seconds:.1f} s {state}",
+                   flush=True)
+            if error:
+                failures.append(error)
+            logs[index] = log
+    if failures:
+        raise CharacteriseError(f"{len(failures)} of {len(jobs)} ngspice processes failed, the first: {failures[0]}")
+    return logs
 
 
 def blocks(log, marker, job):
@@ -388,9 +423,7 @@ def characterise(cells, chosen, netlists, areas, root="build/char", workers=None
             grids[corner.name, name] = (slews, loads)
             planned += [(corner, name, key, job)
                         for key, job in jobs_for(cell_spec, corner, netlists[name], slews, loads, root)]
-    workers = workers or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(lambda item: run(item[3]), planned))
+    logs = run_all([job for *_, job in planned], workers)
     made = {}
     for corner in chosen:
         made[corner.name] = []
@@ -410,11 +443,12 @@ def main(argv=None):
     parser.add_argument("--output", default="build/lib")
     parser.add_argument("--corner", action="append", help="only these corners")
     args = parser.parse_args(argv)
-    from .area import lef_size
-    areas = {}
-    for name in args.cells:
-        _, width, height = lef_size(Path(args.lef) / f"{name}.lef")
-        areas[name] = round(width * height, 6)
+    from .area import AreaError, outline_area
+    try:
+        areas = {name: outline_area(Path(args.lef) / f"{name}.lef", name) for name in args.cells}
+    except AreaError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
     netlists = {name: Path(args.netlists) / f"{name}.spice" for name in args.cells}
     for name, path in netlists.items():
         if not path.is_file():

@@ -1,3 +1,4 @@
+import os
 import re
 import statistics
 import subprocess
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gewatch import characterise as c
-from gewatch import gds, kit, liberty
+from gewatch import area, gds, kit, liberty
 from gewatch.catalog import spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -180,6 +181,122 @@ def test_negative_slew_fails():
     log = arc_log([(0, 0), (0, 1), (1, 0), (1, 1)]).replace("slew_fall = 6.000000e-11", "slew_fall = -6.000000e-11", 1)
     with pytest.raises(c.CharacteriseError, match="fall_transition"):
         c.parse_arc(log, job(), arc, TYPICAL, slews, loads)
+
+
+# PROGRESS
+
+@pytest.fixture
+def planted_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\nexec python3 "{ROOT / "tests" / "cases" / "characterise" / "planted_ngspice.py"}" "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def planted_jobs(root, titles):
+    return [c.Job("ge_probe_1", "tt_025C_1v80", name, root / name, f"* {title}\n.end\n")
+            for name, title in titles]
+
+
+def test_each_process_reports_as_it_ends(planted_ngspice):
+    lines = []
+    jobs = planted_jobs(planted_ngspice, [("A_X", "first arc"), ("ISO_X", "second arc")])
+    logs = c.run_all(jobs, workers=1, report=lambda line, flush: lines.append(line))
+    assert [log.split()[-1] for log in logs] == ["DONE", "DONE"]
+    assert len(lines) == 2
+    for count, line in enumerate(lines, 1):
+        assert re.fullmatch(rf"characterise: {count}/2 ge_probe_1 tt_025C_1v80 (A_X|ISO_X) \d+\.\d s done", line)
+    assert {line.split()[4] for line in lines} == {"A_X", "ISO_X"}
+
+
+def test_failed_process_reports_and_fails_the_run(planted_ngspice):
+    lines = []
+    jobs = planted_jobs(planted_ngspice, [("A_X", "arc that fails"), ("ISO_X", "second arc")])
+    with pytest.raises(c.CharacteriseError, match="1 of 2 ngspice processes failed"):
+        c.run_all(jobs, workers=1, report=lambda line, flush: lines.append(line))
+    assert len(lines) == 2
+    [failed] = [line for line in lines if " A_X " in line]
+    assert re.search(r"\d+\.\d s failed: .*ngspice exited 1", failed)
+    [passed] = [line for line in lines if " ISO_X " in line]
+    assert passed.endswith(" done")
+
+
+def test_both_processes_failing_are_both_reported(planted_ngspice):
+    lines = []
+    jobs = planted_jobs(planted_ngspice, [("A_X", "arc that fails"), ("ISO_X", "arc that fails")])
+    with pytest.raises(c.CharacteriseError, match="2 of 2 ngspice processes failed"):
+        c.run_all(jobs, workers=2, report=lambda line, flush: lines.append(line))
+    assert sorted(line.split()[1] for line in lines) == ["1/2", "2/2"]
+    assert all("failed" in line for line in lines)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(c.CharacteriseError, match="ngspice is not on PATH"):
+        c.run_all(planted_jobs(tmp_path, [("A_X", "first arc")]), report=lambda line, flush: None)
+
+
+# LEAKAGE WITHOUT GMIN
+
+def leakage_of(netlist, gmin, folder, state):
+    cell_spec = spec("ge_isolo_1")
+    job = c.Job(cell_spec.name, TYPICAL.name, "leakage", folder, c.leakage_deck(cell_spec, TYPICAL, netlist, gmin=gmin))
+    found = c.parse_leakage(c.run(job), job, cell_spec, TYPICAL)
+    return {entry.when: entry.value for entry in found}[state]
+
+
+def test_leakage_does_not_follow_gmin(tmp_path):
+    gds.write("ge_isolo_1", ROOT / "build" / "gds")
+    subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_isolo_1"], cwd=ROOT, check=True,
+                   capture_output=True)
+    netlist = ROOT / "build" / "extracted" / "ge_isolo_1.spice"
+    state = "A&!ISO"
+    chosen = leakage_of(netlist, c.LEAKAGE_GMIN, tmp_path / "chosen", state)
+    smaller = leakage_of(netlist, c.LEAKAGE_GMIN / 10, tmp_path / "smaller", state)
+    default = leakage_of(netlist, None, tmp_path / "default", state)
+    print(f"ge_isolo_1 {state} at tt: {chosen * 1e3:.3f} pW at gmin {c.LEAKAGE_GMIN:g}, "
+          f"{smaller * 1e3:.3f} pW at {c.LEAKAGE_GMIN / 10:g}, {default * 1e3:.3f} pW at the default")
+    assert abs(chosen - smaller) <= 0.1 * smaller
+    assert default >= 1.5 * chosen
+
+
+def test_leakage_deck_sets_gmin_once():
+    netlist = ROOT / "tests" / "cases" / "characterise" / "probe.spice"
+    deck = c.leakage_deck(spec("ge_isolo_1"), TYPICAL, netlist)
+    assert re.findall(r"^\.options gmin=(\S+)$", deck, re.MULTILINE) == ["1.0e-15"]
+    assert "gmin" not in c.capacitance_deck(spec("ge_isolo_1"), TYPICAL, netlist, 0.1, 0.001)
+
+
+# LEF OUTLINE
+
+def write_lef(folder, cell, size="2.76 BY 2.72"):
+    path = folder / f"{cell}.lef"
+    path.write_text(f"MACRO {cell}\n  SIZE {size} ;\nEND {cell}\n")
+    return path
+
+
+def test_outline_area_from_lef(tmp_path):
+    assert area.outline_area(write_lef(tmp_path, "ge_probe_1"), "ge_probe_1") == pytest.approx(7.5072)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(area.AreaError, match="no LEF"):
+        area.outline_area(tmp_path / "ge_probe_1.lef", "ge_probe_1")
+    assert c.main(["ge_isolo_1", "--lef", str(tmp_path), "--netlists", str(tmp_path)]) == 2
+
+
+def test_garbled_size_fails(tmp_path):
+    with pytest.raises(area.AreaError, match="unreadable"):
+        area.outline_area(write_lef(tmp_path, "ge_probe_1", "wide BY 2.72"), "ge_probe_1")
+
+
+def test_lef_of_another_cell_fails(tmp_path):
+    path = write_lef(tmp_path, "ge_other_1")
+    with pytest.raises(area.AreaError, match="describes ge_other_1"):
+        area.outline_area(path, "ge_probe_1")
 
 
 # CORNERS

@@ -15,19 +15,17 @@ abut the kit's cells.
 
 ## Set-up
 
-We need Python 3.10 or newer with the packages of `pyproject.toml`, the sky130A kit under
-`$PDK_ROOT`, ngspice, OpenROAD and the `signoff` command. `signoff` is the project's sign-off tool,
-and only a run whose last line is SIGNOFF PASS is signed off.
+Two commands do everything, and each sets itself up on first use.
 
 ```
 make        # rebuild GDS, LEF, Liberty and Verilog, then run signoff
 make test   # the tests
 ```
 
-`make lib` characterises every drawn cell at both corners of the specification with our own
-ngspice runs on the netlist that `signoff extract` writes, and `make install-views` copies rebuilt
-LEF, Liberty and Verilog over the committed ones after a deliberate change. CI runs `.ci/run`, which
-installs what it needs and runs both of the above.
+They need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, OpenROAD, Yosys, iverilog and
+`signoff` on the machine, and a Python 3.10 or newer to make the project's environment in `.venv`
+from `pyproject.toml`. `signoff` is the project's sign-off tool, and only a run whose last line is
+SIGNOFF PASS is signed off. While `signoff/pending` holds rows, `make` ends with SIGNOFF OPEN.
 
 ## Views
 
