@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from gewatch import liberty
-from gewatch.liberty import Cell, Corner, InputPin, Leakage, LibertyError, OutputPin, PowerArc, Table, TimingArc
+from gewatch.liberty import (Cell, Constraint, Corner, Curve, InputPin, Leakage, LibertyError, OutputPin, PowerArc,
+                             StateTable, Table, TimingArc)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -53,6 +54,37 @@ def inverter_cell():
         [InputPin("A", 0.00239, 0.002214)],
         [OutputPin("Y", "(!A)", 0.181284, [timing("A", "negative_unate", None)], [power("A", None)])],
         [Leakage("A", 0.0104575), Leakage("!A", 0.0001958)])
+
+
+GRID = [0.01, 0.0531329, 0.2823108]
+
+
+def constraint(base):
+    return Table(list(GRID), list(GRID), [[round(base + 0.2 * a + 0.1 * b, 6) for b in GRID] for a in GRID])
+
+
+def detector_cell():
+    """A warning detector: WARN set by either edge of DD while CLK and WIN are high, cleared while CLK is low."""
+    edge = {"cell_rise": table(0.10, 0.30, 5.0), "rise_transition": table(0.04, 0.05, 8.0)}
+    return Cell(
+        "ge_probe_wdet_1", 15.0144,
+        [InputPin("CLK", 0.00043, 0.00043, {"clock": "true"},
+                  [Constraint("CLK", "min_pulse_width", Curve(list(GRID), [0.64, 0.65, 0.70]), None)]),
+         InputPin("DD", 0.0043, 0.0038, {},
+                  [Constraint("WIN", "setup_falling", constraint(0.08), constraint(0.15)),
+                   Constraint("WIN", "hold_falling", constraint(-0.05), constraint(-0.12))], 0.2823108),
+         InputPin("WIN", 0.00053, 0.00055, {"clock": "true"})],
+        [OutputPin("WARN", None, 0.00952062,
+                   [TimingArc("DD", "non_unate", None, edge["cell_rise"], edge["rise_transition"], None, None,
+                              "rising_edge"),
+                    TimingArc("DD", "non_unate", None, table(0.15, 0.3, 5.0), table(0.04, 0.05, 8.0), None, None,
+                              "falling_edge"),
+                    TimingArc("CLK", "positive_unate", None, None, None, table(0.07, 0.25, 4.0),
+                              table(0.03, 0.04, 6.0), "clear")],
+                   [], state_function="IQ")],
+        [Leakage("!CLK&!DD&!WIN&!WARN", 0.0084), Leakage("CLK&DD&WIN&!WARN", 0.0192)],
+        statetable=StateTable(("CLK", "WIN", "DD"), "IQ", (
+            "L - - : - : L", "H L - : - : N", "H H R : - : H", "H H F : - : H", "H H L : - : N", "H H H : - : N")))
 
 
 def probe_cells():
@@ -316,3 +348,157 @@ def test_kit_liberty_of_unknown_kit_fails():
     assert liberty.kit_liberty("tt_025C_1v80").name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
     with pytest.raises(LibertyError, match="no kit Liberty for corner nokit_025C_1v80"):
         liberty.kit_liberty("nokit_025C_1v80")
+
+
+# STATETABLE CELLS
+def test_detector_round_trip(tmp_path):
+    cell = detector_cell()
+    text = liberty.format_library(TYPICAL, [cell])
+    assert liberty.read_library(text)[1] == [cell]
+    assert liberty.read_cell(write_probe(tmp_path, [cell]), "ge_probe_wdet_1") == cell
+    assert 'statetable ("CLK WIN DD", "IQ") {' in text
+    assert 'table : "L - - : - : L, H L - : - : N, H H R : - : H, H H F : - : H, H H L : - : N, H H H : - : N";' in text
+    assert 'lu_table_template ("constraint_template_3x3")' in text and 'lu_table_template ("constraint_template_3")' in text
+
+
+def test_detector_writes_each_arc_in_its_form():
+    text = liberty.format_library(TYPICAL, [detector_cell()])
+    warn = text[text.index('pin ("WARN")'):text.index('pin ("IQ")')]
+    assert 'state_function : "IQ";' in warn and "function :" not in warn.replace("state_function", "")
+    clear = warn[warn.index('related_pin : "CLK"'):]
+    assert clear.index('timing_sense : "positive_unate";') < clear.index('timing_type : "clear";')
+    assert "cell_rise" not in clear and "cell_fall" in clear
+    edges = warn[:warn.index('related_pin : "CLK"')]
+    assert "timing_sense" not in edges and "cell_fall" not in edges
+    assert re.search(r'pin \("IQ"\) \{\s*direction : "internal";\s*internal_node : "IQ";', text)
+    data = text[text.index('pin ("DD")'):text.index('pin ("WIN")')]
+    assert "max_transition : 0.2823108000;" in data
+
+
+def test_opensta_and_yosys_read_detector_without_warning(tmp_path):
+    path = write_probe(tmp_path, probe_cells() + [detector_cell()])
+    code, complaints, output = opensta(path)
+    assert code == 0 and complaints == [], output
+    assert "CELLS 3" in output
+    code, complaints, output = yosys(path)
+    assert code == 0 and complaints == [], output
+    assert "Imported 3 cell types" in output
+
+
+@pytest.mark.parametrize("rows, match", [
+    (("L - : - : L",), "is not 3 inputs, a state and a next state"),
+    (("L - - : - : L : H",), "is not 3 inputs, a state and a next state"),
+    (("L - Q : - : L",), "holds a value that a statetable does not take"),
+    (("L - - : R : L",), "holds a value that a statetable does not take"),
+    ((), "has no row"),
+])
+def test_garbled_statetable_is_refused(rows, match):
+    cell = detector_cell()
+    cell.statetable.rows = rows
+    refused(cell, match)
+
+
+def test_statetable_of_unknown_pin_is_refused():
+    cell = detector_cell()
+    cell.statetable.inputs = ("CLK", "WIN", "D")
+    refused(cell, "are not all inputs of the cell")
+    cell = detector_cell()
+    cell.statetable.node = "WARN"
+    refused(cell, "node 'WARN' is no free plain identifier")
+
+
+def test_state_function_without_its_statetable_is_refused():
+    cell = detector_cell()
+    cell.statetable = None
+    for state in cell.leakage:
+        state.when = state.when.replace("&!WARN", "")
+    refused(cell, "state_function 'IQ' is no statetable node")
+    cell = detector_cell()
+    cell.outputs[0].state_function = "IQN"
+    refused(cell, "state_function 'IQN' is no statetable node")
+
+
+def test_constraint_of_the_wrong_shape_is_refused():
+    cell = detector_cell()
+    cell.inputs[1].constraints[0].rise_constraint = Curve(list(GRID), [0.1, 0.2, 0.3])
+    refused(cell, "has one axis, two are needed")
+    cell = detector_cell()
+    cell.inputs[0].constraints[0].rise_constraint = constraint(0.6)
+    refused(cell, "a pulse width has one axis")
+    cell = detector_cell()
+    cell.inputs[0].constraints[0].rise_constraint = Curve(list(GRID), [0.64, 0.65])
+    refused(cell, "2 values for 3 points of index_1")
+
+
+def test_constraint_against_the_wrong_pin_is_refused():
+    cell = detector_cell()
+    cell.inputs[0].constraints[0].related_pin = "WIN"
+    refused(cell, "a pulse width is related to its own pin")
+    cell = detector_cell()
+    cell.inputs[1].constraints[1].kind = "hold_sideways"
+    refused(cell, "unknown constraint type 'hold_sideways'")
+    cell = detector_cell()
+    cell.inputs[1].constraints[0].related_pin = "SET"
+    refused(cell, "SET is no input of the cell")
+
+
+def test_edge_arc_needs_its_transition():
+    cell = detector_cell()
+    cell.outputs[0].timing[0].rise_transition = None
+    refused(cell, "cell_rise and rise_transition come together")
+    cell = detector_cell()
+    cell.outputs[0].timing[2].cell_fall = cell.outputs[0].timing[2].fall_transition = None
+    refused(cell, "timing from CLK has no delay table")
+
+
+def test_combinational_arc_needs_both_edges():
+    cell = inverter_cell()
+    cell.outputs[0].timing[0].cell_fall = cell.outputs[0].timing[0].fall_transition = None
+    refused(cell, "a combinational arc needs both output edges")
+
+
+def test_leakage_may_name_the_stored_output_only_with_a_statetable():
+    refused_cell = inverter_cell()
+    refused_cell.leakage[0].when = "A&Y"
+    refused(refused_cell, "names Y, which is no input of the cell")
+    cell = detector_cell()
+    cell.leakage[0].when = "CLK&WARN&Q"
+    refused(cell, "names Q, which is no pin of the cell")
+
+
+def test_internal_pin_without_statetable_fails():
+    text = liberty.format_library(TYPICAL, [detector_cell()])
+    start = text.index("        statetable (")
+    with pytest.raises(LibertyError, match="an internal pin is read only as the node of the cell's statetable"):
+        liberty.read_library(text[:start] + text[text.index("}", start) + 2:])
+
+
+def test_one_axis_table_with_a_value_short_fails():
+    text = liberty.format_library(TYPICAL, [detector_cell()])
+    text = text.replace('values("0.6400000000, 0.6500000000, 0.7000000000");', 'values("0.6400000000, 0.6500000000");')
+    with pytest.raises(LibertyError, match="2 values for 3 points of index_1"):
+        liberty.read_library(text)
+
+
+def test_kit_statetable_cell_is_read():
+    cell = liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__dlclkp_1")
+    assert cell.statetable == StateTable(("CLK", "GATE"), "M0", ("L L : - : L", "L H : - : H", "H - : - : N"))
+    assert [(item.kind, item.related_pin) for pin in cell.inputs for item in pin.constraints] == [
+        ("min_pulse_width", "CLK"), ("setup_rising", "CLK"), ("hold_rising", "CLK")]
+
+
+# PULSE WIDTH OF A KIT REGISTER
+@pytest.mark.parametrize("corner, first", [("tt_025C_1v80", 0.1544055), ("ss_100C_1v60", 0.3258046)])
+def test_kit_register_pulse_width(corner, first):
+    curve = liberty.pulse_width(liberty.kit_liberty(corner), "sky130_fd_sc_hd__dfrtp_1", "CLK")
+    assert curve.index_1[0] == 0.01 and curve.values[0] == pytest.approx(first)
+
+
+def test_pulse_width_of_a_pin_without_one_fails():
+    path = liberty.kit_liberty("tt_025C_1v80")
+    with pytest.raises(LibertyError, match="has 0 min_pulse_width groups, not one"):
+        liberty.pulse_width(path, "sky130_fd_sc_hd__dfrtp_1", "D")
+    with pytest.raises(LibertyError, match="has no pin CK"):
+        liberty.pulse_width(path, "sky130_fd_sc_hd__dfrtp_1", "CK")
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__dfrtp_9"):
+        liberty.pulse_width(path, "sky130_fd_sc_hd__dfrtp_9", "CLK")
