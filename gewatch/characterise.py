@@ -22,6 +22,21 @@ SETTLE_PER_FARAD = 6e4
 # devices' own leakage at tt, so the leakage operating points run with a far smaller one.
 LEAKAGE_GMIN = 1e-15
 RUN_LIMIT_SECONDS = 1800
+
+# Sequential cells. A constrained or pulsed output counts as set at 90 % of the rail, as unmoved
+# below 10 %, and as on time when it crosses 50 % and 90 % no more than 10 % later than at a
+# point well inside the window.
+CONSTRAINT_POINTS = (0, 2, 4)
+BISECTION_STEPS = 10
+LOW_SHARE, HALF_SHARE, HIGH_SHARE = 0.1, 0.5, 0.9
+LATE = 1.1
+LEAD_START = 5e-11
+LEAD_RAMP = 1e-11
+LEAD_GAP = 1e-10
+LEAD_SETTLE = 4e-10
+MARGIN = 1e-11
+WINDOW_SPAN = 3e-9
+MARKERS = ("POINT", "WINDOW", "NOMINAL", "END", "STEP", "PIN")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -60,7 +75,7 @@ def ports(netlist, cell):
     return match.group(1).split()
 
 
-def index_values(corner, kit_cell, load_points=TABLE_POINTS):
+def index_values(corner, kit_cell, load_points=TABLE_POINTS, slew_points=TABLE_POINTS):
     """The kit's own index values for this corner, thinned to a 5 x 5 grid.
 
     A load point between two kit points, such as 3.5, takes their geometric mean.
@@ -72,7 +87,7 @@ def index_values(corner, kit_cell, load_points=TABLE_POINTS):
     for point in load_points:
         low, high = math.floor(point), math.ceil(point)
         loads.append(round(math.sqrt(table.index_2[low] * table.index_2[high]), 9))
-    return [table.index_1[i] for i in TABLE_POINTS], loads
+    return [table.index_1[i] for i in slew_points], loads
 
 
 # DECKS
@@ -167,6 +182,11 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     return "\n".join(lines)
 
 
+def source(pin):
+    """The name of the source that drives an input, apart from the supply's Vdd."""
+    return f"vinput_{pin.lower()}"
+
+
 def quiet_bench(cell_spec, corner, netlist, title, load=None, gmin=None):
     """The cell with every input on its own DC source, up to the start of the control block."""
     order = ports(netlist, cell_spec.name)
@@ -174,7 +194,7 @@ def quiet_bench(cell_spec, corner, netlist, title, load=None, gmin=None):
     lines = [header(corner, netlist, f"{cell_spec.name} {title} at {corner.name}"), f"Vdd vdd 0 {corner.vdd}"]
     if gmin is not None:
         lines.append(f".options gmin={gmin:.1e}")
-    lines += [f"V{pin.lower()} {pin.lower()} 0 0" for pin in cell_spec.inputs]
+    lines += [f"{source(pin)} {pin.lower()} 0 0" for pin in cell_spec.inputs]
     lines.append(instance(cell_spec.name, order, nodes))
     if load is not None:
         lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
@@ -188,19 +208,20 @@ def capacitance_deck(cell_spec, corner, netlist, slew, load):
     start = 1e-10
     stop = start + 2 * half
     lines = quiet_bench(cell_spec, corner, netlist, "pin capacitance", load)
-    arcs = {arc.pin: arc for arc in cell_spec.arcs}
+    sides = {arc.pin: arc.side for arc in cell_spec.arcs}
+    sides.update(cell_spec.capacitance_sides)
     for pin in cell_spec.inputs:
-        if pin not in arcs:
+        if pin not in sides:
             raise CharacteriseError(f"{cell_spec.name}: input {pin} has no arc to sensitise it")
         for other in cell_spec.inputs:
-            level = 0.0 if other == pin else vdd * arcs[pin].side[other]
-            lines.append(f"alter v{other.lower()} dc={level}")
+            level = 0.0 if other == pin else vdd * sides[pin][other]
+            lines.append(f"alter {source(other)} dc={level}")
         lines += [
-            f"alter @v{pin.lower()}[pwl] = [ 0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} "
+            f"alter @{source(pin)}[pwl] = [ 0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} "
             f"{start + half:.6e} {vdd} {start + half + ramp:.6e} 0 ]",
             f"tran {min(ramp / 50, 2e-12):.3e} {stop:.6e} 0 {min(ramp / 50, 2e-12):.3e}",
-            f"meas tran charge_rise integ i(v{pin.lower()}) from={start:.6e} to={start + half:.6e}",
-            f"meas tran charge_fall integ i(v{pin.lower()}) from={start + half:.6e} to={stop:.6e}",
+            f"meas tran charge_rise integ i({source(pin)}) from={start:.6e} to={start + half:.6e}",
+            f"meas tran charge_fall integ i({source(pin)}) from={start + half:.6e} to={stop:.6e}",
             f"echo PIN {pin}",
             "print charge_rise charge_fall",
             "destroy all",
@@ -220,17 +241,373 @@ def when(state):
 def leakage_deck(cell_spec, corner, netlist, gmin=LEAKAGE_GMIN):
     vdd = corner.vdd
     lines = quiet_bench(cell_spec, corner, netlist, "leakage", gmin=gmin)
+
+    # With its clock high a dynamic node holds either state, and the set one only by charge on a
+    # node that the operating point leaves floating halfway, where the output stage then draws
+    # microamperes. The operating point therefore starts from every output low, the kept state.
+    if cell_spec.statetable:
+        at = lines.index(".control")
+        lines.insert(at, ".nodeset " + " ".join(f"v({output.lower()})=0" for output in cell_spec.outputs))
     for number, state in enumerate(states(cell_spec.inputs)):
         for pin, level in state.items():
-            lines.append(f"alter v{pin.lower()} dc={vdd * level}")
-        lines += ["op", f"let current_supply = i(vdd)", f"echo STATE {number}", "print current_supply", "destroy all"]
+            lines.append(f"alter {source(pin)} dc={vdd * level}")
+        kept = [f"let kept_{output.lower()} = v({output.lower()})" for output in cell_spec.outputs] \
+            if cell_spec.statetable else []
+        shown = " ".join(f"kept_{output.lower()}" for output in cell_spec.outputs) if kept else ""
+        lines += ["op", f"let current_supply = i(vdd)", *kept, f"echo STATE {number}",
+                  f"print current_supply {shown}".rstrip(), "destroy all"]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# SEQUENTIAL DECKS
+# Each transient starts with every input low or at its lead's level, sets the state with a few
+# sharp edges and then makes the judged edge. It prints its measures first and its marker line
+# after them, so that a measure that failed is never read from the next transient. Times are in
+# seconds, slews in ns, loads in pF.
+
+def pwl_text(points, vdd):
+    """PWL pairs from (time, level) points. A time may be a parameter expression in braces."""
+    return " ".join(f"{time if isinstance(time, str) else format(time, '.6e')} {level * vdd:.6g}"
+                    for time, level in points)
+
+
+def lead_points(cell_spec, lead, load):
+    """Each input's (time, level) points for a lead, and the time at which the judged edge may begin."""
+    points = {pin: [(0.0, lead.start.get(pin, 0))] for pin in cell_spec.inputs}
+    time = LEAD_START
+    for pin, level in lead.steps:
+        if pin not in points:
+            raise CharacteriseError(f"{cell_spec.name}: a lead steps {pin}, which is no input")
+        points[pin] += [(time, points[pin][-1][1]), (time + LEAD_RAMP, level)]
+        time += LEAD_SETTLE + SETTLE_PER_FARAD * load if pin in lead.sets else LEAD_GAP
+    return points, time
+
+
+def step_size(*ramps):
+    """The largest time step, from the judged edges' ramps. Lead edges are breakpoints and need no more."""
+    return min(min(ramps) / 10, 2e-12)
+
+
+def judged_edge(arc):
+    """The level that the arc's pin moves to."""
+    if arc.kind == "rising_edge":
+        return 1
+    if arc.kind == "falling_edge":
+        return 0
+    if arc.kind == "clear":
+        return 0 if arc.sense == "positive_unate" else 1
+    raise CharacteriseError(f"{arc.pin} to {arc.output}: {arc.kind} is no sequential arc")
+
+
+def sequential_transient(cell_spec, arc, lead, slew, load):
+    """Each input's points, the judged edge's start and the transient's end, for one point of a sequential arc."""
+    points, judged = lead_points(cell_spec, lead, load * 1e-12)
+    level = judged_edge(arc)
+    if points[arc.pin][-1][1] == level:
+        raise CharacteriseError(f"{cell_spec.name}: {arc.pin} is already at {level} when its {arc.kind} edge is due")
+    points[arc.pin] += [(judged, 1 - level), (judged + ramp_time(slew) * 1e-9, level)]
+    return points, judged, judged + window(slew, load * 1e-12)
+
+
+def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
+    """Delay and slew of one output edge after each lead, at every point, for the slowest lead to be kept."""
+    if arc.gives not in ("rise", "fall") or not arc.leads:
+        raise CharacteriseError(f"{cell_spec.name} {arc.pin} to {arc.output}: a sequential arc gives one edge after its leads")
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    vdd = corner.vdd
+    edge_in = "rise" if judged_edge(arc) else "fall"
+    low, high = (SLEW_LOW, SLEW_HIGH) if arc.gives == "rise" else (SLEW_HIGH, SLEW_LOW)
+    pin, out = f"v({arc.pin.lower()})", f"v({arc.output.lower()})"
+    first, _, _ = sequential_transient(cell_spec, arc, arc.leads[0], slews[0], loads[0])
+    lines = [header(corner, netlist, f"{cell_spec.name} {arc.pin} to {arc.output} ({arc.kind}) at {corner.name}"),
+             f"Vdd vdd 0 {vdd}"]
+    lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(first[name], vdd)})" for name in cell_spec.inputs]
+    lines.append(instance(cell_spec.name, order, nodes))
+    lines += [f"Cload{output.lower()} {output.lower()} 0 {loads[0] * 1e-12:.6e}" for output in cell_spec.outputs]
+    lines += [".control", "set num_threads=1"]
+    for (i, slew), (j, load), (k, lead) in product(enumerate(slews), enumerate(loads), enumerate(arc.leads)):
+        points, judged, stop = sequential_transient(cell_spec, arc, lead, slew, load)
+        step = step_size(ramp_time(slew) * 1e-9)
+        lines += [f"alter @{source(name)}[pwl] = [ {pwl_text(points[name], vdd)} ]" for name in cell_spec.inputs]
+        lines += [f"alter cload{output.lower()} = {load * 1e-12:.6e}" for output in cell_spec.outputs]
+        lines += [
+            f"tran {step:.3e} {stop + 2e-12:.6e} 0 {step:.3e}",
+            f"meas tran delay trig {pin} val={vdd / 2} td={judged:.6e} {edge_in}=1 "
+            f"targ {out} val={vdd / 2} td={judged:.6e} {arc.gives}=1",
+            f"meas tran slew trig {out} val={vdd * low} td={judged:.6e} {arc.gives}=1 "
+            f"targ {out} val={vdd * high} td={judged:.6e} {arc.gives}=1",
+            f"meas tran before find {out} at={judged:.6e}",
+            f"meas tran after find {out} at={stop:.6e}",
+            "print delay slew before after",
+            f"echo POINT {i} {j} {k}",
+            "destroy all",
+        ]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Each search first runs a nominal transient, which is also the end of its bracket that is right
+# by construction, then the other end, then the bisection steps. ngspice takes the branches; the
+# parser replays them from the printed measures and fails on any step that it would have taken
+# otherwise.
+
+def check_sources(cell_spec, check, target, load):
+    """Each input's PWL text for a setup or hold, with the judged edges as parameters."""
+    points, _ = lead_points(cell_spec, check.lead, load * 1e-12)
+    if not check.kind.endswith("_falling"):
+        raise CharacteriseError(f"{cell_spec.name} {check.pin}: only checks against a falling {check.related} are made")
+    if points[check.related][-1][1] != 1:
+        raise CharacteriseError(f"{cell_spec.name}: {check.related} is not high when its falling edge is due")
+    points[check.related] += [("{related-related_ramp/2}", 1), ("{related+related_ramp/2}", 0)]
+    points[check.pin] = [(0.0, 1 - target), ("{pin-pin_ramp/2}", 1 - target), ("{pin+pin_ramp/2}", target)]
+    return points
+
+
+def run_lines(name, output, vdd, judged_start):
+    """One transient with the pin's edge at position x against the related edge, and its three measures."""
+    out = f"v({output.lower()})"
+    return [
+        "let edge = base + x",
+        "let early = edge + late50",
+        "let final = edge + late90",
+        "let stop = final + 2e-12",
+        "alterparam related = $&base",
+        "alterparam pin = $&edge",
+        "reset",
+        "tran $&step $&stop 0 $&step",
+        f"meas tran reached max {out} from={judged_start:.6e} to=$&early",
+        f"meas tran settled find {out} at=$&final",
+        f"meas tran peak max {out} from={judged_start:.6e} to=$&final",
+        "print x reached settled peak",
+        f"echo {name}",
+    ]
+
+
+def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
+    """A setup or hold table of one edge of the pin, by bisection at each point of the 3 x 3 grid."""
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    vdd = corner.vdd
+    target = 1 if edge == "rise" else 0
+    judged_start = lead_points(cell_spec, check.lead, load * 1e-12)[1]
+    points = check_sources(cell_spec, check, target, load)
+    setup = check.kind.startswith("setup")
+    works = f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}" if setup else f"peak < {vdd * LOW_SHARE}"
+    out, pin = f"v({check.output.lower()})", f"v({check.pin.lower()})"
+    lines = [header(corner, netlist, f"{cell_spec.name} {check.kind} of {check.pin} {edge} at {corner.name}"),
+             f"Vdd vdd 0 {vdd}",
+             ".param related=1 related_ramp=1e-11 pin=1e-10 pin_ramp=1e-11"]
+    lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(points[name], vdd)})" for name in cell_spec.inputs]
+    lines.append(instance(cell_spec.name, order, nodes))
+    lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
+    lines += [".control", "set num_threads=1"]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step")]
+    for (i, related_slew), (j, pin_slew) in product(enumerate(slews), enumerate(slews)):
+        related_ramp = ramp_time(related_slew) * 1e-9
+        pin_ramp = ramp_time(pin_slew) * 1e-9
+        nominal_edge = judged_start + pin_ramp / 2
+        step = step_size(related_ramp, pin_ramp)
+        lines += [
+            f"alterparam related_ramp={related_ramp:.6e}",
+            f"alterparam pin_ramp={pin_ramp:.6e}",
+            "alterparam related=1",
+            f"alterparam pin={nominal_edge:.6e}",
+            "reset",
+            f"tran {step:.3e} {nominal_edge + window(pin_slew, load * 1e-12):.6e} 0 {step:.3e}",
+            f"meas tran delay_half trig {pin} val={vdd / 2} td={judged_start:.6e} {edge}=1 "
+            f"targ {out} val={vdd / 2} td={judged_start:.6e} rise=1",
+            f"meas tran delay_high trig {pin} val={vdd / 2} td={judged_start:.6e} {edge}=1 "
+            f"targ {out} val={vdd * HIGH_SHARE} td={judged_start:.6e} rise=1",
+            f"meas tran before find {out} at={judged_start:.6e}",
+            "print delay_half delay_high before",
+            f"echo NOMINAL {i} {j}",
+            f"let late50 = {LATE} * delay_half",
+            f"let late90 = {LATE} * delay_high",
+            "destroy all",
+            f"let step = {step:.3e}",
+            # The early end keeps the related edge past the judged time; the late end has the
+            # pin's edge begin once the related one has ended
+            f"let early_end = -(late90 + {related_ramp / 2 + MARGIN:.6e})",
+            f"let late_end = {(related_ramp + pin_ramp) / 2 + MARGIN:.6e}",
+            f"let base = {judged_start + pin_ramp / 2:.6e} - early_end",
+            f"let good = {'early_end' if setup else 'late_end'}",
+            f"let bad = {'late_end' if setup else 'early_end'}",
+            "let x = late_end",
+            *run_lines(f"END {i} {j}", check.output, vdd, judged_start),
+            "destroy all",
+            "let k = 0",
+            f"while k < {BISECTION_STEPS}",
+            "let x = (good + bad) / 2",
+            *run_lines(f"STEP {i} {j} $&k", check.output, vdd, judged_start),
+            f"if {works}",
+            "let good = x",
+            "else",
+            "let bad = x",
+            "end",
+            "destroy all",
+            "let k = k + 1",
+            "end",
+        ]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_run(name, output, vdd, start, judge):
+    """One transient of the pulse-width deck; judge is "setup" or "width"."""
+    out = f"v({output.lower()})"
+    if judge == "setup":
+        return [
+            "let edge = at_shut + x",
+            "let early = edge + late50",
+            "let final = edge + late90",
+            "let stop = final + 2e-12",
+            "alterparam width=1",
+            "alterparam pin = $&edge",
+            "reset",
+            "tran $&step $&stop 0 $&step",
+            f"meas tran reached max {out} from={start:.6e} to=$&early",
+            f"meas tran settled find {out} at=$&final",
+            "print x reached settled",
+            f"echo {name}",
+        ]
+    return [
+        "let fall = clock + x",
+        "let since = fall - flag",
+        "let stop = fall + 2e-12",
+        "alterparam width = $&x",
+        "alterparam pin = $&border",
+        "reset",
+        "tran $&step $&stop 0 $&step",
+        f"meas tran lowest min {out} from=$&since to=$&fall",
+        "print x lowest",
+        f"echo {name}",
+    ]
+
+
+def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data_slew, load, flag):
+    """The shortest high phase of the clock at each of its slews, by two bisections for each data edge:
+    first the data's setup against the generator's window, then the clock's width with data at that setup."""
+    generator = spec(pulse.generator)
+    strangers = set(cell_spec.inputs) - {pulse.pin, pulse.data, pulse.window}
+    if strangers or generator.inputs != (pulse.pin,) or list(generator.outputs) != [pulse.window]:
+        raise CharacteriseError(f"{cell_spec.name}: the pulse width needs {pulse.generator} to drive "
+                                f"{pulse.window} from {pulse.pin} and no other input")
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    generator_order = ports(generator_netlist, generator.name)
+    generator_nodes = supply_nodes(generator_order, generator.inputs, generator.outputs)
+    vdd = corner.vdd
+    out, window_pin, data = (f"v({name.lower()})" for name in (pulse.output, pulse.window, pulse.data))
+    data_ramp = ramp_time(data_slew) * 1e-9
+    lines = [header(corner, netlist, f"{cell_spec.name} {pulse.pin} high pulse width at {corner.name}"),
+             f'.include "{Path(generator_netlist).resolve()}"',
+             f"Vdd vdd 0 {vdd}",
+             f".param clock=1e-10 clock_ramp=1e-11 width=1 pin=1 data_from=0 data_to={vdd}",
+             f"{source(pulse.pin)} {pulse.pin.lower()} 0 pwl(0 0 {{clock-clock_ramp/2}} 0 {{clock+clock_ramp/2}} {vdd} "
+             f"{{clock+width-clock_ramp/2}} {vdd} {{clock+width+clock_ramp/2}} 0)",
+             f"{source(pulse.data)} {pulse.data.lower()} 0 pwl(0 {{data_from}} {{pin-{data_ramp / 2:.6e}}} {{data_from}} "
+             f"{{pin+{data_ramp / 2:.6e}}} {{data_to}})",
+             instance(cell_spec.name, order, nodes),
+             instance(generator.name, generator_order, generator_nodes).replace("Xdut", "Xgenerator", 1)]
+    lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
+    lines += [".control", "set num_threads=1"]
+    lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "at_closed", "late50", "late90", "x", "good",
+                                              "bad", "k", "step", "clock", "border")]
+    lines.append(f"let flag = {flag:.6e}")
+    works = {"setup": f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}",
+             "width": f"lowest >= {vdd * HIGH_SHARE}"}
+    start = LEAD_START
+    for i, slew in enumerate(slews):
+        clock_ramp = ramp_time(slew) * 1e-9
+        step = step_size(clock_ramp, data_ramp)
+        lines += [
+            f"let step = {step:.3e}",
+            f"let clock = {start + clock_ramp / 2:.6e}",
+            f"alterparam clock_ramp={clock_ramp:.6e}",
+            f"alterparam clock={start + clock_ramp / 2:.6e}",
+            "alterparam width=1",
+            "alterparam pin=1",
+            "reset",
+            f"tran {step:.3e} {start + clock_ramp + WINDOW_SPAN:.6e} 0 {step:.3e}",
+            f"meas tran opened when {window_pin}={vdd * HIGH_SHARE} rise=1",
+            f"meas tran shut when {window_pin}={vdd / 2} fall=1",
+            f"meas tran closed when {window_pin}={vdd * LOW_SHARE} fall=1",
+            f"meas tran quiet max {out} from=0 to={start + clock_ramp + WINDOW_SPAN:.6e}",
+            "print opened shut closed quiet",
+            f"echo WINDOW {i}",
+            "let at_open = opened",
+            "let at_shut = shut",
+            "let at_closed = closed",
+            "destroy all",
+        ]
+        for e, edge in enumerate(("rise", "fall")):
+            target = 1 if edge == "rise" else 0
+            lines += [
+                f"alterparam data_from={vdd * (1 - target)}",
+                f"alterparam data_to={vdd * target}",
+                f"let edge = at_open + {data_ramp / 2 + MARGIN:.6e}",
+                f"let stop = edge + {window(data_slew, load * 1e-12):.6e}",
+                f"let before = edge - {data_ramp / 2:.6e}",
+                "alterparam width=1",
+                "alterparam pin = $&edge",
+                "reset",
+                "tran $&step $&stop 0 $&step",
+                f"meas tran delay_half trig {data} val={vdd / 2} td=$&before {edge}=1 "
+                f"targ {out} val={vdd / 2} td=$&before rise=1",
+                f"meas tran delay_high trig {data} val={vdd / 2} td=$&before {edge}=1 "
+                f"targ {out} val={vdd * HIGH_SHARE} td=$&before rise=1",
+                f"meas tran level find {out} at=$&before",
+                "print delay_half delay_high level",
+                f"echo NOMINAL {i} {e}",
+                f"let late50 = {LATE} * delay_half",
+                f"let late90 = {LATE} * delay_high",
+                "destroy all",
+                f"let good = at_open + {data_ramp / 2 + MARGIN:.6e} - at_shut",
+                f"let bad = at_closed - at_shut + {data_ramp / 2 + MARGIN:.6e}",
+                "let x = bad",
+                *pulse_run(f"END {i} {e} setup", pulse.output, vdd, start, "setup"),
+                "destroy all",
+                "let k = 0",
+                f"while k < {BISECTION_STEPS}",
+                "let x = (good + bad) / 2",
+                *pulse_run(f"STEP {i} {e} setup $&k", pulse.output, vdd, start, "setup"),
+                f"if {works['setup']}",
+                "let good = x",
+                "else",
+                "let bad = x",
+                "end",
+                "destroy all",
+                "let k = k + 1",
+                "end",
+                "let border = at_shut + good",
+                f"let good = border + late90 + flag + {clock_ramp + MARGIN:.6e} - clock",
+                "let bad = border - clock",
+                "let x = good",
+                *pulse_run(f"END {i} {e} width", pulse.output, vdd, start, "width"),
+                "destroy all",
+                "let k = 0",
+                f"while k < {BISECTION_STEPS}",
+                "let x = (good + bad) / 2",
+                *pulse_run(f"STEP {i} {e} width $&k", pulse.output, vdd, start, "width"),
+                f"if {works['width']}",
+                "let good = x",
+                "else",
+                "let bad = x",
+                "end",
+                "destroy all",
+                "let k = k + 1",
+                "end",
+            ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # RUNNING
 
-def run(job):
+def run_measured(job):
+    """The log of one ngspice process and the CPU seconds that it used."""
     job.folder.mkdir(parents=True, exist_ok=True)
     deck = job.folder / "deck.sp"
     deck.write_text(job.deck)
@@ -239,17 +616,39 @@ def run(job):
         raise CharacteriseError("ngspice is not on PATH")
     environment = dict(os.environ)
     environment.pop("SPICE_SCRIPTS", None)
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=job.folder, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_SECONDS, env=environment)
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: ngspice did not finish") from None
-    log = result.stdout + result.stderr
-    (job.folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: ngspice exited {result.returncode}, "
-                                f"see {job.folder / 'ngspice.out'}")
-    return log
+    output, errors = job.folder / "ngspice.out", job.folder / "ngspice.err"
+
+    # The process is reaped by wait4 rather than by subprocess, so that its own CPU time is known
+    # while other processes of the pool run beside it
+    with output.open("w") as out, errors.open("w") as err:
+        process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=job.folder, stdout=out, stderr=err,
+                                   env=environment)
+        deadline = time.monotonic() + RUN_LIMIT_SECONDS
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: ngspice did not finish")
+            time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
+    if process.returncode != 0:
+        raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: ngspice exited {process.returncode}, "
+                                f"see {output}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run(job):
+    return run_measured(job)[0]
+
+
+def transients(log):
+    """The transients that a run reports, one for each marker line."""
+    return len(re.findall(rf"^(?:{'|'.join(MARKERS)})\s", log, flags=re.MULTILINE))
 
 
 def run_all(jobs, workers=None, report=print):
@@ -260,17 +659,18 @@ def run_all(jobs, workers=None, report=print):
     def timed(job):
         started = time.monotonic()
         try:
-            return run(job), None, time.monotonic() - started
+            log, cpu = run_measured(job)
+            return log, None, time.monotonic() - started, cpu
         except CharacteriseError as error:
-            return None, error, time.monotonic() - started
+            return None, error, time.monotonic() - started, 0.0
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(timed, job): index for index, job in enumerate(jobs)}
         for done, future in enumerate(as_completed(futures), 1):
             index = futures[future]
             job = jobs[index]
-            log, error, seconds = future.result()
-            state = f"failed: {error}" if error else "done"
+            log, error, seconds, cpu = future.result()
+            state = f"failed: {error}" if error else f"done, {transients(log)} transients, {cpu:.1f} s CPU"
             report(f"characterise: {done}/{len(jobs)} {job.cell} {job.corner} {job.name} {seconds:.1f} s {state}",
                    flush=True)
             if error:
@@ -294,7 +694,8 @@ def blocks(log, marker, job):
 def values(text, names, where):
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        # A vector printed beside those of another plot carries its plot's name, as in tran1.delay
+        match = re.search(rf"^\s*(?:[a-z]+\d*\.)?{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
         if not match:
             raise CharacteriseError(f"{where}: {name} was not measured")
         number = float(match.group(1))
@@ -369,60 +770,313 @@ def parse_capacitance(log, job, cell_spec, corner):
 def parse_leakage(log, job, cell_spec, corner):
     found = {}
     every = states(cell_spec.inputs)
+    # A cell with a statetable is measured in the state that it keeps statically, with every
+    # output low, and each condition names it
+    kept = {output: f"kept_{output.lower()}" for output in cell_spec.outputs} if cell_spec.statetable else {}
+    suffix = "".join(f"&!{output}" for output in kept)
     for key, text in blocks(log, "STATE", job):
         number = int(key[0])
-        current = values(text, ("current_supply",), f"{job.cell} state {when(every[number])} at {job.corner}")
+        where = f"{job.cell} state {when(every[number])} at {job.corner}"
+        current = values(text, ("current_supply", *kept.values()), where)
+        for output, name in kept.items():
+            if current[name] > LOW_SHARE * corner.vdd:
+                raise CharacteriseError(f"{where}: {output} settles at {current[name]:.3g} V, not in its kept low state")
         found[number] = abs(current["current_supply"]) * corner.vdd * 1e9
     if set(found) != set(range(len(every))):
         raise CharacteriseError(f"{job.cell} at {job.corner}: leakage of some states is missing")
-    return [liberty.Leakage(when(every[number]), found[number]) for number in range(len(every))]
+    return [liberty.Leakage(when(every[number]) + suffix, found[number]) for number in range(len(every))]
+
+
+def sections(log, job):
+    """(marker, key words, text) for every marked block of a finished log, the text being what came
+    before the marker line since the last one."""
+    if "DONE" not in log.split():
+        raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: the run stopped before its end")
+    parts = re.split(rf"^({'|'.join(MARKERS)})[ \t]+(.*)$", log, flags=re.MULTILINE)
+    return [(parts[k], tuple(parts[k + 1].split()), parts[k - 1]) for k in range(1, len(parts), 3)]
+
+
+def setup_works(found, vdd):
+    return found["reached"] >= HALF_SHARE * vdd and found["settled"] >= HIGH_SHARE * vdd
+
+
+def hold_works(found, vdd):
+    return found["peak"] < LOW_SHARE * vdd
+
+
+def width_works(found, vdd):
+    return found["lowest"] >= HIGH_SHARE * vdd
+
+
+def replay(good, bad, steps, works, where):
+    """The end of the bracket that works after the steps, each taken where the bisection puts it.
+
+    steps holds the measures that each step printed, with its position x.
+    """
+    if len(steps) != BISECTION_STEPS:
+        raise CharacteriseError(f"{where}: {len(steps)} bisection steps, not {BISECTION_STEPS}")
+    tolerance = 1e-5 * abs(bad - good)
+    for number, found in enumerate(steps):
+        middle = (good + bad) / 2
+        if abs(found["x"] - middle) > tolerance:
+            raise CharacteriseError(f"{where}: step {number} ran at {found['x']:.6g} s, not at {middle:.6g} s")
+        if works(found):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def gather(log, job, where, wanted):
+    """The measures of each marked block by marker and key; wanted gives their names, or None for a
+    block that does not belong."""
+    found = {}
+    for marker, key, text in sections(log, job):
+        names = wanted(marker, key)
+        if names is None:
+            raise CharacteriseError(f"{where}: unexpected block {marker} {' '.join(key)}")
+        if (marker, key) in found:
+            raise CharacteriseError(f"{where}: {marker} {' '.join(key)} appears twice")
+        found[marker, key] = values(text, names, f"{where}, {marker} {' '.join(key)}")
+    return found
+
+
+def block(found, marker, key, where):
+    try:
+        return found[marker, tuple(str(part) for part in key)]
+    except KeyError:
+        raise CharacteriseError(f"{where}: no {marker} {' '.join(str(part) for part in key)}") from None
+
+
+def parse_sequential_arc(log, job, arc, corner, slews, loads):
+    """Delay and transition tables of one output edge, each point from its slowest lead."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    found = gather(log, job, where, lambda marker, key: ("delay", "slew", "before", "after")
+                   if marker == "POINT" and len(key) == 3 else None)
+    delays = [[None] * len(loads) for _ in slews]
+    slew_table = [[None] * len(loads) for _ in slews]
+    for i, j in product(range(len(slews)), range(len(loads))):
+        slowest = None
+        for k in range(len(arc.leads)):
+            here = f"{where}, point {i} {j} lead {k}"
+            point = block(found, "POINT", (i, j, k), where)
+            start, end = (point["before"], point["after"]) if arc.gives == "rise" else (point["after"], point["before"])
+            if start > LOW_SHARE * vdd or end < HIGH_SHARE * vdd:
+                raise CharacteriseError(f"{here}: {arc.output} goes from {point['before']:.3g} V to "
+                                        f"{point['after']:.3g} V, not fully {arc.gives}")
+            if point["slew"] <= 0:
+                raise CharacteriseError(f"{here}: the {arc.gives} transition is {point['slew']}")
+            if slowest is None or point["delay"] > slowest["delay"]:
+                slowest = point
+        delays[i][j] = slowest["delay"] * 1e9
+        slew_table[i][j] = slowest["slew"] * 1e9
+    if len(found) != len(slews) * len(loads) * len(arc.leads):
+        raise CharacteriseError(f"{where}: {len(found)} points for a grid of "
+                                f"{len(slews) * len(loads) * len(arc.leads)}")
+    delay = liberty.Table(list(slews), list(loads), delays)
+    transition = liberty.Table(list(slews), list(loads), slew_table)
+    tables = (delay, transition, None, None) if arc.gives == "rise" else (None, None, delay, transition)
+    return liberty.TimingArc(arc.pin, arc.sense, arc.when, *tables, arc.kind)
+
+
+CHECK_MEASURES = ("x", "reached", "settled", "peak")
+
+
+def nominal(found, key, where, vdd):
+    """The late limits of 50 % and 90 % from a nominal block, which must start low."""
+    point = block(found, "NOMINAL", key, where)
+    level = point.get("before", point.get("level"))
+    if level > LOW_SHARE * vdd:
+        raise CharacteriseError(f"{where}: the output is at {level:.3g} V before the nominal edge, not low")
+    if point["delay_half"] <= 0 or point["delay_high"] < point["delay_half"]:
+        raise CharacteriseError(f"{where}: nominal delays {point['delay_half']:.4g} s and {point['delay_high']:.4g} s")
+    return LATE * point["delay_half"], LATE * point["delay_high"]
+
+
+def parse_check(log, job, check, edge, corner, slews, load):
+    """One constraint table in ns: index_1 the related pin's slew, index_2 the constrained pin's."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    setup = check.kind.startswith("setup")
+    works = (lambda found: setup_works(found, vdd)) if setup else (lambda found: hold_works(found, vdd))
+    wanted = {("NOMINAL", 2): ("delay_half", "delay_high", "before"), ("END", 2): CHECK_MEASURES,
+              ("STEP", 3): CHECK_MEASURES}
+    found = gather(log, job, where, lambda marker, key: wanted.get((marker, len(key))))
+    rows = [[None] * len(slews) for _ in slews]
+    for i, j in product(range(len(slews)), range(len(slews))):
+        here = f"{where}, point {i} {j}"
+        related_ramp, pin_ramp = (ramp_time(slew) * 1e-9 for slew in (slews[i], slews[j]))
+        _, late90 = nominal(found, (i, j), here, vdd)
+        early_end = -(late90 + related_ramp / 2 + MARGIN)
+        late_end = (related_ramp + pin_ramp) / 2 + MARGIN
+        end = block(found, "END", (i, j), here)
+        if abs(end["x"] - late_end) > 1e-5 * (late_end - early_end):
+            raise CharacteriseError(f"{here}: the late end ran at {end['x']:.6g} s, not at {late_end:.6g} s")
+        if works(end) == setup:
+            raise CharacteriseError(f"{here}: an edge of {check.pin} after {check.related} has ended "
+                                    f"{'still sets' if setup else 'does not leave'} {check.output}")
+        steps = [block(found, "STEP", (i, j, k), here) for k in range(BISECTION_STEPS)]
+        good, bad = (early_end, late_end) if setup else (late_end, early_end)
+        border = replay(good, bad, steps, works, here)
+        rows[i][j] = (-border if setup else border) * 1e9
+    expected = len(slews) ** 2 * (2 + BISECTION_STEPS)
+    if len(found) != expected:
+        raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
+    return liberty.Table(list(slews), list(slews), rows)
+
+
+def pulse_measures(marker, key):
+    if marker == "WINDOW" and len(key) == 1:
+        return ("opened", "shut", "closed", "quiet")
+    if marker == "NOMINAL" and len(key) == 2:
+        return ("delay_half", "delay_high", "level")
+    if marker in ("END", "STEP") and len(key) == (3 if marker == "END" else 4) and key[2] in ("setup", "width"):
+        return ("x", "reached", "settled") if key[2] == "setup" else ("x", "lowest")
+    return None
+
+
+def parse_pulse(log, job, corner, slews, data_slew, flag):
+    """The shortest high phase in ns at each clock slew, the longer of the two data edges'."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    found = gather(log, job, where, pulse_measures)
+    data_ramp = ramp_time(data_slew) * 1e-9
+    widths = []
+    for i, slew in enumerate(slews):
+        clock_ramp = ramp_time(slew) * 1e-9
+        clock = LEAD_START + clock_ramp / 2
+        window = block(found, "WINDOW", (i,), where)
+        if window["quiet"] > LOW_SHARE * vdd:
+            raise CharacteriseError(f"{where}, slew {i}: the output rises to {window['quiet']:.3g} V with no data edge")
+        if not window["opened"] < window["shut"] < window["closed"]:
+            raise CharacteriseError(f"{where}, slew {i}: the window opens at {window['opened']:.4g} s, "
+                                    f"shuts at {window['shut']:.4g} s and closes at {window['closed']:.4g} s")
+        longest = None
+        for e, edge in enumerate(("rise", "fall")):
+            here = f"{where}, slew {i}, data {edge}"
+            _, late90 = nominal(found, (i, e), here, vdd)
+            early = window["opened"] + data_ramp / 2 + MARGIN
+            if early + late90 / LATE > window["shut"]:
+                raise CharacteriseError(f"{here}: the window shuts before a warning from its start has settled")
+            good, bad = early - window["shut"], window["closed"] - window["shut"] + data_ramp / 2 + MARGIN
+            end = block(found, "END", (i, e, "setup"), here)
+            if abs(end["x"] - bad) > 1e-5 * (bad - good):
+                raise CharacteriseError(f"{here}: the late data edge ran at {end['x']:.6g} s, not at {bad:.6g} s")
+            if setup_works(end, vdd):
+                raise CharacteriseError(f"{here}: a data edge after the window has closed still sets the output")
+            steps = [block(found, "STEP", (i, e, "setup", k), here) for k in range(BISECTION_STEPS)]
+            border = window["shut"] + replay(good, bad, steps, lambda found: setup_works(found, vdd), here)
+
+            good, bad = border + late90 + flag + clock_ramp + MARGIN - clock, border - clock
+            end = block(found, "END", (i, e, "width"), here)
+            if abs(end["x"] - good) > 1e-5 * (good - bad):
+                raise CharacteriseError(f"{here}: the long clock ran at {end['x']:.6g} s, not at {good:.6g} s")
+            if not width_works(end, vdd):
+                raise CharacteriseError(f"{here}: a warning at the setup does not last the flag time even "
+                                        f"with a clock {good * 1e9:.3f} ns high")
+            steps = [block(found, "STEP", (i, e, "width", k), here) for k in range(BISECTION_STEPS)]
+            width = replay(good, bad, steps, lambda found: width_works(found, vdd), here)
+            longest = width if longest is None else max(longest, width)
+        widths.append(longest * 1e9)
+    expected = len(slews) * (1 + 2 * (3 + 2 * BISECTION_STEPS))
+    if len(found) != expected:
+        raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
+    return liberty.Curve(list(slews), widths)
 
 
 # CELLS
 
-def jobs_for(cell_spec, corner, netlist, slews, loads, root):
+def flag_time(corner, pulse):
+    """The flag register's minimum high pulse at the sharpest clock of the kit's table, in seconds."""
+    curve = liberty.pulse_width(liberty.kit_liberty(corner.name), pulse.flag_cell, pulse.flag_pin)
+    if curve.index_1 != sorted(curve.index_1) or curve.values[0] <= 0:
+        raise CharacteriseError(f"{pulse.flag_cell} pin {pulse.flag_pin} at {corner.name}: "
+                                f"unusable min_pulse_width {curve}")
+    return curve.values[0] * 1e-9
+
+
+def jobs_for(cell_spec, corner, netlists, root):
+    """(key, job) for every ngspice process of a cell; each key holds what its log is parsed with."""
     folder = Path(root) / corner.name / cell_spec.name
+    netlist = netlists[cell_spec.name]
+    slews, loads = index_values(corner, cell_spec.kit_cell, cell_spec.load_points)
     made = []
+
+    def add(key, name, deck):
+        made.append((key, Job(cell_spec.name, corner.name, name, folder / name, deck)))
+
     for arc in cell_spec.arcs:
-        made.append((("arc", arc), Job(cell_spec.name, corner.name, f"{arc.pin}_{arc.output}", folder / f"{arc.pin}_{arc.output}",
-                                       arc_deck(cell_spec, arc, corner, netlist, slews, loads))))
-    made.append((("capacitance", None), Job(cell_spec.name, corner.name, "capacitance", folder / "capacitance",
-                                            capacitance_deck(cell_spec, corner, netlist, slews[2], loads[0]))))
-    made.append((("leakage", None), Job(cell_spec.name, corner.name, "leakage", folder / "leakage",
-                                        leakage_deck(cell_spec, corner, netlist))))
+        arc_slews = index_values(corner, cell_spec.kit_cell, cell_spec.load_points, arc.slew_points)[0] \
+            if arc.slew_points else slews
+        if arc.leads:
+            add(("arc", arc, arc_slews, loads), f"{arc.pin}_{arc.output}_{arc.kind}",
+                sequential_arc_deck(cell_spec, arc, corner, netlist, arc_slews, loads))
+        else:
+            add(("arc", arc, arc_slews, loads), f"{arc.pin}_{arc.output}",
+                arc_deck(cell_spec, arc, corner, netlist, arc_slews, loads))
+    if cell_spec.checks or cell_spec.pulses:
+        grid = index_values(corner, cell_spec.kit_cell, cell_spec.load_points, CONSTRAINT_POINTS)[0]
+    for check in cell_spec.checks:
+        for edge in ("rise", "fall"):
+            add(("check", (check, edge), grid, loads[0]), f"{check.kind}_{check.pin}_{edge}",
+                check_deck(cell_spec, check, edge, corner, netlist, grid, loads[0]))
+    for pulse in cell_spec.pulses:
+        if pulse.generator not in netlists:
+            raise CharacteriseError(f"{cell_spec.name}: the pulse width of {pulse.pin} needs a netlist of {pulse.generator}")
+        flag = flag_time(corner, pulse)
+        add(("pulse", pulse, grid, (grid[0], flag)), f"pulse_{pulse.pin}",
+            pulse_deck(cell_spec, pulse, corner, netlist, netlists[pulse.generator], grid, grid[0], loads[0], flag))
+    add(("capacitance", None, slews, loads), "capacitance", capacitance_deck(cell_spec, corner, netlist, slews[2], loads[0]))
+    add(("leakage", None, slews, loads), "leakage", leakage_deck(cell_spec, corner, netlist))
     return made
 
 
-def assemble(cell_spec, corner, results, slews, loads, area):
-    timing, power, capacitance, leakage = {}, {}, None, None
-    for (kind, arc), job, log in results:
+def assemble(cell_spec, corner, results, area):
+    timing, power, constraints, capacitance, leakage, slowest, loads = {}, {}, {}, None, None, {}, None
+    for (kind, subject, slews, extra), job, log in results:
         if kind == "arc":
-            arc_timing, arc_power = parse_arc(log, job, arc, corner, slews, loads)
-            timing.setdefault(arc.output, []).append(arc_timing)
-            power.setdefault(arc.output, []).append(arc_power)
+            loads = extra
+            if subject.leads:
+                timing.setdefault(subject.output, []).append(parse_sequential_arc(log, job, subject, corner, slews, loads))
+            else:
+                arc_timing, arc_power = parse_arc(log, job, subject, corner, slews, loads)
+                timing.setdefault(subject.output, []).append(arc_timing)
+                power.setdefault(subject.output, []).append(arc_power)
+            if subject.slew_points:
+                slowest[subject.pin] = max(slowest.get(subject.pin, 0.0), slews[-1])
+        elif kind == "check":
+            check, edge = subject
+            table = parse_check(log, job, check, edge, corner, slews, extra)
+            constraints.setdefault((check.pin, check.related, check.kind), {})[edge] = table
+        elif kind == "pulse":
+            curve = parse_pulse(log, job, corner, slews, *extra)
+            constraints[subject.pin, subject.pin, "min_pulse_width"] = {"rise": curve}
         elif kind == "capacitance":
             capacitance = parse_capacitance(log, job, cell_spec, corner)
         else:
             leakage = parse_leakage(log, job, cell_spec, corner)
-    inputs = [liberty.InputPin(pin, capacitance[pin][0], capacitance[pin][1],
-                               dict(cell_spec.pin_attributes.get(pin, {})))
-              for pin in cell_spec.inputs]
-    outputs = [liberty.OutputPin(output, function, loads[-1], timing.get(output, []), power.get(output, []))
+    inputs = []
+    for pin in cell_spec.inputs:
+        held = [liberty.Constraint(related, kind, tables.get("rise"), tables.get("fall"))
+                for (constrained, related, kind), tables in constraints.items() if constrained == pin]
+        inputs.append(liberty.InputPin(pin, capacitance[pin][0], capacitance[pin][1],
+                                       dict(cell_spec.pin_attributes.get(pin, {})), held,
+                                       min(slowest.get(pin, liberty.INPUT_MAX_TRANSITION), liberty.INPUT_MAX_TRANSITION)))
+    node = cell_spec.statetable.node if cell_spec.statetable else None
+    outputs = [liberty.OutputPin(output, function, loads[-1], timing.get(output, []), power.get(output, []),
+                                 state_function=node if function is None else None)
                for output, function in cell_spec.outputs.items()]
-    return liberty.Cell(cell_spec.name, area, inputs, outputs, leakage, dict(cell_spec.attributes))
+    return liberty.Cell(cell_spec.name, area, inputs, outputs, leakage, dict(cell_spec.attributes),
+                        cell_spec.statetable)
 
 
 def characterise(cells, chosen, netlists, areas, root="build/char", workers=None):
     """Liberty cells for each corner, from one pool of ngspice processes in their own folders."""
     planned = []
-    grids = {}
     for corner in chosen:
         for name in cells:
-            cell_spec = spec(name)
-            slews, loads = index_values(corner, cell_spec.kit_cell, cell_spec.load_points)
-            grids[corner.name, name] = (slews, loads)
-            planned += [(corner, name, key, job)
-                        for key, job in jobs_for(cell_spec, corner, netlists[name], slews, loads, root)]
+            planned += [(corner, name, key, job) for key, job in jobs_for(spec(name), corner, netlists, root)]
     logs = run_all([job for *_, job in planned], workers)
     made = {}
     for corner in chosen:
@@ -430,7 +1084,7 @@ def characterise(cells, chosen, netlists, areas, root="build/char", workers=None
         for name in cells:
             results = [(key, job, log) for (where, owner, key, job), log in zip(planned, logs)
                        if where is corner and owner == name]
-            made[corner.name].append(assemble(spec(name), corner, results, *grids[corner.name, name], areas[name]))
+            made[corner.name].append(assemble(spec(name), corner, results, areas[name]))
     return made, len(planned)
 
 
@@ -449,7 +1103,8 @@ def main(argv=None):
     except AreaError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
-    netlists = {name: Path(args.netlists) / f"{name}.spice" for name in args.cells}
+    helpers = [pulse.generator for name in args.cells for pulse in spec(name).pulses]
+    netlists = {name: Path(args.netlists) / f"{name}.spice" for name in [*args.cells, *helpers]}
     for name, path in netlists.items():
         if not path.is_file():
             print(f"characterise: no extracted netlist {path}; run signoff extract first", file=sys.stderr)

@@ -208,7 +208,8 @@ def test_each_process_reports_as_it_ends(planted_ngspice):
     assert [log.split()[-1] for log in logs] == ["DONE", "DONE"]
     assert len(lines) == 2
     for count, line in enumerate(lines, 1):
-        assert re.fullmatch(rf"characterise: {count}/2 ge_probe_1 tt_025C_1v80 (A_X|ISO_X) \d+\.\d s done", line)
+        assert re.fullmatch(rf"characterise: {count}/2 ge_probe_1 tt_025C_1v80 (A_X|ISO_X) \d+\.\d s done, "
+                            rf"1 transients, \d+\.\d s CPU", line)
     assert {line.split()[4] for line in lines} == {"A_X", "ISO_X"}
 
 
@@ -221,7 +222,7 @@ def test_failed_process_reports_and_fails_the_run(planted_ngspice):
     [failed] = [line for line in lines if " A_X " in line]
     assert re.search(r"\d+\.\d s failed: .*ngspice exited 1", failed)
     [passed] = [line for line in lines if " ISO_X " in line]
-    assert passed.endswith(" done")
+    assert re.search(r" done, 1 transients, \d+\.\d s CPU$", passed)
 
 
 def test_both_processes_failing_are_both_reported(planted_ngspice):
@@ -323,12 +324,538 @@ def test_each_output_keeps_its_own_arcs():
                    "sky130_fd_sc_hd__inv_1")
     slews, loads = [0.01, 0.1], [0.001, 0.01]
     points = [(0, 0), (0, 1), (1, 0), (1, 1)]
-    results = [(("arc", arc), job(f"A_{arc.output}"), arc_log(points)) for arc in two.arcs]
-    results.append((("capacitance", None), job("capacitance"),
+    results = [(("arc", arc, slews, loads), job(f"A_{arc.output}"), arc_log(points)) for arc in two.arcs]
+    results.append((("capacitance", None, slews, loads), job("capacitance"),
                     "PIN A\ncharge_rise = -3.0e-15\ncharge_fall = 3.0e-15\nDONE"))
-    results.append((("leakage", None), job("leakage"),
+    results.append((("leakage", None, slews, loads), job("leakage"),
                     "STATE 0\ncurrent_supply = -1.0e-11\nSTATE 1\ncurrent_supply = -2.0e-11\nDONE"))
-    cell = c.assemble(two, TYPICAL, results, slews, loads, 1.0)
+    cell = c.assemble(two, TYPICAL, results, 1.0)
     assert [(pin.name, [arc.sense for arc in pin.timing]) for pin in cell.outputs] == [
         ("Y", ["positive_unate"]), ("Z", ["negative_unate"])]
     assert [state.value for state in cell.leakage] == pytest.approx([0.018, 0.036])
+
+
+# SEQUENTIAL PARSING
+
+DETECTOR = spec("ge_wdet_1")
+SETUP, HOLD = DETECTOR.checks
+RISING, FALLING, CLEAR = DETECTOR.arcs
+GRID = [0.01, 0.0531329, 0.2823108]
+VDD = TYPICAL.vdd
+NOMINAL_HALF, NOMINAL_HIGH = 1.0e-10, 1.3e-10
+
+
+def printed(marker, found, measured=()):
+    """A block as ngspice prints it: meas lines, then the print, then the marker line."""
+    lines = [f"{name}              =  {found[name]:.6e} at=  1.0e-10" for name in measured]
+    lines += [f"{'const' if name == 'x' else 'tran1'}.{name} = {value:.6e}" for name, value in found.items()]
+    return "\n".join(lines + [marker])
+
+
+def check_measures(setup, works):
+    if setup:
+        return {"reached": 1.3 if works else 0.4, "settled": 1.75 if works else 0.6, "peak": 1.75 if works else 0.6}
+    return {"reached": 0.01 if works else 1.2, "settled": 0.01 if works else 1.7, "peak": 0.02 if works else 1.7}
+
+
+def check_ends(i, j):
+    related_ramp, pin_ramp = (c.ramp_time(slew) * 1e-9 for slew in (GRID[i], GRID[j]))
+    return -(c.LATE * NOMINAL_HIGH + related_ramp / 2 + c.MARGIN), (related_ramp + pin_ramp) / 2 + c.MARGIN
+
+
+def check_log(check, border, late_end_works=None):
+    """A planted setup or hold run whose cell works on one side of border(i, j), a time in seconds."""
+    setup = check.kind.startswith("setup")
+    blocks = ["Circuit: planted"]
+    for i, j in ((i, j) for i in range(3) for j in range(3)):
+        works = (lambda x: x <= border(i, j)) if setup else (lambda x: x >= border(i, j))
+        blocks.append(printed(f"NOMINAL {i} {j}", {"delay_half": NOMINAL_HALF, "delay_high": NOMINAL_HIGH,
+                                                   "before": 0.001}))
+        early_end, late_end = check_ends(i, j)
+        verdict = works(late_end) if late_end_works is None else late_end_works
+        blocks.append(printed(f"END {i} {j}", {"x": late_end, **check_measures(setup, verdict)}, ("peak",)))
+        good, bad = (early_end, late_end) if setup else (late_end, early_end)
+        for k in range(c.BISECTION_STEPS):
+            x = (good + bad) / 2
+            blocks.append(printed(f"STEP {i} {j} {k}", {"x": x, **check_measures(setup, works(x))}, ("peak",)))
+            good, bad = (x, bad) if works(x) else (good, x)
+    return "\n".join(blocks + ["DONE"])
+
+
+def parse_check(log, check=SETUP):
+    return c.parse_check(log, job(check.kind), check, "rise", TYPICAL, GRID, 0.0005)
+
+
+def resolution(i, j):
+    early_end, late_end = check_ends(i, j)
+    return (late_end - early_end) / 2 ** c.BISECTION_STEPS * 1e9
+
+
+def border_at(i, j):
+    return -(60 + 20 * i + 7 * j) * 1e-12
+
+
+def test_setup_is_found_on_the_working_side():
+    table = parse_check(check_log(SETUP, border_at))
+    assert table.index_1 == GRID and table.index_2 == GRID
+    for i in range(3):
+        for j in range(3):
+            truth = -border_at(i, j) * 1e9
+            assert truth <= table.values[i][j] <= truth + resolution(i, j)
+
+
+def test_hold_is_found_on_the_working_side():
+    table = parse_check(check_log(HOLD, border_at), HOLD)
+    for i in range(3):
+        for j in range(3):
+            truth = border_at(i, j) * 1e9
+            assert truth <= table.values[i][j] <= truth + resolution(i, j)
+
+
+def test_setup_that_a_late_edge_still_meets_fails():
+    with pytest.raises(c.CharacteriseError, match="still sets WARN"):
+        parse_check(check_log(SETUP, border_at, late_end_works=True))
+
+
+def test_hold_that_a_late_edge_breaks_fails():
+    with pytest.raises(c.CharacteriseError, match="does not leave WARN"):
+        parse_check(check_log(HOLD, border_at, late_end_works=False), HOLD)
+
+
+def test_step_away_from_the_middle_fails():
+    log = check_log(SETUP, border_at)
+    blocks = log.split("STEP 1 2 4\n")
+    shifted = re.sub(r"const\.x = (\S+)\ntran1\.reached = (\S+)\ntran1\.settled = (\S+)\ntran1\.peak = (\S+)\nSTEP 1 2 5",
+                     lambda m: f"const.x = {float(m[1]) + 3e-12:.6e}\ntran1.reached = {m[2]}\ntran1.settled = {m[3]}"
+                               f"\ntran1.peak = {m[4]}\nSTEP 1 2 5", blocks[1], count=1)
+    with pytest.raises(c.CharacteriseError, match="point 1 2: step 5 ran at"):
+        parse_check("STEP 1 2 4\n".join([blocks[0], shifted]))
+
+
+def test_verdict_that_ngspice_took_otherwise_fails():
+    # Step 3 of point 0 0 printed the other verdict, so step 4 lies where the branch did not lead
+    head, rest = check_log(SETUP, border_at).split("STEP 0 0 2\n", 1)
+    step, tail = rest.split("STEP 0 0 3\n", 1)
+    position = float(re.search(r"const\.x = (\S+)", step)[1])
+    flipped = printed("STEP 0 0 3", {"x": position, **check_measures(True, "tran1.reached = 1.3" not in step)})
+    with pytest.raises(c.CharacteriseError, match="point 0 0: step 4 ran at"):
+        parse_check(head + "STEP 0 0 2\n" + flipped + "\n" + tail)
+
+
+def test_missing_step_fails():
+    log = check_log(SETUP, border_at)
+    start = log.index("STEP 2 2 8")
+    cut = log.rindex("\n", 0, log.rindex("const.x", 0, start))
+    with pytest.raises(c.CharacteriseError, match="no STEP 2 2 8"):
+        parse_check(log[:cut] + log[start + len("STEP 2 2 8"):])
+
+
+def test_truncated_check_log_fails():
+    log = check_log(HOLD, border_at)
+    with pytest.raises(c.CharacteriseError, match="stopped before its end"):
+        parse_check(log[:int(len(log) * 0.6)], HOLD)
+
+
+def test_garbled_check_measure_fails():
+    log = check_log(HOLD, border_at).replace("tran1.peak = 2.000000e-02", "tran1.peak = 2.0e-0x2", 1)
+    with pytest.raises(c.CharacteriseError, match="peak was not measured"):
+        parse_check(log, HOLD)
+
+
+def test_nominal_that_starts_high_fails():
+    log = check_log(SETUP, border_at).replace("tran1.before = 1.000000e-03\nNOMINAL 2 1",
+                                              "tran1.before = 1.700000e+00\nNOMINAL 2 1")
+    with pytest.raises(c.CharacteriseError, match="point 2 1: the output is at 1.7 V before the nominal edge"):
+        parse_check(log)
+
+
+def test_measure_of_the_next_transient_is_not_taken():
+    log = "\n".join(["delay = 1.0e-10", "POINT 0 0 0", "delay = 2.0e-10", "slew = 3.0e-11", "before = 0.0",
+                     "after = 1.8", "POINT 0 0 1", "DONE"])
+    found = {(marker, key): text for marker, key, text in c.sections(log, job())}
+    with pytest.raises(c.CharacteriseError, match="slew was not measured"):
+        c.values(found["POINT", ("0", "0", "0")], ("delay", "slew"), "probe")
+
+
+# JUDGES AT THEIR LIMITS
+
+def test_setup_judge_limits():
+    assert c.setup_works({"reached": 0.5 * VDD, "settled": 0.9 * VDD}, VDD)
+    assert not c.setup_works({"reached": 0.5 * VDD * (1 - 1e-6), "settled": 0.9 * VDD}, VDD)
+    assert not c.setup_works({"reached": 0.5 * VDD, "settled": 0.9 * VDD * (1 - 1e-6)}, VDD)
+
+
+def test_hold_judge_limits():
+    assert c.hold_works({"peak": 0.1 * VDD * (1 - 1e-6)}, VDD)
+    assert not c.hold_works({"peak": 0.1 * VDD}, VDD)
+
+
+def test_width_judge_limits():
+    assert c.width_works({"lowest": 0.9 * VDD}, VDD)
+    assert not c.width_works({"lowest": 0.9 * VDD * (1 - 1e-6)}, VDD)
+
+
+@pytest.mark.parametrize("good, bad", [(-2e-10, 1e-10), (1e-10, -2e-10)])
+def test_replay_keeps_the_working_end_in_either_order(good, bad):
+    border, steps = -3.3e-11, []
+    works = (lambda x: x <= border) if good < bad else (lambda x: x >= border)
+    low, high = good, bad
+    for _ in range(c.BISECTION_STEPS):
+        x = (low + high) / 2
+        steps.append({"x": x, "ok": works(x)})
+        low, high = (x, high) if works(x) else (low, x)
+    found = c.replay(good, bad, steps, lambda step: step["ok"], "probe")
+    assert works(found)
+    assert abs(found - border) <= abs(bad - good) / 2 ** c.BISECTION_STEPS
+
+
+def test_replay_of_too_few_steps_fails():
+    with pytest.raises(c.CharacteriseError, match="9 bisection steps, not 10"):
+        c.replay(0.0, 1.0, [{"x": 0.5}] * 9, lambda step: True, "probe")
+
+
+# SEQUENTIAL ARCS
+
+def arc_point(delay, slew, before=0.001, after=1.79):
+    return {"delay": delay, "slew": slew, "before": before, "after": after}
+
+
+def sequential_log(arc, slews, loads, point):
+    blocks = [printed(f"POINT {i} {j} {k}", point(i, j, k)) for i in range(len(slews)) for j in range(len(loads))
+              for k in range(len(arc.leads))]
+    return "\n".join(["Circuit: planted"] + blocks + ["DONE"])
+
+
+@pytest.mark.parametrize("slowest", [0, 3])
+def test_clear_keeps_its_slowest_lead(slowest):
+    slews, loads = [0.01, 0.5], [0.0005, 0.005]
+    log = sequential_log(CLEAR, slews, loads, lambda i, j, k: arc_point(
+        (1.0 + (0.2 if k == slowest else 0.01 * k)) * 1e-10, (3 + k) * 1e-11, 1.79, 0.002))
+    arc = c.parse_sequential_arc(log, job("CLK_WARN_clear"), CLEAR, TYPICAL, slews, loads)
+    assert arc.cell_rise is None and arc.rise_transition is None and arc.kind == "clear"
+    assert arc.cell_fall.values[1][1] == pytest.approx(0.12)
+    assert arc.fall_transition.values[1][1] == pytest.approx((3 + slowest) * 1e-2)
+
+
+def test_edge_arc_that_does_not_set_the_output_fails():
+    slews, loads = [0.01, 0.5], [0.0005, 0.005]
+    log = sequential_log(RISING, slews, loads, lambda i, j, k: arc_point(1e-10, 3e-11, after=1.6 if i else 1.79))
+    with pytest.raises(c.CharacteriseError, match="point 1 0 lead 0: WARN goes from 0.001 V to 1.6 V, not fully rise"):
+        c.parse_sequential_arc(log, job("DD_WARN_rising_edge"), RISING, TYPICAL, slews, loads)
+
+
+def test_clear_with_a_lead_missing_fails():
+    slews, loads = [0.01, 0.5], [0.0005, 0.005]
+    log = sequential_log(CLEAR, slews, loads, lambda i, j, k: arc_point(1e-10, 3e-11, 1.79, 0.002))
+    log = re.sub(r"(?s)const\.delay[^P]*POINT 1 1 2\n", "", log.replace("tran1.", "const."))
+    with pytest.raises(c.CharacteriseError, match="no POINT 1 1 2"):
+        c.parse_sequential_arc(log, job("CLK_WARN_clear"), CLEAR, TYPICAL, slews, loads)
+
+
+# PULSE WIDTH
+
+PULSE = DETECTOR.pulses[0]
+FLAG = 1.544055e-10
+WINDOW = {"opened": 1.6e-10, "shut": 4.72e-10, "closed": 4.87e-10, "quiet": 0.03}
+
+
+def pulse_log(setups, widths, window=WINDOW, long_clock_works=True):
+    """A planted pulse-width run with a setup border and a width border for each clock slew and data edge."""
+    data_ramp = c.ramp_time(GRID[0]) * 1e-9
+    blocks = ["Circuit: planted"]
+    for i, slew in enumerate(GRID):
+        clock = c.LEAD_START + c.ramp_time(slew) * 1e-9 / 2
+        blocks.append(printed(f"WINDOW {i}", window))
+        for e in range(2):
+            blocks.append(printed(f"NOMINAL {i} {e}", {"delay_half": NOMINAL_HALF, "delay_high": NOMINAL_HIGH,
+                                                       "level": 0.001}))
+            good = window["opened"] + data_ramp / 2 + c.MARGIN - window["shut"]
+            bad = window["closed"] - window["shut"] + data_ramp / 2 + c.MARGIN
+            blocks.append(printed(f"END {i} {e} setup", {"x": bad, "reached": 0.01, "settled": 0.01}))
+            for k in range(c.BISECTION_STEPS):
+                x = (good + bad) / 2
+                works = x <= setups[e]
+                blocks.append(printed(f"STEP {i} {e} setup {k}", {"x": x, "reached": 1.3 if works else 0.2,
+                                                                   "settled": 1.75 if works else 0.3}))
+                good, bad = (x, bad) if works else (good, x)
+            border = window["shut"] + good
+            good, bad = border + c.LATE * NOMINAL_HIGH + FLAG + c.ramp_time(slew) * 1e-9 + c.MARGIN - clock, border - clock
+            blocks.append(printed(f"END {i} {e} width", {"x": good, "lowest": 1.75 if long_clock_works else 0.9}))
+            for k in range(c.BISECTION_STEPS):
+                x = (good + bad) / 2
+                works = x >= widths[e]
+                blocks.append(printed(f"STEP {i} {e} width {k}", {"x": x, "lowest": 1.75 if works else 0.4}))
+                good, bad = (x, bad) if works else (good, x)
+    return "\n".join(blocks + ["DONE"])
+
+
+def parse_pulse(log):
+    return c.parse_pulse(log, job("pulse_CLK"), TYPICAL, GRID, GRID[0], FLAG)
+
+
+@pytest.mark.parametrize("widths", [(5.0e-10, 5.5e-10), (5.5e-10, 5.0e-10)])
+def test_pulse_width_is_the_longer_edge(widths):
+    curve = parse_pulse(pulse_log((-9e-11, -1.5e-10), widths))
+    assert curve.index_1 == GRID
+    for value in curve.values:
+        assert 0.55 <= value <= 0.55 + 1e-3
+
+
+def test_pulse_width_that_no_clock_meets_fails():
+    with pytest.raises(c.CharacteriseError, match="does not last the flag time"):
+        parse_pulse(pulse_log((-9e-11, -1.5e-10), (5.0e-10, 5.5e-10), long_clock_works=False))
+
+
+def test_warning_with_no_data_edge_fails():
+    with pytest.raises(c.CharacteriseError, match="rises to 1.2 V with no data edge"):
+        parse_pulse(pulse_log((-9e-11, -1.5e-10), (5.0e-10, 5.5e-10), {**WINDOW, "quiet": 1.2}))
+
+
+def test_truncated_pulse_log_fails():
+    log = pulse_log((-9e-11, -1.5e-10), (5.0e-10, 5.5e-10))
+    with pytest.raises(c.CharacteriseError, match="stopped before its end"):
+        parse_pulse(log[:log.index("STEP 2 1 width 3")])
+
+
+@pytest.mark.parametrize("corner, width", [(TYPICAL, 0.1544055e-9),
+                                           (liberty.Corner("ss_100C_1v60", "ss", 1.6, 100.0), 0.3258046e-9)])
+def test_flag_time_is_the_kit_register_pulse(corner, width):
+    assert c.flag_time(corner, PULSE) == pytest.approx(width)
+
+
+# SEQUENTIAL DECKS
+
+def detector_jobs(netlists=None):
+    stub = ROOT / "tests" / "cases" / "characterise" / "detector.spice"
+    return c.jobs_for(DETECTOR, TYPICAL, netlists or {"ge_wdet_1": stub, "ge_wwgen_1": stub}, Path("/nonexistent"))
+
+
+def test_detector_runs_one_process_for_each_table():
+    made = detector_jobs()
+    names = [found.name for _, found in made]
+    assert names == ["DD_WARN_rising_edge", "DD_WARN_falling_edge", "CLK_WARN_clear",
+                     "setup_falling_DD_rise", "setup_falling_DD_fall", "hold_falling_DD_rise", "hold_falling_DD_fall",
+                     "pulse_CLK", "capacitance", "leakage"]
+    assert len({found.folder for _, found in made}) == len(made)
+    for key, found in made:
+        assert found.deck.count("set num_threads=1") == 1
+        if key[0] == "check":
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 9
+        if key[0] == "pulse":
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 12
+
+
+def test_detector_needs_the_generator_netlist():
+    stub = ROOT / "tests" / "cases" / "characterise" / "detector.spice"
+    with pytest.raises(c.CharacteriseError, match="needs a netlist of ge_wwgen_1"):
+        detector_jobs({"ge_wdet_1": stub})
+
+
+def detector_leakage_log(levels):
+    return "\n".join(f"STATE {n}\ncurrent_supply = -5.0e-12\nkept_warn = {level}" for n, level in enumerate(levels)) + "\nDONE"
+
+
+def test_detector_leakage_names_the_kept_output():
+    leakage = job("leakage")
+    found = c.parse_leakage(detector_leakage_log([1e-8] * 5 + [0.1 * VDD] + [1e-8] * 2), leakage, DETECTOR, TYPICAL)
+    assert [state.when for state in found][4:] == ["CLK&!DD&!WIN&!WARN", "CLK&!DD&WIN&!WARN",
+                                                   "CLK&DD&!WIN&!WARN", "CLK&DD&WIN&!WARN"]
+    assert found[0].value == pytest.approx(0.009)
+    with pytest.raises(c.CharacteriseError, match="state CLK&!DD&WIN at tt_025C_1v80: WARN settles at 0.18 V, not in its kept"):
+        c.parse_leakage(detector_leakage_log([1e-8] * 5 + [0.1 * VDD * 1.001] + [1e-8] * 2), leakage, DETECTOR, TYPICAL)
+
+
+def test_detector_leakage_starts_from_the_kept_state():
+    stub = ROOT / "tests" / "cases" / "characterise" / "detector.spice"
+    deck = c.leakage_deck(DETECTOR, TYPICAL, stub)
+    assert deck.index(".nodeset v(warn)=0") < deck.index(".control")
+    assert ".nodeset" not in c.leakage_deck(spec("ge_isolo_1"), TYPICAL, ROOT / "tests" / "cases" / "characterise" / "probe.spice")
+
+
+# SECOND SIMULATION OF THE DETECTOR
+
+def schematic_netlist(cdl, path):
+    """The hand-drawn schematic as ngspice reads it, each device a call of the kit's subcircuit."""
+    text = re.sub(r"^M(\S+)((?:\s+\S+){4})\s+(nfet_01v8|pfet_01v8_hvt|pfet_01v8)\b", r"XM\1\2 sky130_fd_pr__\3",
+                  Path(cdl).read_text(), flags=re.MULTILINE)
+    if re.search(r"^M", text, re.MULTILINE):
+        raise AssertionError(f"{cdl} holds a device that the conversion does not know")
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def detector_netlist(tmp_path_factory):
+    """The extracted netlist once the detector is drawn, its schematic until then."""
+    from gewatch.cells import GENERATORS
+    if "ge_wdet_1" in GENERATORS:
+        gds.write("ge_wdet_1", ROOT / "build" / "gds")
+        subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_wdet_1"], cwd=ROOT, check=True,
+                       capture_output=True)
+        return ROOT / "build" / "extracted" / "ge_wdet_1.spice"
+    return schematic_netlist(ROOT / "cells" / "ge_wdet_1.cdl", tmp_path_factory.mktemp("schematic") / "ge_wdet_1.spice")
+
+
+def crossing(time, wave, level, after):
+    """The first time after a given time at which a waveform crosses a level, or None."""
+    import numpy
+    above = wave >= level
+    for k in numpy.nonzero(above[1:] != above[:-1])[0]:
+        if time[k + 1] > after:
+            return time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k])
+    return None
+
+
+def second_look(netlist, folder, slew, cases):
+    """WARN of a plain deck around each DD edge. A case is (name, DD edge, DD midpoint less WIN's falling
+    midpoint, or None for a WIN that stays high); each gives DD's midpoint and WARN's waveform."""
+    import numpy
+    vdd, ramp = TYPICAL.vdd, c.ramp_time(slew) * 1e-9
+    shut, stop, step = 1.0e-9, 2.5e-9, c.step_size(ramp)
+    lines = ["* ge_wdet_1 second look at DD against WIN",
+             f'.lib "{kit.spice_models()}" tt', f'.include "{netlist}"', ".temp 25", ".options reltol=1e-4",
+             ".param shut=1e-9 at=5e-10 from=0 to=1.8",
+             f"vsupply vdd 0 {vdd}",
+             f"vclock clk 0 pwl(0 0 1e-10 0 1.1e-10 {vdd})",
+             f"vwindow win 0 pwl(0 0 2e-10 0 2.1e-10 {vdd} {{shut-{ramp / 2}}} {vdd} {{shut+{ramp / 2}}} 0)",
+             f"vdata dd 0 pwl(0 {{from}} {{at-{ramp / 2}}} {{from}} {{at+{ramp / 2}}} {{to}})",
+             "xdut clk dd 0 0 vdd vdd warn win ge_wdet_1",
+             "cwarn warn 0 0.5f",
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    for name, edge, offset in cases:
+        at = 5e-10 if offset is None else shut + offset
+        lines += [f"alterparam shut={1.0 if offset is None else shut}", f"alterparam at={at}",
+                  f"alterparam from={0 if edge == 'rise' else vdd}", f"alterparam to={vdd if edge == 'rise' else 0}",
+                  "reset", f"tran {step} {stop} 0 {step}", f"wrdata {folder / name}.txt v(warn)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    c.run(c.Job("ge_wdet_1", TYPICAL.name, "second_look", folder, "\n".join(lines)))
+    waves = {}
+    for name, edge, offset in cases:
+        data = numpy.loadtxt(folder / f"{name}.txt")
+        waves[name] = ((5e-10 if offset is None else shut + offset), data[:, 0], data[:, 1])
+    return waves
+
+
+def final_bracket(log, found, slew):
+    """The width of a constraint's last bisection bracket, from the nominal delay that it printed."""
+    (text,) = [text for marker, _, text in c.sections(log, found) if marker == "NOMINAL"]
+    high = c.values(text, ("delay_high",), "nominal")["delay_high"]
+    return (c.LATE * high + 1.5 * c.ramp_time(slew) * 1e-9 + 2 * c.MARGIN) / 2 ** c.BISECTION_STEPS
+
+
+def test_detector_warns_at_its_setup_and_not_at_its_hold(detector_netlist, tmp_path):
+    import numpy
+    slew, load = 0.0531329, 0.0005
+    checks = [(check, edge) for check in DETECTOR.checks for edge in ("rise", "fall")]
+    jobs = [c.Job("ge_wdet_1", TYPICAL.name, f"{check.kind}_{edge}", tmp_path / f"{check.kind}_{edge}",
+                  c.check_deck(DETECTOR, check, edge, TYPICAL, detector_netlist, [slew], load))
+            for check, edge in checks]
+    logs = c.run_all(jobs, workers=3, report=lambda line, flush: print(line))
+    borders = {(check.kind, edge): c.parse_check(log, found, check, edge, TYPICAL, [slew], load).values[0][0] * 1e-9
+               for (check, edge), found, log in zip(checks, jobs, logs)}
+    brackets = {(check.kind, edge): final_bracket(log, found, slew) for (check, edge), found, log in zip(checks, jobs, logs)}
+
+    # The bisection ends within one final bracket of the border, and this deck's own time grid
+    # moves the border by a small part of that, so the edges at the setup and hold are taken one
+    # bracket further out
+    cases = []
+    for edge in ("rise", "fall"):
+        setup, hold = borders["setup_falling", edge], borders["hold_falling", edge]
+        cases += [(f"nominal_{edge}", edge, None), (f"setup_{edge}", edge, -setup - brackets["setup_falling", edge]),
+                  (f"inside_setup_{edge}", edge, -0.7 * setup), (f"hold_{edge}", edge, hold + brackets["hold_falling", edge]),
+                  (f"inside_hold_{edge}", edge, hold - 0.3 * abs(hold))]
+    waves = second_look(detector_netlist, tmp_path / "second", slew, cases)
+
+    vdd = TYPICAL.vdd
+    for edge in ("rise", "fall"):
+        at, time, warn = waves[f"nominal_{edge}"]
+        half, high = crossing(time, warn, vdd / 2, at) - at, crossing(time, warn, 0.9 * vdd, at) - at
+
+        def on_time(name):
+            at, time, warn = waves[name]
+            late = crossing(time, warn, vdd / 2, at)
+            settled = numpy.interp(at + c.LATE * high, time, warn)
+            return late is not None and late - at <= c.LATE * half and settled >= 0.9 * vdd
+
+        def peak(name):
+            at, time, warn = waves[name]
+            return warn[time >= at - c.ramp_time(slew) * 1e-9].max()
+
+        setup, hold = borders["setup_falling", edge], borders["hold_falling", edge]
+        print(f"DD {edge}: setup {setup * 1e12:.1f} ps, hold {hold * 1e12:.1f} ps, nominal {half * 1e12:.1f} ps; "
+              f"WARN peaks at {peak(f'hold_{edge}'):.3f} V at the hold and {peak(f'inside_hold_{edge}'):.3f} V inside it")
+        assert on_time(f"setup_{edge}")
+        assert not on_time(f"inside_setup_{edge}")
+        assert peak(f"hold_{edge}") < 0.1 * vdd
+        assert peak(f"inside_hold_{edge}") >= 0.1 * vdd
+
+
+@pytest.fixture(scope="module")
+def window_netlist():
+    gds.write("ge_wwgen_1", ROOT / "build" / "gds")
+    subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_wwgen_1"], cwd=ROOT, check=True,
+                   capture_output=True)
+    return ROOT / "build" / "extracted" / "ge_wwgen_1.spice"
+
+
+def clocked_look(netlist, window, folder, cases, stop=1.0e-9):
+    """WARN of the detector behind the window generator. A case is (name, DD edge, DD midpoint, CLK high
+    time), with CLK rising at 100 ps; each gives WARN's waveform."""
+    import numpy
+    vdd, ramp = TYPICAL.vdd, c.ramp_time(0.01) * 1e-9
+    lines = ["* ge_wdet_1 behind ge_wwgen_1, second look at the clock's high phase",
+             f'.lib "{kit.spice_models()}" tt', f'.include "{netlist}"', f'.include "{window}"', ".temp 25",
+             ".options reltol=1e-4", ".param high=1 at=1 from=0 to=1.8",
+             f"vsupply vdd 0 {vdd}",
+             f"vclock clk 0 pwl(0 0 {1e-10 - ramp / 2} 0 {1e-10 + ramp / 2} {vdd} {{1e-10+high-{ramp / 2}}} {vdd} "
+             f"{{1e-10+high+{ramp / 2}}} 0)",
+             f"vdata dd 0 pwl(0 {{from}} {{at-{ramp / 2}}} {{from}} {{at+{ramp / 2}}} {{to}})",
+             "xwindow clk 0 0 vdd vdd win ge_wwgen_1",
+             "xdut clk dd 0 0 vdd vdd warn win ge_wdet_1",
+             "cwarn warn 0 0.5f",
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    for name, edge, at, high in cases:
+        lines += [f"alterparam high={high}", f"alterparam at={at}", f"alterparam from={0 if edge == 'rise' else vdd}",
+                  f"alterparam to={vdd if edge == 'rise' else 0}", "reset", f"tran 1e-12 {stop} 0 1e-12",
+                  f"wrdata {folder / name}.txt v(warn)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    c.run(c.Job("ge_wdet_1", TYPICAL.name, folder.name, folder, "\n".join(lines)))
+    return {name: numpy.loadtxt(folder / f"{name}.txt") for name, *_ in cases}
+
+
+def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlist, window_netlist, tmp_path):
+    import numpy
+    vdd, clock = TYPICAL.vdd, 1e-10
+    flag = c.flag_time(TYPICAL, PULSE)
+    load = c.index_values(TYPICAL, DETECTOR.kit_cell, DETECTOR.load_points)[1][0]
+    width_job = c.Job("ge_wdet_1", TYPICAL.name, "pulse_CLK", tmp_path / "pulse",
+                      c.pulse_deck(DETECTOR, PULSE, TYPICAL, detector_netlist, window_netlist, [0.01], 0.01, load, flag))
+    width = c.parse_pulse(c.run(width_job), width_job, TYPICAL, [0.01], 0.01, flag).values[0] * 1e-9
+
+    # A scan of the data edge in 10 ps steps across the window, with a long clock, finds the latest
+    # edge of each kind that still warns no more than 10 % later than the quickest warning of the scan
+    times = [clock + 1e-11 * step for step in range(15, 46)]
+    scan = clocked_look(detector_netlist, window_netlist, tmp_path / "scan",
+                        [(f"{edge}_{k}", edge, at, 1.0) for edge in ("rise", "fall") for k, at in enumerate(times)])
+    latest = {}
+    for edge in ("rise", "fall"):
+        delays = [crossing(scan[f"{edge}_{k}"][:, 0], scan[f"{edge}_{k}"][:, 1], 0.9 * vdd, at)
+                  for k, at in enumerate(times)]
+        quickest = min(delay - at for delay, at in zip(delays, times) if delay is not None)
+        warned = [(at, delay) for delay, at in zip(delays, times) if delay is not None and delay - at <= c.LATE * quickest]
+        latest[edge] = max(warned)
+        at, delay = latest[edge]
+        print(f"DD {edge}: latest warned edge {(at - clock) * 1e12:.0f} ps after CLK, WARN at 90 % "
+              f"{(delay - clock) * 1e12:.0f} ps; characterised high phase {width * 1e12:.1f} ps")
+        # The characterised phase covers the scan's latest warning and the flag time
+        assert width >= delay - clock + flag
+
+    checks = clocked_look(detector_netlist, window_netlist, tmp_path / "checks",
+                          [(f"{edge}_{share}", edge, latest[edge][0], share * width)
+                           for edge in ("rise", "fall") for share in (1.0, 0.7)])
+    for edge in ("rise", "fall"):
+        for share, lasts in ((1.0, True), (0.7, False)):
+            time, warn = checks[f"{edge}_{share}"][:, 0], checks[f"{edge}_{share}"][:, 1]
+            fall = clock + share * width
+            held = warn[(time >= fall - flag) & (time <= fall)]
+            assert (held.min() >= 0.9 * vdd) == lasts, f"DD {edge}, CLK high for {share} of the phase"
