@@ -33,7 +33,9 @@ LATE = 1.1
 LEAD_START = 5e-11
 LEAD_RAMP = 1e-11
 LEAD_GAP = 1e-10
-LEAD_SETTLE = 4e-10
+# A lead edge that sets the output is followed by more than the detector's edge pulse, which
+# lasts 0.7 ns at ss, so that the judged edge starts from a settled state
+LEAD_SETTLE = 1.5e-9
 MARGIN = 1e-11
 WINDOW_SPAN = 3e-9
 MARKERS = ("POINT", "WINDOW", "NOMINAL", "END", "STEP", "PIN")

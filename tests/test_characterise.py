@@ -645,6 +645,18 @@ def test_detector_runs_one_process_for_each_table():
             assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 12
 
 
+@pytest.mark.parametrize("lead", CLEAR.leads)
+def test_clear_starts_once_the_setting_edge_has_settled(lead):
+    points, judged, stop = c.sequential_transient(DETECTOR, CLEAR, lead, 0.01, 0.0005)
+    for pin, pairs in points.items():
+        times = [time for time, _ in pairs]
+        assert times == sorted(times) and len(set(times)) == len(times), pin
+    setting = points["DD"][-1][0]
+    assert judged - setting >= c.LEAD_SETTLE
+    assert points["CLK"][-2:] == [(judged, 1), (judged + c.ramp_time(0.01) * 1e-9, 0)]
+    assert stop > judged
+
+
 def test_detector_needs_the_generator_netlist():
     stub = ROOT / "tests" / "cases" / "characterise" / "detector.spice"
     with pytest.raises(c.CharacteriseError, match="needs a netlist of ge_wwgen_1"):
