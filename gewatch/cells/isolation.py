@@ -1,4 +1,5 @@
 from .. import primitives as p
+from . import tracks as t
 from .blocks import nand_block
 
 
@@ -7,7 +8,7 @@ def ge_isolo_1():
     canvas = p.new_canvas("ge_isolo_1")
     width = 6 * p.SITE_WIDTH
     p.row_template(canvas, width)
-    pads = nand_block(canvas, 470, {"in": "ISO", "inverted": "ISO_B", "other": "A", "middle": "N"})
+    pads = nand_block(canvas, t.FIRST_GATE, {"in": "ISO", "inverted": "ISO_B", "other": "A", "middle": "N"})
 
     # PINS
     p.pin(canvas, "ISO", pads["in"])

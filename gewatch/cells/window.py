@@ -1,4 +1,5 @@
 from .. import primitives as p
+from . import tracks as t
 from .blocks import contact_loop, nand_block
 
 # WIN = CLK AND NOT (CLK through three inverters). The middle inverter is long
@@ -17,62 +18,64 @@ def ge_wwgen_1():
 
     size = p.nm("licon.size")
     spacing = p.nm("licon.gate_spacing")
-    poly = p.nm("poly.width")
-    first = 470
-    outer, supply = first - p.contacted_pitch() // 2, first + p.contacted_pitch() // 2
+    first = t.FIRST_GATE
+    outer, supply = first - t.HALF_PITCH, first + t.HALF_PITCH
     delay = supply + size // 2 + spacing + DELAY_LENGTH // 2
     delayed = delay + DELAY_LENGTH // 2 + spacing + size // 2
-    block = delayed + 2 * (size // 2 + p.nm("licon.diff_enclosure")) + p.nm("diff.spacing") + p.contacted_pitch() // 2
+    block = delayed + 2 * (size // 2 + p.nm("licon.diff_enclosure")) + p.nm("diff.spacing") + t.HALF_PITCH
+    n_row, p_row = t.n_row(t.NARROW), t.p_row(DELAY_P_WIDTH)
+    p_contact = t.cover(p_row)
+    delay_row = t.below_p(DELAY_P_WIDTH)
 
     # TRANSISTORS
-    n_bottom, p_top, narrow = 235, 2485, 420
-    low = n_bottom - p.nm("poly.gate_extension")
-    high = p_top + p.nm("poly.gate_extension")
-    for kind, y0, w in (("n", n_bottom, narrow), ("p", p_top - DELAY_P_WIDTH, DELAY_P_WIDTH)):
-        p.fet_row(canvas, kind, [(first, "CLK")], y0, w, x1=supply, poly_low=low, poly_high=high)
-        p.fet_row(canvas, kind, [(delay, "C1")], y0, w, x0=supply, l=DELAY_LENGTH, poly_low=low, poly_high=high)
+    low = t.N_BOTTOM - p.nm("poly.gate_extension")
+    high = t.P_TOP + p.nm("poly.gate_extension")
+    for kind, (y0, y1) in (("n", n_row), ("p", p_row)):
+        p.fet_row(canvas, kind, [(first, "CLK")], y0, y1 - y0, x1=supply, poly_low=low, poly_high=high)
+        p.fet_row(canvas, kind, [(delay, "C1")], y0, y1 - y0, x0=supply, l=DELAY_LENGTH, poly_low=low, poly_high=high)
 
     # DIFFUSION CONTACTS
     for x in (outer, supply, delayed):
-        p.diff_contacts(canvas, x, n_bottom, n_bottom + narrow)
-        p.diff_contacts(canvas, x, p_top - DELAY_P_WIDTH, p_top)
+        p.diff_contacts(canvas, x, *n_row)
+        p.diff_contacts(canvas, x, *p_row)
 
     # POLY CONTACTS
-    p.poly_contact(canvas, first, 1205)
-    p.poly_contact(canvas, delay, 1615)
+    p.poly_contact(canvas, first, t.INPUT_ROW)
+    p.poly_contact(canvas, delay, delay_row)
 
     # SUPPLY STRAPS
-    p.li_cover(canvas, supply - 165, 0, supply + 165, 530)
-    p.li_cover(canvas, supply - 165, 2125, supply + 165, 2720)
+    p.li_cover(canvas, supply - t.PAD_HALF, 0, supply + t.PAD_HALF, t.N_CUT[1])
+    p.li_cover(canvas, supply - t.PAD_HALF, t.cut(p_row)[0], supply + t.PAD_HALF, p.ROW_HEIGHT)
 
     # C1 LOOP ROUND THE CLOCK CONTACT
-    contact_loop(canvas, outer, supply + 45, delay + 85, 1780, 2375)
+    contact_loop(canvas, outer, first + t.BESIDE, delay + t.LI_HALF, t.pad(delay_row)[1], p_contact[1])
 
     # C2
-    p.li_cover(canvas, delayed - 85, 280, delayed + 85, 2375)
+    p.li_cover(canvas, delayed - t.LI_HALF, t.N_CONTACT[0], delayed + t.LI_HALF, p_contact[1])
 
     # CLOCK PAD
-    p.li_cover(canvas, first - 85, 1040, first + 85, 1370)
+    clock = (first - t.LI_HALF, t.INPUT_PAD[0], first + t.LI_HALF, t.INPUT_PAD[1])
+    p.li_cover(canvas, *clock)
 
     pads = nand_block(canvas, block, {"in": "C2", "inverted": "C3", "other": "CLK", "middle": "NB"})
 
     # METAL 1 JUMPERS
     # The clock and C2 reach contacts that li1 loops enclose, so both cross on metal 1.
-    p.li_met1_stack(canvas, delayed, 1205, met1=False)
-    p.li_met1_stack(canvas, block, 1205, met1=False)
+    p.li_met1_stack(canvas, delayed, t.INPUT_ROW, met1=False)
+    p.li_met1_stack(canvas, block, t.INPUT_ROW, met1=False)
     side, end = p.nm("met1.mcon_enclosure"), p.nm("met1.mcon_enclosure_one")
-    canvas.box("met1", delayed - size // 2 - end, 1205 - size // 2 - side,
-               block + size // 2 + end, 1205 + size // 2 + side)
+    canvas.box("met1", delayed - size // 2 - end, t.INPUT_ROW - size // 2 - side,
+               block + size // 2 + end, t.INPUT_ROW + size // 2 + side)
     other = (pads["other"][0] + pads["other"][2]) // 2
-    p.li_met1_stack(canvas, first, 1205, met1=False)
-    p.li_met1_stack(canvas, other, 1700, met1=False)
-    canvas.box("met1", first - size // 2 - side, 1205 - size // 2 - end,
-               first + size // 2 + side, 1700 + size // 2 + side)
-    canvas.box("met1", first - size // 2 - side, 1700 - size // 2 - side,
-               other + size // 2 + end, 1700 + size // 2 + side)
+    p.li_met1_stack(canvas, first, t.INPUT_ROW, met1=False)
+    p.li_met1_stack(canvas, other, t.JUMPER_ROW, met1=False)
+    canvas.box("met1", first - size // 2 - side, t.INPUT_ROW - size // 2 - end,
+               first + size // 2 + side, t.JUMPER_ROW + size // 2 + side)
+    canvas.box("met1", first - size // 2 - side, t.JUMPER_ROW - size // 2 - side,
+               other + size // 2 + end, t.JUMPER_ROW + size // 2 + side)
 
     # PINS
-    p.pin(canvas, "CLK", (first - 85, 1040, first + 85, 1370))
+    p.pin(canvas, "CLK", clock)
     p.pin(canvas, "WIN", pads["output"])
 
     p.close(canvas)
