@@ -163,15 +163,22 @@ def li_cover(canvas, x0, y0, x1, y1):
     canvas.box("li1", x0, y0, x1, y1)
 
 
-def poly_contact(canvas, x, y, pad_width=None):
-    """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes."""
+def poly_contact(canvas, x, y, pad_width=None, reach=None):
+    """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes.
+
+    With reach, the pad stretches sideways as far as that x, so that a contact set beside its
+    gate still joins the gate's line.
+    """
     size = nm("licon.size")
     half = size // 2
     side = nm("licon.poly_enclosure")
     end = nm("licon.poly_enclosure_one")
     pad = size + 2 * side if pad_width is None else pad_width
+    left, right = x - pad // 2, x + pad // 2
+    if reach is not None:
+        left, right = min(left, reach), max(right, reach)
     canvas.box("licon1", x - half, y - half, x + half + size % 2, y + half + size % 2)
-    canvas.box("poly", x - pad // 2, y - half - end, x + pad // 2, y + half + end)
+    canvas.box("poly", left, y - half - end, right, y + half + end)
     grow = nm("npc.licon_enclosure")
     canvas.npc.insert(db.Box(x - half - grow, y - half - grow, x + half + grow, y + half + grow))
     return (x - half, y - half, x + half, y + half)
@@ -189,6 +196,34 @@ def li_met1_stack(canvas, x, y, met1=True):
         side = nm("met1.mcon_enclosure")
         end = nm("met1.mcon_enclosure_one")
         canvas.box("met1", x - half - side, y - half - end, x + half + side, y + half + end)
+
+
+def met1_jumper(canvas, points, landings):
+    """met1 along a path of centre points, dropping to li1 at each point in landings.
+
+    The path runs only across and up; each corner is filled, and each landing takes the
+    larger mcon enclosure along the path, so that the landing stays narrow across it.
+    """
+    if len(points) < 2:
+        raise GeometryError(f"a met1 jumper needs two points, not {points}")
+    for first, second in zip(points, points[1:]):
+        if first[0] != second[0] and first[1] != second[1]:
+            raise GeometryError(f"met1 jumper goes diagonally from {first} to {second}")
+    for point in landings:
+        if point not in points:
+            raise GeometryError(f"landing {point} is not on the met1 jumper")
+    size = nm("mcon.size")
+    half = size // 2 + nm("met1.mcon_enclosure")
+    end = size // 2 + nm("met1.mcon_enclosure_one")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        canvas.box("met1", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+    for x, y in landings:
+        index = points.index((x, y))
+        neighbour = points[index + 1] if index + 1 < len(points) else points[index - 1]
+        along_x = neighbour[1] == y
+        li_met1_stack(canvas, x, y, met1=False)
+        canvas.box("met1", x - (end if along_x else half), y - (half if along_x else end),
+                   x + (end if along_x else half), y + (half if along_x else end))
 
 
 def via_stack(canvas, x, y):
@@ -267,11 +302,21 @@ def row_template(canvas, width, nsdm_top=NSDM_TOP, psdm_bottom=PSDM_BOTTOM):
 
 
 def close(canvas):
-    """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule."""
+    """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule.
+
+    A cut that ends nearer a cell side than that spacing runs on to the side, as the kit's
+    cells draw theirs, so that it merges with a neighbour's cut instead of facing it.
+    """
     if canvas.npc.is_empty():
         return
     spacing = nm("npc.spacing")
     boxes = [polygon.bbox() for polygon in canvas.npc.merged().each()]
+    outline = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("prBoundary.boundary")))).bbox()
+    if not outline.empty():
+        for i, box in enumerate(boxes):
+            left = outline.left if box.left - outline.left < spacing else box.left
+            right = outline.right if outline.right - box.right < spacing else box.right
+            boxes[i] = db.Box(left, box.bottom, right, box.top)
     joined = True
     while joined:
         joined = False

@@ -131,6 +131,28 @@ def test_nearby_nitride_cuts_are_joined():
     assert shapes(canvas, "npc").merged().count() == 2
 
 
+@pytest.mark.parametrize("reach", [200, 800])
+def test_poly_pad_reaches_a_gate_line_on_either_side(reach):
+    canvas = p.new_canvas("probe")
+    p.poly_contact(canvas, 500, 1200, reach=reach)
+    pad = shapes(canvas, "poly").bbox()
+    assert (pad.left, pad.right) == (min(reach, 500 - 135), max(reach, 500 + 135))
+    cut = shapes(canvas, "licon1").bbox()
+    assert (cut.left + cut.right) // 2 == 500
+
+
+@pytest.mark.parametrize("offset, reaches", [(0, True), (1, False)])
+def test_nitride_cut_runs_on_to_a_near_side(offset, reaches):
+    canvas = p.new_canvas("probe")
+    p.row_template(canvas, 4 * p.SITE_WIDTH)
+    grow = p.nm("licon.size") // 2 + p.nm("npc.licon_enclosure")
+    x = 4 * p.SITE_WIDTH - p.nm("npc.spacing") + 1 - grow - offset
+    p.poly_contact(canvas, x, 1200)
+    p.close(canvas)
+    right = shapes(canvas, "npc").bbox().right
+    assert (right == 4 * p.SITE_WIDTH) == reaches
+
+
 def test_nitride_cut_near_diffusion_contact_refused():
     canvas = p.new_canvas("probe")
     p.fet_row(canvas, "n", [(500, "A")], 235, 420)
@@ -158,6 +180,34 @@ def test_isolation_cell_devices_and_pins():
 def test_unknown_cell_refused():
     with pytest.raises(KeyError, match="no generator"):
         build("ge_nothing_1")
+
+
+def test_met1_jumper_encloses_its_landings():
+    canvas = p.new_canvas("probe")
+    p.met1_jumper(canvas, [(500, 1000), (500, 1700), (2000, 1700)], [(500, 1000), (2000, 1700)])
+    cuts = sorted((box.bbox().left, box.bbox().bottom) for box in shapes(canvas, "mcon").each())
+    assert len(cuts) == 2
+    metal = shapes(canvas, "met1").merged()
+    assert metal.count() == 1
+    size, side, end = p.nm("mcon.size"), p.nm("met1.mcon_enclosure"), p.nm("met1.mcon_enclosure_one")
+    (first_x, first_y), (last_x, last_y) = cuts
+    # the first landing starts a vertical run, the last one ends a horizontal run
+    along_y = db.Region(db.Box(first_x - side, first_y - end, first_x + size + side, first_y + size + end))
+    along_x = db.Region(db.Box(last_x - end, last_y - side, last_x + size + end, last_y + size + side))
+    assert (along_y - metal).is_empty() and (along_x - metal).is_empty()
+    assert metal.bbox().right == last_x + size + end
+    assert (shapes(canvas, "mcon") - shapes(canvas, "li1")).is_empty()
+
+
+@pytest.mark.parametrize("points, landings, message", [
+    ([(500, 1000)], [], "two points"),
+    ([(500, 1000), (600, 1100)], [], "diagonally"),
+    ([(500, 1000), (500, 1700)], [(500, 1200)], "not on the met1 jumper"),
+])
+def test_garbled_met1_jumper(points, landings, message):
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match=message):
+        p.met1_jumper(canvas, points, landings)
 
 
 def test_via_stack_enclosures():

@@ -2,11 +2,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import isolation, window
+from . import detector, isolation, window
 
 GENERATORS = {
     "ge_isolo_1": isolation.ge_isolo_1,
     "ge_wwgen_1": window.ge_wwgen_1,
+    "ge_wdet_1": detector.ge_wdet_1,
 }
 
 

@@ -107,6 +107,11 @@ OUTPUT_BOTTOM = 1695
 
 # METAL 1
 
+# Lowest and highest mcon rows in the diffusion contacts whose met1 landings keep the met1
+# spacing from the rails.
+N_LANDING = p.RAIL_WIDTH // 2 + p.nm("met1.spacing") + p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure_one")
+P_LANDING = p.ROW_HEIGHT - N_LANDING
+
 # Jumpers run along the input row and along this row above it, apart by more than the met1
 # spacing, with the upper one's mcon still inside a pad that reaches the upper contact row.
 JUMPER_ROW = 1700
