@@ -163,16 +163,19 @@ def li_cover(canvas, x0, y0, x1, y1):
     canvas.box("li1", x0, y0, x1, y1)
 
 
-def poly_contact(canvas, x, y, pad_width=None, reach=None):
+def poly_contact(canvas, x, y, pad_width=None, reach=None, across=False):
     """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes.
 
     With reach, the pad stretches sideways as far as that x, so that a contact set beside its
-    gate still joins the gate's line.
+    gate still joins the gate's line. Across puts the larger enclosure at the sides, which
+    makes the pad lower, for pads stacked one above the other between the rows.
     """
     size = nm("licon.size")
     half = size // 2
     side = nm("licon.poly_enclosure")
     end = nm("licon.poly_enclosure_one")
+    if across:
+        side, end = end, side
     pad = size + 2 * side if pad_width is None else pad_width
     left, right = x - pad // 2, x + pad // 2
     if reach is not None:
@@ -265,6 +268,27 @@ def pin(canvas, name, box, metal="li1"):
     canvas.pins[name] = (metal, box)
 
 
+def via_room(canvas, box):
+    """Centre of an mcon inside box whose met1 landing, either way round, keeps the met1
+    spacing from all of the cell's met1, or None where there is no such place."""
+    size = nm("mcon.size")
+    half = size // 2
+    x0, y0, x1, y1 = box
+    if x1 - x0 < size or y1 - y0 < size:
+        raise GeometryError(f"pin box {box} is smaller than a contact")
+    metal = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("met1")))).merged()
+    side = half + nm("met1.mcon_enclosure")
+    end = half + nm("met1.mcon_enclosure_one")
+    clearance = nm("met1.spacing")
+    for x in range(x0 + half, x1 - half + 1, 5):
+        for y in range(y0 + half, y1 - half + 1, 5):
+            for across, along in ((side, end), (end, side)):
+                landing = db.Box(x - across, y - along, x + across, y + along)
+                if (db.Region(landing.enlarged(clearance - 1, clearance - 1)) & metal).is_empty():
+                    return x, y
+    return None
+
+
 def sites(width):
     if width <= 0 or width % SITE_WIDTH:
         raise GeometryError(f"cell width {width} is not a whole number of sites")
@@ -301,11 +325,15 @@ def row_template(canvas, width, nsdm_top=NSDM_TOP, psdm_bottom=PSDM_BOTTOM):
     canvas.text("pwell.label", "VNB", SITE_WIDTH // 2, 0)
 
 
+# CLOSING
+
 def close(canvas):
     """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule.
 
     A cut that ends nearer a cell side than that spacing runs on to the side, as the kit's
-    cells draw theirs, so that it merges with a neighbour's cut instead of facing it.
+    cells draw theirs, so that it merges with a neighbour's cut instead of facing it. A joined
+    cut keeps the npc spacing from every diffusion contact: the part near one is cut away, and
+    what is left narrower than the npc width goes too.
     """
     if canvas.npc.is_empty():
         return
@@ -336,8 +364,15 @@ def close(canvas):
     npc = db.Region()
     for box in boxes:
         npc.insert(box)
-    clash = npc.sized(nm("licon.npc_spacing") - 1) & on_diffusion
-    if not clash.is_empty():
-        raise GeometryError(f"nitride cut in {canvas.cell.name} comes near a diffusion contact at {clash.bbox()}")
+    npc = (npc - on_diffusion.sized(nm("licon.npc_spacing"))).merged()
+    npc = npc.sized(-(spacing // 2)).sized(spacing // 2)
+    if not (canvas.npc - npc).is_empty():
+        raise GeometryError(f"nitride cut in {canvas.cell.name} comes near a diffusion contact at "
+                            f"{(canvas.npc - npc).bbox()}")
+    narrow = npc.width_check(spacing, False, db.Metrics.Euclidian)
+    close_by = npc.space_check(spacing, False, db.Metrics.Euclidian)
+    if not (narrow.is_empty() and close_by.is_empty()):
+        where = narrow.bbox() + close_by.bbox()
+        raise GeometryError(f"nitride cut in {canvas.cell.name} breaks the npc width or spacing at {where}")
     index = canvas.layout.layer(*layer("npc"))
     canvas.cell.shapes(index).insert(npc)

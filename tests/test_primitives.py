@@ -153,13 +153,59 @@ def test_nitride_cut_runs_on_to_a_near_side(offset, reaches):
     assert (right == 4 * p.SITE_WIDTH) == reaches
 
 
-def test_nitride_cut_near_diffusion_contact_refused():
+@pytest.mark.parametrize("x, refused", [(725, False), (720, True)])
+def test_nitride_cut_near_diffusion_contact_refused(x, refused):
+    # the pad's own cut ends 90 nm, then 85 nm, from the diffusion contact
     canvas = p.new_canvas("probe")
-    p.fet_row(canvas, "n", [(500, "A")], 235, 420)
-    p.diff_contacts(canvas, 290, 235, 655)
-    p.poly_contact(canvas, 500, 740)
-    with pytest.raises(p.GeometryError, match="nitride"):
+    canvas.box("diff", 0, 235, 490, 655)
+    p.diff_contacts(canvas, 365, 235, 655)
+    p.poly_contact(canvas, x, 445)
+    if refused:
+        with pytest.raises(p.GeometryError, match="nitride"):
+            p.close(canvas)
+    else:
         p.close(canvas)
+        assert shapes(canvas, "npc").count() == 1
+
+
+def test_joined_nitride_cut_keeps_clear_of_a_diffusion_contact():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 860, 1000, 1110, 1300)
+    p.diff_contacts(canvas, 985, 1000, 1300)
+    p.poly_contact(canvas, 500, 1200)
+    p.poly_contact(canvas, 900, 1650)
+    own = canvas.npc.merged()
+    p.close(canvas)
+    npc = shapes(canvas, "npc").merged()
+    assert npc.count() == 1
+    assert (own - npc).is_empty()
+    keep_out = shapes(canvas, "licon1").interacting(shapes(canvas, "diff")).sized(p.nm("licon.npc_spacing") - 1)
+    assert (npc & keep_out).is_empty()
+
+
+def test_pad_across_puts_the_larger_enclosure_at_the_sides():
+    canvas = p.new_canvas("probe")
+    p.poly_contact(canvas, 500, 1200, across=True)
+    pad = shapes(canvas, "poly").bbox()
+    size = p.nm("licon.size")
+    assert pad.width() == size + 2 * p.nm("licon.poly_enclosure_one")
+    assert pad.height() == size + 2 * p.nm("licon.poly_enclosure")
+
+
+# ROOM FOR A ROUTER'S VIA
+
+@pytest.mark.parametrize("left, found", [(340, True), (335, False)])
+def test_via_room_keeps_the_met1_spacing(left, found):
+    canvas = p.new_canvas("probe")
+    canvas.box("met1", left, -1000, left + 300, 1000)
+    spot = p.via_room(canvas, (0, 0, 170, 170))
+    assert (spot == (85, 85)) if found else spot is None
+
+
+def test_via_room_refuses_a_box_under_a_contact():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="smaller than a contact"):
+        p.via_room(canvas, (0, 0, 165, 400))
 
 
 # FIRST CELL
