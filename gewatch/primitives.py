@@ -325,16 +325,50 @@ def row_template(canvas, width, nsdm_top=NSDM_TOP, psdm_bottom=PSDM_BOTTOM):
     canvas.text("pwell.label", "VNB", SITE_WIDTH // 2, 0)
 
 
+# GATE EXTENSION
+
+def gate_extension_faults(canvas):
+    """Gates whose diffusion does not run the poly.7 extension past them at their full width.
+
+    Magic's deck checks this rule on nfet_01v8 but not on pfet_01v8_hvt, so every gate is
+    checked here. The extension must be plain diffusion, not another gate.
+    """
+    extension = nm("diff.gate_extension")
+    poly = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("poly")))).merged()
+    diffusion = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("diff")))).merged()
+    source_drain = diffusion - poly
+    faults = []
+    for gate in (poly & diffusion).each():
+        box = gate.bbox()
+        if not gate.is_box():
+            faults.append(f"gate at {box} is not a rectangle")
+            continue
+        above = db.Region(db.Box(box.left, box.top, box.right, box.top + 1)) & poly
+        below = db.Region(db.Box(box.left, box.bottom - 1, box.right, box.bottom)) & poly
+        if above.is_empty() or below.is_empty():
+            faults.append(f"gate at {box} does not run across its diffusion vertically")
+            continue
+        for band in (db.Box(box.left - extension, box.bottom, box.left, box.top),
+                     db.Box(box.right, box.bottom, box.right + extension, box.top)):
+            if not (db.Region(band) - source_drain).is_empty():
+                faults.append(f"diffusion beside the gate at {box} is shorter than {extension} or narrower than the gate")
+    return faults
+
+
 # CLOSING
 
 def close(canvas):
-    """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule.
+    """Check every gate's diffusion extension, then draw the nitride cuts, joining any two that
+    sit closer than the npc spacing rule.
 
     A cut that ends nearer a cell side than that spacing runs on to the side, as the kit's
     cells draw theirs, so that it merges with a neighbour's cut instead of facing it. A joined
     cut keeps the npc spacing from every diffusion contact: the part near one is cut away, and
     what is left narrower than the npc width goes too.
     """
+    faults = gate_extension_faults(canvas)
+    if faults:
+        raise GeometryError(f"{canvas.cell.name}: " + "; ".join(faults))
     if canvas.npc.is_empty():
         return
     spacing = nm("npc.spacing")

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from gewatch import layers
 from gewatch import primitives as p
-from gewatch.cells import build
+from gewatch.cells import build, detector
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def shapes(canvas, name):
@@ -192,6 +196,50 @@ def test_pad_across_puts_the_larger_enclosure_at_the_sides():
     assert pad.height() == size + 2 * p.nm("licon.poly_enclosure")
 
 
+# GATE EXTENSION
+
+def stepped_pair(step_gap):
+    """A 0.7 um gate and a 0.42 um gate on one diffusion that narrows step_gap past the first."""
+    canvas = p.new_canvas("probe")
+    step = 575 + step_gap
+    p.fet_row(canvas, "n", [(500, "A")], 235, 700, x1=step)
+    p.fet_row(canvas, "n", [(step + 150, "B")], 235, 420, x0=step)
+    return canvas
+
+
+def test_width_step_just_at_the_extension_passes():
+    assert p.gate_extension_faults(stepped_pair(p.nm("diff.gate_extension"))) == []
+
+
+def test_width_step_just_inside_the_extension_is_caught():
+    canvas = stepped_pair(p.nm("diff.gate_extension") - 5)
+    assert len(p.gate_extension_faults(canvas)) == 1
+    with pytest.raises(p.GeometryError, match="shorter than"):
+        p.close(canvas)
+
+
+@pytest.mark.parametrize("gap, caught", [(250, False), (245, True)])
+def test_series_gates_need_the_extension_between_them(gap, caught):
+    canvas = p.new_canvas("probe")
+    p.fet_row(canvas, "p", [(500, "A"), (500 + 150 + gap, "B")], 2065, 420)
+    assert bool(p.gate_extension_faults(canvas)) == caught
+
+
+def test_bent_gate_is_caught():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 0, 235, 1000, 655)
+    canvas.box("poly", 400, 105, 550, 785)
+    canvas.box("poly", 400, 300, 700, 450)
+    assert any("not a rectangle" in fault for fault in p.gate_extension_faults(canvas))
+
+
+def test_gate_ending_on_its_diffusion_is_caught():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 0, 235, 1000, 655)
+    canvas.box("poly", 400, 105, 550, 500)
+    assert any("vertically" in fault for fault in p.gate_extension_faults(canvas))
+
+
 # ROOM FOR A ROUTER'S VIA
 
 @pytest.mark.parametrize("left, found", [(340, True), (335, False)])
@@ -221,6 +269,37 @@ def test_isolation_cell_devices_and_pins():
     labels = built.layout.layer(*layers.layer("li1.label"))
     names = {shape.text.string for shape in built.cell.shapes(labels).each()}
     assert names == {"A", "ISO", "X"}
+
+
+def schematic_sizes(cell):
+    sizes = []
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            values = dict(field.split("=") for field in fields[6:])
+            sizes.append((fields[5], float(values["w"]), float(values["l"])))
+    return sorted(sizes)
+
+
+def test_detector_devices_match_its_schematic():
+    built = build("ge_wdet_1")
+    assert sorted((device.model, device.w, device.l) for device in built.devices) == schematic_sizes("ge_wdet_1")
+    assert len(built.devices) == 14
+
+
+def test_detector_fits_twelve_sites():
+    built = build("ge_wdet_1")
+    boundary = built.layout.layer(*layers.layer("areaid.standardc"))
+    box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
+    assert (box.width(), box.height()) == (12 * p.SITE_WIDTH, p.ROW_HEIGHT)
+
+
+def test_detector_pins_leave_room_for_a_via():
+    canvas = detector.ge_wdet_1()
+    signals = {name: box for name, (metal, box) in canvas.pins.items() if metal == "li1"}
+    assert set(signals) == {"DD", "WIN", "CLK", "WARN"}
+    for name, box in signals.items():
+        assert p.via_room(canvas, box) is not None, name
 
 
 def test_unknown_cell_refused():

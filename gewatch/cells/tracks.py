@@ -100,6 +100,9 @@ UPPER_ROW = INPUT_ROW + p.nm("licon.size") + 2 * p.nm("licon.poly_enclosure_one"
 UPPER_PAD = pad(UPPER_ROW)
 TOP_RUN = run_above(UPPER_PAD[1])
 
+# Lowest poly contact row, its li1 one spacing above the VGND strip
+FLOOR_ROW = LI_HALF + p.nm("li.spacing") + p.nm("licon.size") // 2
+
 # Output pins start this high so that they clear the poly contact pads below by more than the
 # li1 spacing and stay taller than a router's via landing.
 OUTPUT_BOTTOM = 1695
