@@ -163,15 +163,25 @@ def li_cover(canvas, x0, y0, x1, y1):
     canvas.box("li1", x0, y0, x1, y1)
 
 
-def poly_contact(canvas, x, y, pad_width=None):
-    """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes."""
+def poly_contact(canvas, x, y, pad_width=None, reach=None, across=False):
+    """Poly pad with one contact centred at (x, y); its nitride cut is added when the cell closes.
+
+    With reach, the pad stretches sideways as far as that x, so that a contact set beside its
+    gate still joins the gate's line. Across puts the larger enclosure at the sides, which
+    makes the pad lower, for pads stacked one above the other between the rows.
+    """
     size = nm("licon.size")
     half = size // 2
     side = nm("licon.poly_enclosure")
     end = nm("licon.poly_enclosure_one")
+    if across:
+        side, end = end, side
     pad = size + 2 * side if pad_width is None else pad_width
+    left, right = x - pad // 2, x + pad // 2
+    if reach is not None:
+        left, right = min(left, reach), max(right, reach)
     canvas.box("licon1", x - half, y - half, x + half + size % 2, y + half + size % 2)
-    canvas.box("poly", x - pad // 2, y - half - end, x + pad // 2, y + half + end)
+    canvas.box("poly", left, y - half - end, right, y + half + end)
     grow = nm("npc.licon_enclosure")
     canvas.npc.insert(db.Box(x - half - grow, y - half - grow, x + half + grow, y + half + grow))
     return (x - half, y - half, x + half, y + half)
@@ -189,6 +199,34 @@ def li_met1_stack(canvas, x, y, met1=True):
         side = nm("met1.mcon_enclosure")
         end = nm("met1.mcon_enclosure_one")
         canvas.box("met1", x - half - side, y - half - end, x + half + side, y + half + end)
+
+
+def met1_jumper(canvas, points, landings):
+    """met1 along a path of centre points, dropping to li1 at each point in landings.
+
+    The path runs only across and up; each corner is filled, and each landing takes the
+    larger mcon enclosure along the path, so that the landing stays narrow across it.
+    """
+    if len(points) < 2:
+        raise GeometryError(f"a met1 jumper needs two points, not {points}")
+    for first, second in zip(points, points[1:]):
+        if first[0] != second[0] and first[1] != second[1]:
+            raise GeometryError(f"met1 jumper goes diagonally from {first} to {second}")
+    for point in landings:
+        if point not in points:
+            raise GeometryError(f"landing {point} is not on the met1 jumper")
+    size = nm("mcon.size")
+    half = size // 2 + nm("met1.mcon_enclosure")
+    end = size // 2 + nm("met1.mcon_enclosure_one")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        canvas.box("met1", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+    for x, y in landings:
+        index = points.index((x, y))
+        neighbour = points[index + 1] if index + 1 < len(points) else points[index - 1]
+        along_x = neighbour[1] == y
+        li_met1_stack(canvas, x, y, met1=False)
+        canvas.box("met1", x - (end if along_x else half), y - (half if along_x else end),
+                   x + (end if along_x else half), y + (half if along_x else end))
 
 
 def via_stack(canvas, x, y):
@@ -230,6 +268,27 @@ def pin(canvas, name, box, metal="li1"):
     canvas.pins[name] = (metal, box)
 
 
+def via_room(canvas, box):
+    """Centre of an mcon inside box whose met1 landing, either way round, keeps the met1
+    spacing from all of the cell's met1, or None where there is no such place."""
+    size = nm("mcon.size")
+    half = size // 2
+    x0, y0, x1, y1 = box
+    if x1 - x0 < size or y1 - y0 < size:
+        raise GeometryError(f"pin box {box} is smaller than a contact")
+    metal = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("met1")))).merged()
+    side = half + nm("met1.mcon_enclosure")
+    end = half + nm("met1.mcon_enclosure_one")
+    clearance = nm("met1.spacing")
+    for x in range(x0 + half, x1 - half + 1, 5):
+        for y in range(y0 + half, y1 - half + 1, 5):
+            for across, along in ((side, end), (end, side)):
+                landing = db.Box(x - across, y - along, x + across, y + along)
+                if (db.Region(landing.enlarged(clearance - 1, clearance - 1)) & metal).is_empty():
+                    return x, y
+    return None
+
+
 def sites(width):
     if width <= 0 or width % SITE_WIDTH:
         raise GeometryError(f"cell width {width} is not a whole number of sites")
@@ -266,12 +325,60 @@ def row_template(canvas, width, nsdm_top=NSDM_TOP, psdm_bottom=PSDM_BOTTOM):
     canvas.text("pwell.label", "VNB", SITE_WIDTH // 2, 0)
 
 
+# GATE EXTENSION
+
+def gate_extension_faults(canvas):
+    """Gates whose diffusion does not run the poly.7 extension past them at their full width.
+
+    Magic's deck checks this rule on nfet_01v8 but not on pfet_01v8_hvt, so every gate is
+    checked here. The extension must be plain diffusion, not another gate.
+    """
+    extension = nm("diff.gate_extension")
+    poly = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("poly")))).merged()
+    diffusion = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("diff")))).merged()
+    source_drain = diffusion - poly
+    faults = []
+    for gate in (poly & diffusion).each():
+        box = gate.bbox()
+        if not gate.is_box():
+            faults.append(f"gate at {box} is not a rectangle")
+            continue
+        above = db.Region(db.Box(box.left, box.top, box.right, box.top + 1)) & poly
+        below = db.Region(db.Box(box.left, box.bottom - 1, box.right, box.bottom)) & poly
+        if above.is_empty() or below.is_empty():
+            faults.append(f"gate at {box} does not run across its diffusion vertically")
+            continue
+        for band in (db.Box(box.left - extension, box.bottom, box.left, box.top),
+                     db.Box(box.right, box.bottom, box.right + extension, box.top)):
+            if not (db.Region(band) - source_drain).is_empty():
+                faults.append(f"diffusion beside the gate at {box} is shorter than {extension} or narrower than the gate")
+    return faults
+
+
+# CLOSING
+
 def close(canvas):
-    """Draw the nitride cuts, joining any two that sit closer than the npc spacing rule."""
+    """Check every gate's diffusion extension, then draw the nitride cuts, joining any two that
+    sit closer than the npc spacing rule.
+
+    A cut that ends nearer a cell side than that spacing runs on to the side, as the kit's
+    cells draw theirs, so that it merges with a neighbour's cut instead of facing it. A joined
+    cut keeps the npc spacing from every diffusion contact: the part near one is cut away, and
+    what is left narrower than the npc width goes too.
+    """
+    faults = gate_extension_faults(canvas)
+    if faults:
+        raise GeometryError(f"{canvas.cell.name}: " + "; ".join(faults))
     if canvas.npc.is_empty():
         return
     spacing = nm("npc.spacing")
     boxes = [polygon.bbox() for polygon in canvas.npc.merged().each()]
+    outline = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*layer("prBoundary.boundary")))).bbox()
+    if not outline.empty():
+        for i, box in enumerate(boxes):
+            left = outline.left if box.left - outline.left < spacing else box.left
+            right = outline.right if outline.right - box.right < spacing else box.right
+            boxes[i] = db.Box(left, box.bottom, right, box.top)
     joined = True
     while joined:
         joined = False
@@ -291,8 +398,15 @@ def close(canvas):
     npc = db.Region()
     for box in boxes:
         npc.insert(box)
-    clash = npc.sized(nm("licon.npc_spacing") - 1) & on_diffusion
-    if not clash.is_empty():
-        raise GeometryError(f"nitride cut in {canvas.cell.name} comes near a diffusion contact at {clash.bbox()}")
+    npc = (npc - on_diffusion.sized(nm("licon.npc_spacing"))).merged()
+    npc = npc.sized(-(spacing // 2)).sized(spacing // 2)
+    if not (canvas.npc - npc).is_empty():
+        raise GeometryError(f"nitride cut in {canvas.cell.name} comes near a diffusion contact at "
+                            f"{(canvas.npc - npc).bbox()}")
+    narrow = npc.width_check(spacing, False, db.Metrics.Euclidian)
+    close_by = npc.space_check(spacing, False, db.Metrics.Euclidian)
+    if not (narrow.is_empty() and close_by.is_empty()):
+        where = narrow.bbox() + close_by.bbox()
+        raise GeometryError(f"nitride cut in {canvas.cell.name} breaks the npc width or spacing at {where}")
     index = canvas.layout.layer(*layer("npc"))
     canvas.cell.shapes(index).insert(npc)

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from gewatch import layers
 from gewatch import primitives as p
-from gewatch.cells import build
+from gewatch.cells import build, detector
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def shapes(canvas, name):
@@ -131,13 +135,125 @@ def test_nearby_nitride_cuts_are_joined():
     assert shapes(canvas, "npc").merged().count() == 2
 
 
-def test_nitride_cut_near_diffusion_contact_refused():
+@pytest.mark.parametrize("reach", [200, 800])
+def test_poly_pad_reaches_a_gate_line_on_either_side(reach):
     canvas = p.new_canvas("probe")
-    p.fet_row(canvas, "n", [(500, "A")], 235, 420)
-    p.diff_contacts(canvas, 290, 235, 655)
-    p.poly_contact(canvas, 500, 740)
-    with pytest.raises(p.GeometryError, match="nitride"):
+    p.poly_contact(canvas, 500, 1200, reach=reach)
+    pad = shapes(canvas, "poly").bbox()
+    assert (pad.left, pad.right) == (min(reach, 500 - 135), max(reach, 500 + 135))
+    cut = shapes(canvas, "licon1").bbox()
+    assert (cut.left + cut.right) // 2 == 500
+
+
+@pytest.mark.parametrize("offset, reaches", [(0, True), (1, False)])
+def test_nitride_cut_runs_on_to_a_near_side(offset, reaches):
+    canvas = p.new_canvas("probe")
+    p.row_template(canvas, 4 * p.SITE_WIDTH)
+    grow = p.nm("licon.size") // 2 + p.nm("npc.licon_enclosure")
+    x = 4 * p.SITE_WIDTH - p.nm("npc.spacing") + 1 - grow - offset
+    p.poly_contact(canvas, x, 1200)
+    p.close(canvas)
+    right = shapes(canvas, "npc").bbox().right
+    assert (right == 4 * p.SITE_WIDTH) == reaches
+
+
+@pytest.mark.parametrize("x, refused", [(725, False), (720, True)])
+def test_nitride_cut_near_diffusion_contact_refused(x, refused):
+    # the pad's own cut ends 90 nm, then 85 nm, from the diffusion contact
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 0, 235, 490, 655)
+    p.diff_contacts(canvas, 365, 235, 655)
+    p.poly_contact(canvas, x, 445)
+    if refused:
+        with pytest.raises(p.GeometryError, match="nitride"):
+            p.close(canvas)
+    else:
         p.close(canvas)
+        assert shapes(canvas, "npc").count() == 1
+
+
+def test_joined_nitride_cut_keeps_clear_of_a_diffusion_contact():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 860, 1000, 1110, 1300)
+    p.diff_contacts(canvas, 985, 1000, 1300)
+    p.poly_contact(canvas, 500, 1200)
+    p.poly_contact(canvas, 900, 1650)
+    own = canvas.npc.merged()
+    p.close(canvas)
+    npc = shapes(canvas, "npc").merged()
+    assert npc.count() == 1
+    assert (own - npc).is_empty()
+    keep_out = shapes(canvas, "licon1").interacting(shapes(canvas, "diff")).sized(p.nm("licon.npc_spacing") - 1)
+    assert (npc & keep_out).is_empty()
+
+
+def test_pad_across_puts_the_larger_enclosure_at_the_sides():
+    canvas = p.new_canvas("probe")
+    p.poly_contact(canvas, 500, 1200, across=True)
+    pad = shapes(canvas, "poly").bbox()
+    size = p.nm("licon.size")
+    assert pad.width() == size + 2 * p.nm("licon.poly_enclosure_one")
+    assert pad.height() == size + 2 * p.nm("licon.poly_enclosure")
+
+
+# GATE EXTENSION
+
+def stepped_pair(step_gap):
+    """A 0.7 um gate and a 0.42 um gate on one diffusion that narrows step_gap past the first."""
+    canvas = p.new_canvas("probe")
+    step = 575 + step_gap
+    p.fet_row(canvas, "n", [(500, "A")], 235, 700, x1=step)
+    p.fet_row(canvas, "n", [(step + 150, "B")], 235, 420, x0=step)
+    return canvas
+
+
+def test_width_step_just_at_the_extension_passes():
+    assert p.gate_extension_faults(stepped_pair(p.nm("diff.gate_extension"))) == []
+
+
+def test_width_step_just_inside_the_extension_is_caught():
+    canvas = stepped_pair(p.nm("diff.gate_extension") - 5)
+    assert len(p.gate_extension_faults(canvas)) == 1
+    with pytest.raises(p.GeometryError, match="shorter than"):
+        p.close(canvas)
+
+
+@pytest.mark.parametrize("gap, caught", [(250, False), (245, True)])
+def test_series_gates_need_the_extension_between_them(gap, caught):
+    canvas = p.new_canvas("probe")
+    p.fet_row(canvas, "p", [(500, "A"), (500 + 150 + gap, "B")], 2065, 420)
+    assert bool(p.gate_extension_faults(canvas)) == caught
+
+
+def test_bent_gate_is_caught():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 0, 235, 1000, 655)
+    canvas.box("poly", 400, 105, 550, 785)
+    canvas.box("poly", 400, 300, 700, 450)
+    assert any("not a rectangle" in fault for fault in p.gate_extension_faults(canvas))
+
+
+def test_gate_ending_on_its_diffusion_is_caught():
+    canvas = p.new_canvas("probe")
+    canvas.box("diff", 0, 235, 1000, 655)
+    canvas.box("poly", 400, 105, 550, 500)
+    assert any("vertically" in fault for fault in p.gate_extension_faults(canvas))
+
+
+# ROOM FOR A ROUTER'S VIA
+
+@pytest.mark.parametrize("left, found", [(340, True), (335, False)])
+def test_via_room_keeps_the_met1_spacing(left, found):
+    canvas = p.new_canvas("probe")
+    canvas.box("met1", left, -1000, left + 300, 1000)
+    spot = p.via_room(canvas, (0, 0, 170, 170))
+    assert (spot == (85, 85)) if found else spot is None
+
+
+def test_via_room_refuses_a_box_under_a_contact():
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match="smaller than a contact"):
+        p.via_room(canvas, (0, 0, 165, 400))
 
 
 # FIRST CELL
@@ -155,9 +271,68 @@ def test_isolation_cell_devices_and_pins():
     assert names == {"A", "ISO", "X"}
 
 
+def schematic_sizes(cell):
+    sizes = []
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            values = dict(field.split("=") for field in fields[6:])
+            sizes.append((fields[5], float(values["w"]), float(values["l"])))
+    return sorted(sizes)
+
+
+def test_detector_devices_match_its_schematic():
+    built = build("ge_wdet_1")
+    assert sorted((device.model, device.w, device.l) for device in built.devices) == schematic_sizes("ge_wdet_1")
+    assert len(built.devices) == 14
+
+
+def test_detector_fits_twelve_sites():
+    built = build("ge_wdet_1")
+    boundary = built.layout.layer(*layers.layer("areaid.standardc"))
+    box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
+    assert (box.width(), box.height()) == (12 * p.SITE_WIDTH, p.ROW_HEIGHT)
+
+
+def test_detector_pins_leave_room_for_a_via():
+    canvas = detector.ge_wdet_1()
+    signals = {name: box for name, (metal, box) in canvas.pins.items() if metal == "li1"}
+    assert set(signals) == {"DD", "WIN", "CLK", "WARN"}
+    for name, box in signals.items():
+        assert p.via_room(canvas, box) is not None, name
+
+
 def test_unknown_cell_refused():
     with pytest.raises(KeyError, match="no generator"):
         build("ge_nothing_1")
+
+
+def test_met1_jumper_encloses_its_landings():
+    canvas = p.new_canvas("probe")
+    p.met1_jumper(canvas, [(500, 1000), (500, 1700), (2000, 1700)], [(500, 1000), (2000, 1700)])
+    cuts = sorted((box.bbox().left, box.bbox().bottom) for box in shapes(canvas, "mcon").each())
+    assert len(cuts) == 2
+    metal = shapes(canvas, "met1").merged()
+    assert metal.count() == 1
+    size, side, end = p.nm("mcon.size"), p.nm("met1.mcon_enclosure"), p.nm("met1.mcon_enclosure_one")
+    (first_x, first_y), (last_x, last_y) = cuts
+    # the first landing starts a vertical run, the last one ends a horizontal run
+    along_y = db.Region(db.Box(first_x - side, first_y - end, first_x + size + side, first_y + size + end))
+    along_x = db.Region(db.Box(last_x - end, last_y - side, last_x + size + end, last_y + size + side))
+    assert (along_y - metal).is_empty() and (along_x - metal).is_empty()
+    assert metal.bbox().right == last_x + size + end
+    assert (shapes(canvas, "mcon") - shapes(canvas, "li1")).is_empty()
+
+
+@pytest.mark.parametrize("points, landings, message", [
+    ([(500, 1000)], [], "two points"),
+    ([(500, 1000), (600, 1100)], [], "diagonally"),
+    ([(500, 1000), (500, 1700)], [(500, 1200)], "not on the met1 jumper"),
+])
+def test_garbled_met1_jumper(points, landings, message):
+    canvas = p.new_canvas("probe")
+    with pytest.raises(p.GeometryError, match=message):
+        p.met1_jumper(canvas, points, landings)
 
 
 def test_via_stack_enclosures():

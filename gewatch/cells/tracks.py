@@ -100,12 +100,20 @@ UPPER_ROW = INPUT_ROW + p.nm("licon.size") + 2 * p.nm("licon.poly_enclosure_one"
 UPPER_PAD = pad(UPPER_ROW)
 TOP_RUN = run_above(UPPER_PAD[1])
 
+# Lowest poly contact row, its li1 one spacing above the VGND strip
+FLOOR_ROW = LI_HALF + p.nm("li.spacing") + p.nm("licon.size") // 2
+
 # Output pins start this high so that they clear the poly contact pads below by more than the
 # li1 spacing and stay taller than a router's via landing.
 OUTPUT_BOTTOM = 1695
 
 
 # METAL 1
+
+# Lowest and highest mcon rows in the diffusion contacts whose met1 landings keep the met1
+# spacing from the rails.
+N_LANDING = p.RAIL_WIDTH // 2 + p.nm("met1.spacing") + p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure_one")
+P_LANDING = p.ROW_HEIGHT - N_LANDING
 
 # Jumpers run along the input row and along this row above it, apart by more than the met1
 # spacing, with the upper one's mcon still inside a pad that reaches the upper contact row.
