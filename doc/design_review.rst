@@ -4,14 +4,14 @@ Design review findings
 gewatch implements the warning flip-flop of the paper "Frequency-Independent Warning Detection
 Sequential for Dynamic Voltage and Frequency Scaling in ASICs" (Sections II and III) with its window
 generators, delay select, level shifters and isolation cells. This note lists the findings R1 to R10
-of the design review of the architecture and five cases that a second reading of the plan raised.
-For each we give the failing case, the fix in the plan and in our design, and the test, signoff check or
+of the design review of the architecture, five cases that a second reading of the plan raised, and
+the findings of the review of the revised plan whose parts are built. For each we give the failing case, the fix in the plan and in our design, and the test, signoff check or
 run that covers it. Where that check belongs to a part that is not built yet, we say so and name
 what will cover it.
 
-Today only ge_isolo_1 is drawn. It is 6 sites wide, 2.76 × 2.72 µm or 7.507 µm², with its gates at
-a contacted pitch of 0.42 µm, and signoff's drc, abutment, lvs, pex, lef and original checks pass
-for it. Our own tests are these.
+Three cells are drawn today, ge_isolo_1 (6 sites), ge_wwgen_1 (10 sites) and ge_wdet_1 (12 sites),
+with their gates at a contacted pitch of 0.42 µm, and signoff's drc, abutment, lvs, pex, lef and
+original checks pass for each. Our own tests of the layout are these.
 
 - tests/test_rules.py reads each rule's cited line from the kit file. A wrong line, a value 0.005 µm
   off and a missing kit file fail.
@@ -19,6 +19,8 @@ for it. Our own tests are these.
 - tests/test_devices.py simulates an ngspice operating point of every device size that the
   generator emits, at tt and ss.
 - tests/test_lef.py covers the LEF writer.
+- tests/test_access.py finds, for every signal pin, room for an mcon and its met1 landing clear of
+  the cell's own met1. ge_wwgen_1's CLK has none, a listed miss.
 
 Each cell's area is judged by signoff's goals check on its LEF outline, against the binding areas
 of the specification, which are exactly the site counts of the plan.
@@ -71,9 +73,11 @@ Findings of the design review
      - major
      - WARN is modelled by a statetable without ``vectors``. The short-path relation is a hold
        of D against WIN falling. The sweep runs to T/4 after the edge and reports warn_end_ps.
-     - Not built yet. Signoff arcs on ge_wdff_1 and ge_wdet_1, or a 'tool:' row with our bench
-       that puts D at the Liberty constraint and 30 % inside it. A test that compares the
-       Liberty setup and hold of ge_wdff_1 with the sweep's bisected borders.
+     - For ge_wdet_1, signoff's arcs check simulates the setup and hold of DD against WIN
+       falling at a grid point of each table, at both corners, and passes.
+       tests/test_characterise.py puts DD at the bisected setup and hold and 30 % inside each in
+       a deck of its own and finds WARN set and not set. ge_wdff_1 and the test that compares its
+       Liberty setup and hold with the sweep's bisected borders are not built yet.
    * - R4. The sweep's step was as large as the lead it judges
      - 200 steps over T/2 at a 4 ns period give a 10 ps step against the 10 ps lead bound. A
        true lead of 1 ps reads 0 or 10 ps, and a 6 ps band of unwarned corruption is missed for
@@ -213,7 +217,13 @@ clock whose high phase drops the warning.
 The Liberty of ge_wdff_1 and ge_wdet_1 characterises relation 3 as a minimum high pulse width on
 CLK.
 
-Covered by signoff's arcs check, which re-simulates the pulse width, once those cells exist.
+For ge_wdet_1 the pulse width is characterised with t_flag taken from the kit's
+sky130_fd_sc_hd__dfrtp_1. Signoff's arcs check notes it as not simulated, because no input sequence
+that it allows shows it. tests/test_characterise.py stands in: a scan of the DD edge with the window
+generator shows that the characterised high phase keeps WARN high for t_flag and that a phase 30 %
+shorter does not. OpenSTA 3.1 does not check the pulse width on the detector's CLK, so a probe with a
+short high phase is a listed miss in tests/test_static_timing.py. The pulse lost in the shifter is
+not in t_flag yet, since the shifter does not exist. ge_wdff_1 is not built yet.
 
 Sweep and constraint run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -228,6 +238,41 @@ before the other cells follow.
 
 Covered by the CI stage times in each closing note. CI has no sweep yet, and a clean clone's run held to two
 cores took 297 s.
+
+Review of the revised plan
+--------------------------
+
+One fresh reviewer read the revised plan and found five faults, R16 to R20. Two concern ge_wdet_1
+and enter here. The other three belong to ge_wdff_1 and the sweep and enter with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17. Static timing never checked the short-path hold
+     - The CLK to WIN arc is a rising_edge arc, so OpenSTA carries no clock onto WIN, and a hold
+       of D against WIN falling reports "No paths found".
+     - major
+     - doc/cells/ge_wdet_1.rst gives the generated-clock line for the generator's WIN pin
+       (edges 1 1 3). The skew between CLK pins and the monitor block's report come with
+       ge_wdff_1 and the block.
+     - tests/test_static_timing.py. With the line, OpenSTA reports the hold of DD against WIN
+       falling on a kit flop, ge_wwgen_1 and ge_wdet_1 with its path. Without it, the same probe
+       finds no path.
+   * - R19. The precharge key would have hidden the detector's constraints
+     - signoff's precharge = "!CLK" lets inputs only rise while CLK is high, but WIN and a falling
+       DD fall then, so the constraints against WIN falling would go unsimulated.
+     - major
+     - signoff/gewatch.toml gives ge_wdet_1 no precharge key and no vectors. WARN is a
+       statetable with rising and falling DD entries. The keeper is judged by our detector
+       bench.
+     - signoff's logic, liberty and arcs checks of ge_wdet_1 at both corners, which simulate
+       the setup and hold against WIN falling. The keeper by tests/test_detector.py.
 
 Keeping the rows
 ----------------

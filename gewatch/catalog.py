@@ -92,9 +92,9 @@ CELLS = {
         load_points=(0, 1, 2, 2.5, 3),
     ),
     # WARN is set by either edge of DD while CLK and WIN are high and cleared while CLK is low.
-    # A rising DD slower than about 0.8 ns makes too short an edge pulse to discharge the
-    # warning node at tt, so DD stops at the inverter's fifth slew point and WARN's loads at the
-    # window generator's. The clear bends where a slow CLK opens the precharge device before
+    # A slow rising DD makes too short an edge pulse to discharge the warning node, so DD stops
+    # at the inverter's fifth slew point, 0.28 ns at tt, and WARN's loads at the window
+    # generator's. The clear bends where a slow CLK opens the precharge device before
     # its midpoint, so its slews skip the third point for the sixth.
     "ge_wdet_1": CellSpec(
         name="ge_wdet_1",

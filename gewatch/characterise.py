@@ -387,6 +387,22 @@ def run_lines(name, output, vdd, judged_start):
     ]
 
 
+def bisection_lines(step, works):
+    """A control loop of BISECTION_STEPS runs that halves the bracket from good to bad; step is one run."""
+    return ["let k = 0",
+            f"while k < {BISECTION_STEPS}",
+            "let x = (good + bad) / 2",
+            *step,
+            f"if {works}",
+            "let good = x",
+            "else",
+            "let bad = x",
+            "end",
+            "destroy all",
+            "let k = k + 1",
+            "end"]
+
+
 def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
     """A setup or hold table of one edge of the pin, by bisection at each point of the 3 x 3 grid."""
     order = ports(netlist, cell_spec.name)
@@ -439,18 +455,7 @@ def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
             "let x = late_end",
             *run_lines(f"END {i} {j}", check.output, vdd, judged_start),
             "destroy all",
-            "let k = 0",
-            f"while k < {BISECTION_STEPS}",
-            "let x = (good + bad) / 2",
-            *run_lines(f"STEP {i} {j} $&k", check.output, vdd, judged_start),
-            f"if {works}",
-            "let good = x",
-            "else",
-            "let bad = x",
-            "end",
-            "destroy all",
-            "let k = k + 1",
-            "end",
+            *bisection_lines(run_lines(f"STEP {i} {j} $&k", check.output, vdd, judged_start), works),
         ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -571,36 +576,16 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
                 "let x = bad",
                 *pulse_run(f"END {i} {e} setup", pulse.output, vdd, start, "setup"),
                 "destroy all",
-                "let k = 0",
-                f"while k < {BISECTION_STEPS}",
-                "let x = (good + bad) / 2",
-                *pulse_run(f"STEP {i} {e} setup $&k", pulse.output, vdd, start, "setup"),
-                f"if {works['setup']}",
-                "let good = x",
-                "else",
-                "let bad = x",
-                "end",
-                "destroy all",
-                "let k = k + 1",
-                "end",
+                *bisection_lines(pulse_run(f"STEP {i} {e} setup $&k", pulse.output, vdd, start, "setup"),
+                                 works["setup"]),
                 "let border = at_shut + good",
                 f"let good = border + late90 + flag + {clock_ramp + MARGIN:.6e} - clock",
                 "let bad = border - clock",
                 "let x = good",
                 *pulse_run(f"END {i} {e} width", pulse.output, vdd, start, "width"),
                 "destroy all",
-                "let k = 0",
-                f"while k < {BISECTION_STEPS}",
-                "let x = (good + bad) / 2",
-                *pulse_run(f"STEP {i} {e} width $&k", pulse.output, vdd, start, "width"),
-                f"if {works['width']}",
-                "let good = x",
-                "else",
-                "let bad = x",
-                "end",
-                "destroy all",
-                "let k = k + 1",
-                "end",
+                *bisection_lines(pulse_run(f"STEP {i} {e} width $&k", pulse.output, vdd, start, "width"),
+                                 works["width"]),
             ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -32,6 +32,19 @@ MODELS = {
                  "always @(negedge CLK) window <= 1'b0;",
                  "assign WIN = window;"],
     },
+    "ge_wdet_1": {
+        "about": "Warning detector, WARN set by a DD edge while WIN and CLK are high, cleared while CLK is low.",
+        "inputs": ["CLK", "DD", "WIN"],
+        "outputs": ["WARN"],
+        "state": True,
+        "body": ["reg warn;",
+                 "initial warn = 1'b0;",
+                 "always @(posedge DD or negedge DD)",
+                 "    if (CLK === 1'b1 && WIN === 1'b1) warn <= 1'b1;",
+                 "always @(CLK)",
+                 "    if (CLK === 1'b0) warn <= 1'b0;",
+                 "assign WARN = warn;"],
+    },
 }
 
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
@@ -89,6 +102,71 @@ def pulse_delays(name, model, cell, source):
             "close": f"{middle(middle(arc.cell_fall.values)):.10g}"}, point
 
 
+# STATE PATHS AND TIMING CHECKS
+
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+
+
+def middle_value(table, where):
+    if table is None:
+        raise VerilogError(f"{where} lacks its table")
+    return middle(middle(table.values))
+
+
+def state_paths(name, model, cell, source):
+    """Edge-sensitive path delays and timing checks, each from the middle point of its table.
+
+    An edge arc gives one output edge, so its path carries that one delay. A clear that follows
+    a falling clock is a path from that edge.
+    """
+    where = f"{source} cell {name}"
+    pins = ({pin.name for pin in cell.inputs}, {pin.name for pin in cell.outputs})
+    if pins != (set(model["inputs"]), set(model["outputs"])):
+        raise VerilogError(f"{where} has inputs {sorted(pins[0])} and outputs {sorted(pins[1])}, "
+                           f"the model {sorted(model['inputs'])} and {sorted(model['outputs'])}")
+    paths, checks = [], []
+    for output in cell.outputs:
+        if not output.timing:
+            raise VerilogError(f"{where} has no timing on {output.name}")
+        for arc in output.timing:
+            label = f"{where}: the {arc.kind} arc from {arc.related_pin} to {output.name}"
+            if arc.kind in EDGES:
+                gives = [table for table in (arc.cell_rise, arc.cell_fall) if table is not None]
+                if len(gives) != 1:
+                    raise VerilogError(f"{label} gives both output edges")
+                delay = middle_value(gives[0], label)
+                edge = EDGES[arc.kind]
+            elif arc.kind == "clear" and arc.sense == "positive_unate":
+                delay = middle_value(arc.cell_fall, label)
+                edge = "negedge"
+            else:
+                raise VerilogError(f"{label} has no state path")
+            paths.append(f"        ({edge} {arc.related_pin} => ({output.name} +: {arc.related_pin})) = {delay:.10g};")
+    for pin in sorted(cell.inputs, key=lambda pin: model["inputs"].index(pin.name)):
+        found = {constraint.kind: constraint for constraint in pin.constraints}
+        unknown = sorted(set(found) - {"setup_falling", "hold_falling", "min_pulse_width"})
+        if unknown:
+            raise VerilogError(f"{where}: pin {pin.name} has {', '.join(unknown)}, which the model does not write")
+        if "min_pulse_width" in found:
+            curve = found["min_pulse_width"].rise_constraint
+            if curve is None:
+                raise VerilogError(f"{where}: pin {pin.name} has no high pulse width")
+            checks.append(f"        $width(posedge {pin.name}, {middle(curve.values):.10g}, 0);")
+        if ("setup_falling" in found) != ("hold_falling" in found):
+            raise VerilogError(f"{where}: pin {pin.name} has a setup or a hold alone")
+        if "setup_falling" in found:
+            setup, hold = found["setup_falling"], found["hold_falling"]
+            if setup.related_pin != hold.related_pin:
+                raise VerilogError(f"{where}: pin {pin.name} has its setup and hold against different pins")
+            for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+                label = f"{where}: pin {pin.name} {table}"
+                early = middle_value(getattr(setup, table), label)
+                late = middle_value(getattr(hold, table), label)
+                checks.append(f"        $setuphold(negedge {setup.related_pin}, {edge} {pin.name}, "
+                              f"{early:.10g}, {late:.10g});")
+    return paths + checks
+
+
 # MODULES
 
 def render(name, cell=None, source=None):
@@ -109,6 +187,11 @@ def render(name, cell=None, source=None):
         timing, (slew, load) = pulse_delays(name, model, cell, source)
         lines.append(f"// Window delays at input transition {slew:.4g} ns and load {load:.4g} pF, "
                      f"the middle point of each table of {source}.")
+    elif model.get("state"):
+        if cell is None:
+            raise VerilogError(f"the model of {name} takes its delays and checks from a Liberty file")
+        delays = state_paths(name, model, cell, source)
+        lines.append(f"// Path delays and timing checks at the middle point of each table of {source}.")
     elif cell is not None:
         delays, (slew, load) = path_delays(name, model, cell, source)
         lines.append(f"// Path delays at input transition {slew:.4g} ns and load {load:.4g} pF, "

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from gewatch import liberty, verilog
-from gewatch.liberty import Cell, Corner, InputPin, Leakage, OutputPin, PowerArc, Table, TimingArc
+from gewatch.liberty import (Cell, Constraint, Corner, Curve, InputPin, Leakage, OutputPin, PowerArc, StateTable,
+                             Table, TimingArc)
 
 TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 SLEWS = [0.01, 0.0531329, 0.1224745, 0.2823108, 1.5]
@@ -215,3 +216,124 @@ endmodule
     output = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
     events = [(int(value), float(time)) for value, time in re.findall(r"^WIN (\d) AT ([\d.]+)$", output, re.MULTILINE)]
     assert events == [(0, 0.0), (1, pytest.approx(1.32)), (0, pytest.approx(1.62))]
+
+
+# WARNING DETECTOR
+
+CONSTRAINT_SLEWS = [0.01, 0.0531329, 0.2823108]
+
+
+def square(seed):
+    return Table(list(CONSTRAINT_SLEWS), list(CONSTRAINT_SLEWS),
+                 [[round(seed + 0.1 * i + 0.01 * j, 6) for j in range(3)] for i in range(3)])
+
+
+def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, pulse=True):
+    rising = TimingArc("DD", "non_unate", None, table(0.11), table(0.12), None, None, "rising_edge")
+    falling = TimingArc("DD", "non_unate", None, table(0.21), table(0.22), None, None, "falling_edge")
+    clear_arc = TimingArc("CLK", "positive_unate", None, None, None, None, None, "clear")
+    for name, seed in zip(clear_tables, (0.31, 0.32)):
+        setattr(clear_arc, name, table(seed))
+    constraints = [Constraint("WIN", "setup_falling", square(0.5), square(0.6))]
+    if hold:
+        constraints.append(Constraint("WIN", "hold_falling", square(-0.7), square(-0.8)))
+    clock = [Constraint("CLK", "min_pulse_width", Curve(list(CONSTRAINT_SLEWS), [0.91, 0.92, 0.93]), None)] if pulse else []
+    table_of_states = StateTable(("CLK", "WIN", "DD"), "IQ", ("L - - : - : L", "H L - : - : N", "H H R : - : H",
+                                                              "H H F : - : H", "H H L : - : N", "H H H : - : N"))
+    return Cell("ge_wdet_1", 15.0144,
+                [InputPin("CLK", 0.0007, 0.0007, {"clock": "true"}, clock),
+                 InputPin("DD", 0.009, 0.009, {}, constraints),
+                 InputPin("WIN", 0.0012, 0.0012, {"clock": "true"})],
+                [OutputPin("WARN", None, 0.0095, [rising, falling, clear_arc], [], state_function="IQ")],
+                [Leakage("!CLK&!DD&!WIN&!WARN", 0.007)], statetable=table_of_states)
+
+
+def test_detector_paths_and_checks_are_the_table_middles():
+    text = verilog.render("ge_wdet_1", detector_cell(), "probe.lib")
+    middle = 0.1 * 2 + 0.01 * 2
+    assert f"(posedge DD => (WARN +: DD)) = {0.11 + middle:.10g};" in text
+    assert f"(negedge DD => (WARN +: DD)) = {0.21 + middle:.10g};" in text
+    assert f"(negedge CLK => (WARN +: CLK)) = {0.31 + middle:.10g};" in text
+    square_middle = 0.1 + 0.01
+    assert f"$setuphold(negedge WIN, posedge DD, {0.5 + square_middle:.10g}, {-0.7 + square_middle:.10g});" in text
+    assert f"$setuphold(negedge WIN, negedge DD, {0.6 + square_middle:.10g}, {-0.8 + square_middle:.10g});" in text
+    assert "$width(posedge CLK, 0.92, 0);" in text
+
+
+def test_clear_with_a_rising_table_only_fails():
+    with pytest.raises(verilog.VerilogError, match="clear arc from CLK to WARN lacks its table"):
+        verilog.render("ge_wdet_1", detector_cell(("cell_rise", "rise_transition")), "probe.lib")
+
+
+def test_setup_without_hold_fails():
+    with pytest.raises(verilog.VerilogError, match="a setup or a hold alone"):
+        verilog.render("ge_wdet_1", detector_cell(hold=False), "probe.lib")
+
+
+def test_edge_arc_with_both_output_edges_fails():
+    cell = detector_cell()
+    cell.outputs[0].timing[0].cell_fall = table(0.41)
+    cell.outputs[0].timing[0].fall_transition = table(0.42)
+    with pytest.raises(verilog.VerilogError, match="gives both output edges"):
+        verilog.render("ge_wdet_1", cell, "probe.lib")
+
+
+def test_unwritten_constraint_fails():
+    cell = detector_cell()
+    cell.inputs[1].constraints.append(Constraint("WIN", "setup_rising", square(0.1), square(0.2)))
+    with pytest.raises(verilog.VerilogError, match="setup_rising, which the model does not write"):
+        verilog.render("ge_wdet_1", cell, "probe.lib")
+
+
+def test_detector_needs_a_liberty():
+    with pytest.raises(verilog.VerilogError, match="takes its delays and checks"):
+        verilog.render("ge_wdet_1")
+
+
+def test_detector_in_simulation(tmp_path):
+    model = tmp_path / "ge_wdet_1.v"
+    model.write_text(verilog.render("ge_wdet_1", detector_cell(), "probe.lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg clk = 1'b0, win = 1'b0, dd = 1'b0;
+    wire warn;
+    ge_wdet_1 dut (.WARN(warn), .CLK(clk), .DD(dd), .WIN(win));
+    always @(warn) $display("WARN %0d AT %0.3f", warn, $realtime);
+    initial begin
+        #1 dd = 1'b1;
+        #1 clk = 1'b1;
+        #1 dd = 1'b0;
+        #1 win = 1'b1;
+        #1 dd = 1'b1;
+        #1 win = 1'b0;
+        #1 dd = 1'b0;
+        #1 clk = 1'b0;
+        #2 clk = 1'b1;
+        win = 1'b1;
+        #1 dd = 1'b1;
+        #1 clk = 1'b0;
+        win = 1'b0;
+        #2 $finish;
+    end
+endmodule
+""")
+    subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "sim"), str(bench), str(model)], check=True)
+    output = subprocess.run([tool("vvp"), str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+    events = [(int(value), float(time)) for value, time in re.findall(r"^WARN (\d) AT ([\d.]+)$", output, re.MULTILINE)]
+    rise, fall = 0.11 + 0.22, 0.31 + 0.22
+    # The power-up state leaves through a path delay too. DD edges before the window, after it
+    # and while CLK is low leave WARN low.
+    assert events[1:] == [(1, pytest.approx(5 + rise)), (0, pytest.approx(8 + fall)),
+                          (1, pytest.approx(11 + rise)), (0, pytest.approx(12 + fall))]
+    assert events[0][0] == 0
+
+
+def test_yosys_reads_the_detector_model(tmp_path):
+    model = tmp_path / "ge_wdet_1.v"
+    model.write_text(verilog.render("ge_wdet_1", detector_cell(), "probe.lib"))
+    result = subprocess.run([tool("yosys"), "-p", f'read_verilog "{model}"'], capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"(?i)\b(warning|error)\b", output), output

@@ -1,0 +1,270 @@
+ge_wdet_1
+=========
+
+ge_wdet_1 raises WARN when its data input DD changes while the window input WIN is high, and holds
+WARN until CLK falls. It is the edge detector and warning detector of the paper "Frequency-Independent
+Warning Detection Sequential for Dynamic Voltage and Frequency Scaling in ASICs" (Section III-A and
+the warning detector of Section III), drawn as one cell of 12 sites, 5.52 × 2.72 µm or 15.0144 µm².
+WIN comes from a window generator such as ge_wwgen_1 on the same clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - DD
+     - input
+     - delayed data, watched for an edge of either polarity
+   * - WIN
+     - input
+     - warning window, high for t_win after each rising CLK
+   * - CLK
+     - input
+     - clock, precharges the warning node while low
+   * - WARN
+     - output
+     - set by a DD edge inside the window, cleared while CLK is low
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - the row's supply (VDDL), ground and wells
+
+Circuit
+-------
+
+The edge detector is the pass-transistor detector of the paper. A transmission gate T passes DD to
+the pulse node P while E2 is low, and a conditional inverter I3 drives P from DD with E2 and E1 as
+its rails otherwise. E1 and E2 are DD delayed by one and two inversions, so P is DD XOR E2 and pulses
+high on each DD edge until E2 follows. The paper sets the pulse width with a buffer B1 and the
+inverter I1. We merge the two into one long-channel inverter I1, which saves the four transistors of
+the buffer, the room that the cell needed to fit 12 sites.
+
+The warning node DYNAMIC is precharged through MPPRE while CLK is low. MNEDGE and MNWIN in series
+discharge it when P and WIN are both high, with P nearer the node so that WIN, which rises every
+cycle, only charges and discharges the inner node STACK. A weak PMOS keeper holds the precharged
+level against leakage, and WARN is DYNAMIC inverted. A discharged node has no keeper of its own; it
+floats low until CLK falls, and the detector bench shows it holding for a 10 ns high phase at 100 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices, W/L in µm
+     - Role
+   * - I1, DD to E1
+     - pfet_01v8_hvt 0.9/0.5, nfet_01v8 0.42/0.65
+     - the long stage that sets the pulse width
+   * - I2, E1 to E2
+     - pfet_01v8_hvt 0.96/0.15, nfet_01v8 0.42/0.15
+     - second inversion
+   * - I3, DD to P between E2 and E1
+     - pfet_01v8_hvt 0.96/0.15, nfet_01v8 0.42/0.15
+     - conditional inverter
+   * - T, DD to P
+     - pfet_01v8_hvt 0.96/0.15 (gate E2), nfet_01v8 0.42/0.15 (gate E1)
+     - transmission gate
+   * - MPPRE
+     - pfet_01v8_hvt 0.42/0.15 (gate CLK)
+     - precharge
+   * - MPKEEP
+     - pfet_01v8_hvt 0.42/0.65 (gate WARN)
+     - keeper
+   * - MNEDGE over MNWIN
+     - nfet_01v8 0.7/0.15 each (gates P and WIN)
+     - pull-down pair
+   * - DYNAMIC to WARN
+     - pfet_01v8_hvt 0.96/0.15, nfet_01v8 0.42/0.15
+     - output inverter
+
+Every size was simulated at tt, at ss at 100 °C and at ss at −40 °C by tests/test_devices.py, and
+none is refused by the models. DD drives the long gate of I1 and the diffusions of T, so its input
+capacitance is 13.3 fF at tt, about six kit inverters. The edge detector that feeds it must be
+sized for that load.
+
+Operation
+---------
+
+While CLK is low the node is precharged and WARN is low, whatever DD and WIN do. After CLK rises,
+WIN opens t_open later and closes t_win after that. A DD edge whose pulse on P overlaps the window
+discharges the node and sets WARN, which then stays high until CLK falls and MPPRE precharges the
+node again. DD edges before the window, after it or while CLK is low leave WARN low.
+
+Figures at the four points
+--------------------------
+
+Each figure below comes from our detector bench (benches/detector.sp) on the extracted netlists of
+ge_wdet_1 and ge_wwgen_1, run as ``signoff sim signoff/gewatch.toml detector`` with
+``--corner tt_025C_1v80``, ``--corner ss_100C_1v60``, and ``--corner ss_100C_1v60 --at vdd=1.2``
+with ``--at temp=100`` and ``--at temp=-40``. The clock period is 4 ns, and 20 ns at 1.20 V. DD has
+50 ps edges and crosses 50 % in the middle of the window, WARN drives 5 fF. Node levels are in
+percent of the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.80 V, 25 °C
+     - ss, 1.60 V, 100 °C
+     - ss, 1.20 V, 100 °C
+     - ss, 1.20 V, −40 °C
+   * - Window at WIN
+     - 336.9 ps
+     - 559.2 ps
+     - 1773 ps
+     - 7750 ps
+   * - t_WD, rising DD
+     - 145.8 ps
+     - 224.8 ps
+     - 510.6 ps
+     - no warning
+   * - t_WD, falling DD
+     - 226.1 ps
+     - 325.3 ps
+     - 731.6 ps
+     - 1987 ps
+   * - Pulse on P, rising DD
+     - 234.8 ps
+     - 401.4 ps
+     - 744.4 ps
+     - 481.9 ps
+   * - Pulse on P, falling DD
+     - 180.7 ps
+     - 309.1 ps
+     - 1223 ps
+     - 9785 ps
+   * - Lowest node, rising DD
+     - −17.7 %
+     - −18.1 %
+     - −7.7 %
+     - 77.7 %
+   * - Lowest node, falling DD
+     - 1.4 %
+     - −5.1 %
+     - −18.6 %
+     - −5.1 %
+   * - Lowest precharged node, DD quiet through a 10 ns high phase
+     - 96.7 %
+     - 96.4 %
+     - 96.5 %
+     - 97.0 %
+   * - Highest WARN, DD edges outside the window
+     - 0.47 %
+     - 0.63 %
+     - 0.69 %
+     - 0.51 %
+   * - CLK falling to WARN falling
+     - 156 to 180 ps
+     - 274 to 299 ps
+     - 668 to 722 ps
+     - 1794 ps
+
+The keeper margin is the pair of node levels. In a discharge the pull-down pair takes the node to
+1.4 % of the supply or lower against the keeper, and with DD quiet the keeper holds it above 96 %. At tt and 100 °C, where
+the falling edge has least to spare, the node reaches 6.1 % (``--corner tt_025C_1v80 --at
+temp=100``). With DD rising in the second window of a 20 ns clock, WARN is still above 99 % of the
+supply when CLK falls 10 ns later at tt, at ss at 1.60 V and at 1.20 V, both at 100 °C.
+
+Known shortfalls
+~~~~~~~~~~~~~~~~
+
+- At ss, 1.20 V and −40 °C a rising DD sets no warning after extraction. The rising pulse ends when
+  E1 falls through I1's pull-down, and P, with 1.27 fF of wiring, rises only to about 0.88 V through
+  MPT before it does. On the schematic the same edge takes the node to −1.5 %. Runs on edited copies
+  of the extracted netlist show that an I1 pull-down of about 1.0 µm length, or half of P's wiring,
+  would warn there. tests/test_detector.py lists the point as a miss.
+- t_WD for a falling DD at tt is 226 ps, over the 150 ps that we aimed for. A falling DD reaches P
+  only once it has passed I3's threshold, and the pull-down pair and the output inverter add the
+  rest.
+- At ss, 1.20 V and −40 °C the falling-DD pulse lasts 9.8 ns, because E1 rises slowly through I1's
+  long PMOS. A falling DD up to that long before the window still warns there.
+
+Timing views
+------------
+
+WARN is modelled in Liberty by a statetable on CLK, WIN and DD with rising and falling DD entries, and
+by a behavioural Verilog model whose delays and checks come from the typical Liberty. The tables
+come from our characteriser on the extracted netlist (``make lib``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc or constraint
+     - Liberty form
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - DD rising to WARN rising
+     - rising_edge, cell_rise
+     - 142.4 ps
+     - 241.3 ps
+   * - DD falling to WARN rising
+     - falling_edge, cell_rise
+     - 218.2 ps
+     - 345.6 ps
+   * - CLK falling to WARN falling
+     - clear, positive_unate, cell_fall
+     - 280.8 ps
+     - 586.9 ps
+   * - Setup of DD rising against WIN falling
+     - setup_falling, rise_constraint
+     - 100.6 ps
+     - 173.0 ps
+   * - Setup of DD falling against WIN falling
+     - setup_falling, fall_constraint
+     - 172.8 ps
+     - 272.9 ps
+   * - Hold of DD rising against WIN falling
+     - hold_falling, rise_constraint
+     - −73.8 ps
+     - −132.2 ps
+   * - Hold of DD falling against WIN falling
+     - hold_falling, fall_constraint
+     - −147.8 ps
+     - −232.8 ps
+   * - Minimum CLK high pulse
+     - min_pulse_width, rise_constraint
+     - 663.9 ps
+     - 1170 ps
+
+Each figure is the middle point of its table. The DD arcs are at a DD slew of 53 ps at tt and 79 ps
+at ss, the clear at a CLK slew of 282 ps and 630 ps, all into 3.6 fF at tt and 4.7 fF at ss. The
+constraints are at the middle of their 3 × 3 grids of DD and WIN slews. The setup is the latest DD edge before WIN falls that still gives a full WARN
+within 110 % of its nominal delay, and the hold is the earliest DD edge after WIN falls that gives
+none. The minimum high pulse is the shortest high phase for which a warning raised at the setup
+border still lasts t_flag before CLK falls. t_flag is the minimum pulse width of the kit's
+sky130_fd_sc_hd__dfrtp_1 at that corner, 154 ps at tt and 326 ps at ss. The pulse lost in a level
+shifter is not in it yet.
+
+DD accepts slews up to 0.28 ns at tt and 0.63 ns at ss (max_transition). A slower rising DD makes
+too short a pulse on P to discharge the node.
+
+Static timing
+~~~~~~~~~~~~~
+
+The generator's CLK to WIN arc is a rising_edge arc, which carries no clock, so WIN is a clock for
+static timing only where the SDC says so. Every design that uses ge_wdet_1 needs one line for each
+generator, here an instance named ``generator``::
+
+   create_generated_clock -name win -source [get_pins generator/CLK] -edges {1 1 3} [get_pins generator/WIN]
+
+With it, OpenSTA 3.1 reports the hold of DD against WIN falling with its path, launched by a kit
+flop on the same clock (tests/test_static_timing.py). Without it the same report finds no path.
+OpenSTA does not check the minimum pulse width on CLK of this cell, since CLK is no register clock
+in its view, so a clock whose high phase is too short for a warning passes static timing. That
+test is a listed miss.
+
+Verification
+------------
+
+- signoff's drc, abutment, lvs, pex, lef and original checks pass, and its goals check holds the
+  outline to 12 sites.
+- signoff's logic, liberty and arcs checks pass at tt_025C_1v80 and ss_100C_1v60. The arcs check
+  simulates the delays, slews, capacitances, leakage and each setup and hold (working at its value
+  and disturbed 30 % inside it). It notes the CLK pulse width as not simulated, since no input
+  sequence that it allows shows it. No precharge key and no vectors are given, so that the
+  constraints against WIN falling are simulated.
+- tests/test_characterise.py puts DD at the bisected setup and hold, and 30 % inside each, in a deck
+  of its own and finds WARN set and not set, and scans the DD edge with the window generator to show
+  that the characterised CLK high phase keeps WARN for t_flag while one 30 % shorter does not.
+- tests/test_detector.py runs the detector bench at the four points and at tt and 100 °C and holds
+  the node levels, WARN's hold to the falling clock and the keeper to their bounds.
+- tests/test_access.py finds room for a router's via on DD, WIN, CLK and WARN.
