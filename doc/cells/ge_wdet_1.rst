@@ -170,8 +170,12 @@ Known shortfalls
 - At ss, 1.20 V and −40 °C a rising DD sets no warning after extraction. The rising pulse ends when
   E1 falls through I1's pull-down, and P, with 1.27 fF of wiring, rises only to about 0.88 V through
   MPT before it does. On the schematic the same edge takes the node to −1.5 %. Runs on edited copies
-  of the extracted netlist show that an I1 pull-down of about 1.0 µm length, or half of P's wiring,
-  would warn there. tests/test_detector.py lists the point as a miss.
+  of the extracted netlist show that I1's pull-down at 0.42/0.9 µm with MNT at 0.7 µm would warn
+  there (node at 0.8 %, WARN above 90 % until CLK falls) and keep the other four points within
+  their bounds, the falling edge at tt and 100 °C reaching 8.6 %. In the present placement those sizes make the cell 5.68 µm, 13 sites. A
+  stronger keeper does not make room, since the falling edge at tt and 100 °C then misses (13.6 %
+  with L = 0.35 µm). The remaining route is a new placement of the edge detector.
+  tests/test_detector.py lists the point as a miss.
 - t_WD for a falling DD at tt is 226 ps, over the 150 ps that we aimed for. A falling DD reaches P
   only once it has passed I3's threshold, and the pull-down pair and the output inverter add the
   rest.
