@@ -668,10 +668,14 @@ def run_all(jobs, workers=None, report=print):
     return logs
 
 
-def blocks(log, marker, job):
-    """Split a log into the blocks that follow each marker line, checking that it finished."""
+def check_finished(log, job):
     if "DONE" not in log.split():
         raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: the run stopped before its end")
+
+
+def blocks(log, marker, job):
+    """Split a log into the blocks that follow each marker line, checking that it finished."""
+    check_finished(log, job)
     parts = re.split(rf"^{marker}\s+(.*)$", log, flags=re.MULTILINE)
     if len(parts) < 3:
         raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: no {marker} in the output")
@@ -777,8 +781,7 @@ def parse_leakage(log, job, cell_spec, corner):
 def sections(log, job):
     """(marker, key words, text) for every marked block of a finished log, the text being what came
     before the marker line since the last one."""
-    if "DONE" not in log.split():
-        raise CharacteriseError(f"{job.cell} {job.name} at {job.corner}: the run stopped before its end")
+    check_finished(log, job)
     parts = re.split(rf"^({'|'.join(MARKERS)})[ \t]+(.*)$", log, flags=re.MULTILINE)
     return [(parts[k], tuple(parts[k + 1].split()), parts[k - 1]) for k in range(1, len(parts), 3)]
 

@@ -52,6 +52,13 @@ SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 
 # PATH DELAYS
 
+def check_pins(model, cell, where):
+    pins = ({pin.name for pin in cell.inputs}, {pin.name for pin in cell.outputs})
+    if pins != (set(model["inputs"]), set(model["outputs"])):
+        raise VerilogError(f"{where} has inputs {sorted(pins[0])} and outputs {sorted(pins[1])}, "
+                           f"the model {sorted(model['inputs'])} and {sorted(model['outputs'])}")
+
+
 def middle(index):
     return index[(len(index) - 1) // 2]
 
@@ -59,10 +66,7 @@ def middle(index):
 def path_delays(name, model, cell, source):
     """Specify lines from the middle point of each timing table, and that point as (slew, load)."""
     where = f"{source} cell {name}"
-    pins = ({pin.name for pin in cell.inputs}, {pin.name for pin in cell.outputs})
-    if pins != (set(model["inputs"]), set(model["outputs"])):
-        raise VerilogError(f"{where} has inputs {sorted(pins[0])} and outputs {sorted(pins[1])}, "
-                           f"the model {sorted(model['inputs'])} and {sorted(model['outputs'])}")
+    check_pins(model, cell, where)
     lines, points = [], set()
     for output in sorted(cell.outputs, key=lambda pin: model["outputs"].index(pin.name)):
         if not output.timing:
@@ -120,10 +124,7 @@ def state_paths(name, model, cell, source):
     a falling clock is a path from that edge.
     """
     where = f"{source} cell {name}"
-    pins = ({pin.name for pin in cell.inputs}, {pin.name for pin in cell.outputs})
-    if pins != (set(model["inputs"]), set(model["outputs"])):
-        raise VerilogError(f"{where} has inputs {sorted(pins[0])} and outputs {sorted(pins[1])}, "
-                           f"the model {sorted(model['inputs'])} and {sorted(model['outputs'])}")
+    check_pins(model, cell, where)
     paths, checks = [], []
     for output in cell.outputs:
         if not output.timing:
