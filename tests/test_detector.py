@@ -20,9 +20,8 @@ POINTS = {
     "ss_m40C_1v20": ("ss_100C_1v60", ("--at", "vdd=1.2", "--at", "temp=-40")),
 }
 
-# After extraction the rising-DD pulse at 1.20 V and -40 C ends before P lifts the pull-down far
-# enough, so that edge sets no warning there
-MISSES = {("ss_m40C_1v20", "rise"): "the rising-DD pulse is too weak to discharge the node at ss, 1.20 V, -40 C"}
+# Edges listed here fail their bounds and are kept as strict expected failures
+MISSES = {}
 
 
 class BenchError(RuntimeError):

@@ -52,7 +52,7 @@ floats low until CLK falls, and the detector bench shows it holding for a 10 ns 
      - Devices, W/L in µm
      - Role
    * - I1, DD to E1
-     - pfet_01v8_hvt 0.9/0.5, nfet_01v8 0.42/0.65
+     - pfet_01v8_hvt 0.9/0.5, nfet_01v8 0.42/1.0
      - the long stage that sets the pulse width
    * - I2, E1 to E2
      - pfet_01v8_hvt 0.96/0.15, nfet_01v8 0.42/0.15
@@ -61,7 +61,7 @@ floats low until CLK falls, and the detector bench shows it holding for a 10 ns 
      - pfet_01v8_hvt 0.96/0.15, nfet_01v8 0.42/0.15
      - conditional inverter
    * - T, DD to P
-     - pfet_01v8_hvt 0.96/0.15 (gate E2), nfet_01v8 0.42/0.15 (gate E1)
+     - pfet_01v8_hvt 0.94/0.15 (gate E2), nfet_01v8 0.42/0.15 (gate E1)
      - transmission gate
    * - MPPRE
      - pfet_01v8_hvt 0.42/0.15 (gate CLK)
@@ -78,8 +78,38 @@ floats low until CLK falls, and the detector bench shows it holding for a 10 ns 
 
 Every size was simulated at tt, at ss at 100 °C and at ss at −40 °C by tests/test_devices.py, and
 none is refused by the models. DD drives the long gate of I1 and the diffusions of T, so its input
-capacitance is 13.3 fF at tt, about six kit inverters. The edge detector that feeds it must be
-sized for that load.
+capacitance is several times a kit inverter's, and the edge detector that feeds it must be sized for
+that load. The Liberty gives the figure.
+
+I1's pull-down is long enough that E1 falls after P has risen through MPT on a rising DD, even at
+ss, 1.20 V and −40 °C, where MPT's hvt threshold leaves it least drive. The pulse then lifts MNEDGE's
+gate in time to discharge the node.
+
+Layout
+------
+
+Both rows of the edge detector start from DD on the left and follow one Euler path each.
+
+- The n-row runs DD, MNT, P, MNI3, E1, MNI1, VGND, MNI2, E2.
+- The p-row runs DD, MPT, P, MPI3, E2, MPI2, VPWR, MPI1, E1. It stays 0.42 µm wide under DD's
+  contact until it is clear of MNT's pad.
+
+P_n and P_p are then 0.69 µm apart, next to MNEDGE, and P is drawn on li1 only. It runs from
+MNEDGE's pad to P_n along the pad row, crosses to P_p one li1 spacing above E1's contact and meets
+E1's wiring only where E1 and E2 cross it on metal 1. After extraction its wiring capacitance is
+0.98 fF, of which 0.18 fF is to E1.
+
+MPI3's poly comes straight down onto MNI1's gate, and MNI3 reaches MNI1 by a poly bridge over E1_n,
+so one pad on MPI3's poly serves all three. MPT's pad sits the poly spacing above the bridge, which
+is why MPT is 0.94 µm wide, one contact's clearance under its diffusion. I1 and I2 no longer share
+gate columns. MPI2's pad hangs under it on a poly strap and MNI2 reaches it by a jog over MNI1, and
+MPI1's poly drops past the end of the n-row to a pad on the floor row.
+
+E1 runs from E1_n along its own contact over MNI1 and rises to MPI2's pad. MNT's pad joins it on
+metal 1 over P_p, which also drops onto E1_p. E2 leaves MPT's pad on metal 1 for E2_p, which runs
+on li1 to E2_n. DD runs on metal 1 along the n-row's landing row from DD_n to MPI1's pad, with
+branches up to DD_p and to the shared pad. The DD pin is the li1 above MPI1's pad at the right end
+of the cell.
 
 Operation
 ---------
@@ -113,73 +143,64 @@ percent of the supply.
      - 1773 ps
      - 7750 ps
    * - t_WD, rising DD
-     - 145.8 ps
-     - 224.8 ps
-     - 510.6 ps
-     - no warning
+     - 144.5 ps
+     - 222.8 ps
+     - 500.1 ps
+     - 1269 ps
    * - t_WD, falling DD
-     - 226.1 ps
-     - 325.3 ps
-     - 731.6 ps
-     - 1987 ps
+     - 224.5 ps
+     - 318.9 ps
+     - 704.0 ps
+     - 1889 ps
    * - Pulse on P, rising DD
-     - 234.8 ps
-     - 401.4 ps
-     - 744.4 ps
-     - 481.9 ps
+     - 347.9 ps
+     - 594.7 ps
+     - 1082 ps
+     - 1465 ps
    * - Pulse on P, falling DD
-     - 180.7 ps
-     - 309.1 ps
-     - 1223 ps
-     - 9785 ps
+     - 229.2 ps
+     - 385.8 ps
+     - 1513 ps
+     - 12196 ps
    * - Lowest node, rising DD
-     - −17.7 %
-     - −18.1 %
-     - −7.7 %
-     - 77.7 %
+     - −19.1 %
+     - −18.7 %
+     - −18.9 %
+     - −2.8 %
    * - Lowest node, falling DD
-     - 1.4 %
-     - −5.1 %
-     - −18.6 %
-     - −5.1 %
+     - 1.6 %
+     - −6.8 %
+     - −18.3 %
+     - −5.2 %
    * - Lowest precharged node, DD quiet through a 10 ns high phase
      - 96.7 %
      - 96.4 %
      - 96.5 %
      - 97.0 %
    * - Highest WARN, DD edges outside the window
-     - 0.47 %
-     - 0.63 %
-     - 0.69 %
-     - 0.51 %
+     - 0.50 %
+     - 0.66 %
+     - 0.85 %
+     - 0.70 %
    * - CLK falling to WARN falling
-     - 156 to 180 ps
-     - 274 to 299 ps
-     - 668 to 722 ps
-     - 1794 ps
+     - 159 to 183 ps
+     - 279 to 302 ps
+     - 725 to 727 ps
+     - 1458 to 1802 ps
 
 The keeper margin is the pair of node levels. In a discharge the pull-down pair takes the node to
-1.4 % of the supply or lower against the keeper, and with DD quiet the keeper holds it above 96 %. At tt and 100 °C, where
-the falling edge has least to spare, the node reaches 6.1 % (``--corner tt_025C_1v80 --at
-temp=100``). With DD rising in the second window of a 20 ns clock, WARN is still above 99 % of the
-supply when CLK falls 10 ns later at tt, at ss at 1.60 V and at 1.20 V, both at 100 °C.
+1.6 % of the supply or lower against the keeper, and with DD quiet the keeper holds it above 96 %.
+At tt and 100 °C, where the falling edge has least to spare, the node reaches 6.6 % (``--corner
+tt_025C_1v80 --at temp=100``). With DD rising in the second window of a 20 ns clock, WARN is still
+above 99 % of the supply when CLK falls 10 ns later at all four points.
 
 Known shortfalls
 ~~~~~~~~~~~~~~~~
 
-- At ss, 1.20 V and −40 °C a rising DD sets no warning after extraction. The rising pulse ends when
-  E1 falls through I1's pull-down, and P, with 1.27 fF of wiring, rises only to about 0.88 V through
-  MPT before it does. On the schematic the same edge takes the node to −1.5 %. Runs on edited copies
-  of the extracted netlist show that I1's pull-down at 0.42/0.9 µm with MNT at 0.7 µm would warn
-  there (node at 0.8 %, WARN above 90 % until CLK falls) and keep the other four points within
-  their bounds, the falling edge at tt and 100 °C reaching 8.6 %. In the present placement those sizes make the cell 5.68 µm, 13 sites. A
-  stronger keeper does not make room, since the falling edge at tt and 100 °C then misses (13.6 %
-  with L = 0.35 µm). The remaining route is a new placement of the edge detector.
-  tests/test_detector.py lists the point as a miss.
-- t_WD for a falling DD at tt is 226 ps, over the 150 ps that we aimed for. A falling DD reaches P
+- t_WD for a falling DD at tt is 224 ps, over the 150 ps that we aimed for. A falling DD reaches P
   only once it has passed I3's threshold, and the pull-down pair and the output inverter add the
   rest.
-- At ss, 1.20 V and −40 °C the falling-DD pulse lasts 9.8 ns, because E1 rises slowly through I1's
+- At ss, 1.20 V and −40 °C the falling-DD pulse lasts 12.2 ns, because E1 rises slowly through I1's
   long PMOS. A falling DD up to that long before the window still warns there.
 
 Timing views

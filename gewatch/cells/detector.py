@@ -3,17 +3,17 @@ from . import tracks as t
 
 # The warning detector sits on the left: the output inverter's shared gate column, then
 # MNWIN and MNEDGE under the keeper and the precharge device. The edge detector's rows follow
-# one Euler path each, set two columns apart so that I1 and I2 share their gate columns; I3's
-# n-gate reaches I1's column by a poly bridge over E1, and MPI3 and MPT stand over empty
-# n-ground. That offset puts P_t at the far end from MNEDGE, and P's wiring is what slows the
-# rising-DD pulse most at ss, 1.20 V and -40 C.
+# one Euler path each, and both start from DD on the left, so that P_n and P_p stand 0.69 um
+# apart near MNEDGE and P stays on li1, clear of E1's wiring. MPI3 stands over I1's long
+# pull-down and shares its poly, MNI3 reaches it by a bridge over E1, and one pad serves the
+# three. MPI2 and MPI1 have pads of their own, since I1 and I2 no longer share gate columns.
 
 # W and L of each device in nanometres
 SIZES = {
-    "MPI1": (900, 500), "MNI1": (420, 650),
+    "MPI1": (900, 500), "MNI1": (420, 1000),
     "MPI2": (960, 150), "MNI2": (420, 150),
     "MPI3": (960, 150), "MNI3": (420, 150),
-    "MPT": (960, 150), "MNT": (420, 150),
+    "MPT": (940, 150), "MNT": (420, 150),
     "MPPRE": (420, 150), "MPKEEP": (420, 650),
     "MNEDGE": (700, 150), "MNWIN": (700, 150),
     "MPWARN": (960, 150), "MNWARN": (420, 150),
@@ -26,6 +26,51 @@ def width_of(name):
 
 def length_of(name):
     return SIZES[name][1]
+
+
+# ROWS
+
+# n-diffusion tops
+NARROW_TOP = t.N_BOTTOM + t.NARROW
+WIDE_TOP = t.N_BOTTOM + width_of("MNWIN")
+
+# poly contact rows
+LOW_PAD = t.above_n(t.NARROW)
+STACK_PAD = t.above_n(width_of("MNWIN"))
+HIGH_PAD = t.UPPER_ROW
+I2_PAD = t.below_p(width_of("MPI2"))
+
+# The bridge from MNI3's gate to MNI1's runs the poly to diffusion spacing above the n-row.
+BRIDGE = (NARROW_TOP + p.nm("poly.diff_spacing"), NARROW_TOP + p.nm("poly.diff_spacing") + p.nm("poly.width"))
+I1_NECK = NARROW_TOP + p.nm("poly.gate_extension")
+
+# MPT's pad sits the poly spacing over the bridge, and MPT narrows to keep its contact clear.
+MPT_PAD = BRIDGE[1] + p.nm("poly.spacing") + p.nm("licon.poly_enclosure") + p.nm("licon.size") // 2
+
+# MNI2 reaches MPI2's pad by a jog over MNI1, and MPI1's poly stops the poly spacing above it.
+I2_JOG = (I1_NECK + p.nm("poly.spacing"), I1_NECK + p.nm("poly.spacing") + p.nm("poly.width"))
+I1_FOOT = I2_JOG[1] + p.nm("poly.spacing")
+
+# li1 rows
+# E1_n runs along its own cut, and P passes over it one li1 spacing higher.
+PAD_LI = (STACK_PAD - p.nm("licon.size") // 2, STACK_PAD + p.nm("licon.size") // 2)
+HIGH_LI = (HIGH_PAD - p.nm("licon.size") // 2, HIGH_PAD + p.nm("licon.size") // 2)
+E1_RUN = t.N_CUT
+P_RUN = t.run_above(E1_RUN[1])
+DD_PAD_LI = t.pad(LOW_PAD)
+I2_PAD_LI = t.pad(I2_PAD)
+LOW_LI = (LOW_PAD - p.nm("licon.size") // 2, LOW_PAD + p.nm("licon.size") // 2)
+E2_RUN = t.run_above(I2_PAD_LI[1])
+
+# Metal 1 rows: E2 crosses P_p one li1 spacing above DD's pad, E1 crosses it at CLK's row.
+LANDING_HALF = p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure_one")
+PATH_HALF = p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure")
+E2_METAL = DD_PAD_LI[1] + p.nm("li.spacing") + p.nm("licon.size") // 2
+E1_METAL = HIGH_PAD
+
+# MPI2's gate reaches its pad by a strap the poly spacing above DD's pad, under the p-row.
+I2_STRAP = (LOW_PAD + p.nm("licon.size") // 2 + p.nm("licon.poly_enclosure") + p.nm("poly.spacing"),
+            t.P_TOP - width_of("MPI2") - p.nm("poly.diff_spacing"))
 
 
 # COLUMNS
@@ -49,12 +94,15 @@ def chain_end(gate, length):
 def columns(start):
     """Gate and contact centres of the whole cell, its diffusion starting at start."""
     c = {"start": start}
-    half_pad = p.nm("licon.size") // 2 + p.nm("licon.poly_enclosure")
-    long_half_pad = p.nm("licon.size") // 2 + p.nm("licon.poly_enclosure_one")
+    size = p.nm("licon.size")
+    half = size // 2
+    half_pad = half + p.nm("licon.poly_enclosure")
+    long_half_pad = half + p.nm("licon.poly_enclosure_one")
     space = p.nm("poly.spacing")
     over = p.nm("diff.gate_extension")
     clear = p.nm("poly.diff_spacing")
     gap = p.nm("diff.spacing")
+    li_space = p.nm("li.spacing")
 
     # OUTPUT INVERTER, MNWIN AND MNEDGE
     c["inverter"] = first_gate(start, length_of("MNWARN"))
@@ -75,6 +123,12 @@ def columns(start):
     c["supply_p"] = contact_beside(c["precharge"], length_of("MPPRE"))
     c["keeper_end"] = chain_end(c["precharge"], length_of("MPPRE"))
 
+    # POLY CONTACTS OF THE WARNING DETECTOR
+    # DYNAMIC's pad keeps the poly contact spacing from the corner where MNWIN's diffusion widens.
+    c["dynamic_pad"] = c["wide"] - p.nm("licon.poly_diff_spacing") - half
+    c["p_pad"] = c["win"] + half_pad + space + long_half_pad
+    c["mnt_pad"] = c["precharge"] + 2 * half_pad + space
+
     # EDGE DETECTOR, N-ROW: DD, MNT, P, MNI3, E1, MNI1, VGND, MNI2, E2
     c["edge_start"] = c["warn_end"] + gap
     c["mnt"] = first_gate(c["edge_start"], length_of("MNT"))
@@ -82,69 +136,63 @@ def columns(start):
     c["p_n"] = contact_beside(c["mnt"], length_of("MNT"))
     c["i3"] = gate_beside(c["p_n"], length_of("MNI3"))
     c["e1"] = contact_beside(c["i3"], length_of("MNI3"))
-    c["i1"] = gate_beside(c["e1"], length_of("MNI1"))
-    c["ground_e"] = contact_beside(c["i1"], length_of("MNI1"))
+
+    # EDGE DETECTOR, P-ROW: DD, MPT, P, MPI3, E2, MPI2, VPWR, MPI1, E1
+    # The p-row stays narrow under DD's contact until it is clear of MNT's pad.
+    c["edge_p_start"] = c["keeper_end"] + gap
+    c["dd_p"] = c["edge_p_start"] + p.nm("licon.diff_enclosure") + half
+    c["mpt_wide"] = c["mnt_pad"] + half + p.nm("licon.poly_pdiff_spacing")
+    c["mpt"] = c["mpt_wide"] + over + length_of("MPT") // 2
+    c["p_p"] = contact_beside(c["mpt"], length_of("MPT"))
+    # MPI3's wider diffusion starts the poly to diffusion spacing past MPT's gate.
+    c["mpi3_wide"] = c["mpt"] + length_of("MPT") // 2 + clear
+    c["mpi3"] = max(gate_beside(c["p_p"], length_of("MPI3")), c["mpi3_wide"] + over + length_of("MPI3") // 2)
+    c["e2_p"] = contact_beside(c["mpi3"], length_of("MPI3"))
+    c["mpi2"] = gate_beside(c["e2_p"], length_of("MPI2"))
+
+    # PADS BETWEEN THE ROWS
+    # E1 and E2 drop to li1 left of P_p, so MPT's pad lines up with them.
+    c["e1_drop"] = c["p_p"] - t.LI_HALF - li_space - half
+    c["mpt_pad"] = c["e1_drop"]
+    # DD's pad stands on MPI3's poly one li1 spacing right of P_p, and clear of MPT's.
+    c["dd_pad"] = c["p_p"] + t.LI_HALF + li_space + half
+    if c["dd_pad"] - long_half_pad < c["mpt"] + length_of("MPT") // 2 + space:
+        raise p.GeometryError("ge_wdet_1: DD's pad comes too near MPT's")
+    c["i2_pad"] = c["dd_pad"] + long_half_pad + space + half_pad
+    # E1 rises from its run to MPI2's pad one li1 spacing right of DD's pad, and its met1 drops
+    # onto that pad clear of E2's landing on E2_p.
+    c["e1_rise"] = c["dd_pad"] + half + li_space + t.LI_HALF
+    c["i2_drop"] = max(c["i2_pad"], c["e2_p"] + LANDING_HALF + p.nm("met1.spacing") + PATH_HALF)
+
+    # EDGE DETECTOR, N-ROW FROM MNI1
+    # VGND's contact keeps E1's rise the li1 spacing from its strap.
+    c["ground_e"] = max(contact_beside(gate_beside(c["e1"], length_of("MNI1")), length_of("MNI1")),
+                        c["e1_rise"] + t.LI_HALF + li_space + half)
+    c["i1"] = c["ground_e"] - half - p.nm("licon.gate_spacing") - length_of("MNI1") // 2
     c["i2"] = gate_beside(c["ground_e"], length_of("MNI2"))
     c["e2"] = contact_beside(c["i2"], length_of("MNI2"))
     c["edge_n_end"] = chain_end(c["i2"], length_of("MNI2"))
 
-    # EDGE DETECTOR, P-ROW: E1, MPI1, VPWR, MPI2, E2, MPI3, P, MPT, DD
-    c["edge_p_start"] = c["e1"] - p.nm("licon.size") // 2 - p.nm("licon.diff_enclosure")
-    c["mpi3"] = gate_beside(c["e2"], length_of("MPI3"))
-    c["p_p"] = contact_beside(c["mpi3"], length_of("MPI3"))
-    c["mpt"] = gate_beside(c["p_p"], length_of("MPT"))
-    c["dd_p"] = contact_beside(c["mpt"], length_of("MPT"))
-    c["end"] = chain_end(c["mpt"], length_of("MPT"))
-    if c["edge_p_start"] < c["keeper_end"] + gap:
-        raise p.GeometryError("ge_wdet_1: the edge detector's p-row runs into the keeper's")
+    # EDGE DETECTOR, P-ROW FROM MPI1
+    c["mpi1"] = c["i2_pad"] + half_pad + space + length_of("MPI1") // 2
+    c["i2_wide"] = c["mpi2"] + length_of("MPI2") // 2 + over
+    # VPWR's contact midway, on the 5 nm grid
+    c["supply_e"] = (c["mpi2"] + length_of("MPI2") // 2 + c["mpi1"] - length_of("MPI1") // 2) // 10 * 5
+    c["e1_p"] = contact_beside(c["mpi1"], length_of("MPI1"))
+    c["edge_p_end"] = chain_end(c["mpi1"], length_of("MPI1"))
+    if c["i2_wide"] > c["mpi1"] - length_of("MPI1") // 2 - clear:
+        raise p.GeometryError("ge_wdet_1: MPI2's wider diffusion comes too near MPI1's gate")
 
-    # POLY CONTACTS BESIDE THEIR GATES
-    # DYNAMIC's pad keeps the poly contact spacing from the corner where MNWIN's diffusion widens.
-    c["dynamic_pad"] = c["wide"] - p.nm("licon.poly_diff_spacing") - p.nm("licon.size") // 2
-    c["p_pad"] = c["win"] + half_pad + space + long_half_pad
-    c["mnt_pad"] = c["precharge"] + 2 * half_pad + space
-    c["e1_pad"] = c["i1"] + length_of("MPI1") // 2 + space + half_pad
-    if c["mpi3"] - half_pad < c["e1_pad"] + half_pad + space:
-        raise p.GeometryError("ge_wdet_1: MPI3's pad comes too near I2's")
-    # MPI2's wider diffusion runs the gate extension towards MPI1 before narrowing.
-    c["i2_wide"] = c["i2"] - length_of("MPI2") // 2 - over
-    if c["i1"] + length_of("MPI1") // 2 + clear > c["i2_wide"] or width_of("MPI1") > width_of("MPI2"):
-        raise p.GeometryError("ge_wdet_1: MPI1 comes too near MPI2's wider diffusion")
+    # MPI1's poly drops past the n-row's end to a pad on the floor row, whose li1 keeps clear of E2_n.
+    c["i1_drop"] = max(c["edge_n_end"] + clear, c["i2"] + length_of("MNI2") // 2 + space)
+    c["i1_pad"] = max(c["i1_drop"] + p.nm("poly.width") // 2,
+                      c["e2"] + t.LI_HALF + li_space + p.nm("li.licon_enclosure_one") + half,
+                      c["edge_n_end"] + p.nm("licon.poly_diff_spacing") + half)
+    c["end"] = max(c["edge_p_end"], c["edge_n_end"])
+
     if c["mnt_pad"] - half_pad > c["mnt"] - length_of("MNT") // 2:
         raise p.GeometryError("ge_wdet_1: MNT's pad does not reach its gate")
     return c
-
-
-# ROWS
-
-# n-diffusion tops
-NARROW_TOP = t.N_BOTTOM + t.NARROW
-WIDE_TOP = t.N_BOTTOM + width_of("MNWIN")
-
-# poly contact rows
-LOW_PAD = t.above_n(t.NARROW)
-STACK_PAD = t.above_n(width_of("MNWIN"))
-HIGH_PAD = t.UPPER_ROW
-I2_PAD = t.below_p(width_of("MPI2"))
-
-# The bridge from MNI3's gate to MNI1's runs the poly to diffusion spacing above the n-row.
-BRIDGE = (NARROW_TOP + p.nm("poly.diff_spacing"), NARROW_TOP + p.nm("poly.diff_spacing") + p.nm("poly.width"))
-I1_NECK = NARROW_TOP + p.nm("poly.gate_extension")
-
-# DYNAMIC's run on the left and DD's on the right, one li1 spacing above the n-contacts
-DYNAMIC_RUN = DD_RUN = t.run_above(t.N_CONTACT[1])
-PAD_LI = (STACK_PAD - p.nm("licon.size") // 2, STACK_PAD + p.nm("licon.size") // 2)
-HIGH_LI = (HIGH_PAD - p.nm("licon.size") // 2, HIGH_PAD + p.nm("licon.size") // 2)
-LOW_LI = (LOW_PAD - p.nm("licon.size") // 2, LOW_PAD + p.nm("licon.size") // 2)
-
-# Metal 1 rows: DD drops onto its run, E1 passes over that landing and P over E1, each
-# the met1 spacing clear of the one below.
-LANDING_HALF = p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure_one")
-PATH_HALF = p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure")
-DD_DROP = (DD_RUN[0] + DD_RUN[1]) // 2
-E1_METAL = DD_DROP + LANDING_HALF + p.nm("met1.spacing") + PATH_HALF
-P_METAL = E1_METAL + 2 * PATH_HALF + p.nm("met1.spacing")
-P_RUN = (P_METAL - p.nm("licon.size") // 2, P_METAL + p.nm("licon.size") // 2)
 
 
 def ge_wdet_1():
@@ -156,6 +204,8 @@ def ge_wdet_1():
     gap = p.nm("diff.spacing")
     extension = p.nm("poly.gate_extension")
     wide_half = half + p.nm("li.licon_enclosure_one")
+    half_pad = half + p.nm("licon.poly_enclosure")
+    long_half_pad = half + p.nm("licon.poly_enclosure_one")
     landing_room = PATH_HALF + p.nm("met1.spacing") + PATH_HALF
 
     # CELL WIDTH
@@ -186,18 +236,24 @@ def ge_wdet_1():
     row("n", "MNT", c["mnt"], "E1", c["edge_start"], c["p_n"], poly_high=HIGH_PAD)
     row("n", "MNI3", c["i3"], "DD", c["p_n"], c["e1"], poly_high=BRIDGE[1])
     row("n", "MNI1", c["i1"], "DD", c["e1"], c["ground_e"], poly_high=I1_NECK)
-    row("n", "MNI2", c["i2"], "E1", c["ground_e"], c["edge_n_end"], poly_high=top)
-    row("p", "MPI1", c["i1"], "DD", c["edge_p_start"], c["i2_wide"], poly_low=I1_NECK)
-    row("p", "MPI2", c["i2"], "E1", c["i2_wide"], c["e2"], poly_low=bottom)
-    row("p", "MPI3", c["mpi3"], "DD", c["e2"], c["p_p"], poly_low=LOW_PAD)
-    row("p", "MPT", c["mpt"], "E2", c["p_p"], c["end"], poly_low=t.FLOOR_ROW)
+    row("n", "MNI2", c["i2"], "E1", c["ground_e"], c["edge_n_end"], poly_high=I2_JOG[1])
+    canvas.box("diff", c["edge_p_start"], t.P_TOP - t.NARROW, c["mpt_wide"], t.P_TOP)
+    row("p", "MPT", c["mpt"], "E2", c["mpt_wide"], c["mpi3_wide"], poly_low=MPT_PAD)
+    row("p", "MPI3", c["mpi3"], "DD", c["mpi3_wide"], c["e2_p"], poly_low=BRIDGE[0])
+    row("p", "MPI2", c["mpi2"], "E1", c["e2_p"], c["i2_wide"], poly_low=I2_STRAP[0])
+    row("p", "MPI1", c["mpi1"], "DD", c["i2_wide"], c["edge_p_end"], poly_low=I1_FOOT)
     canvas.box("poly", c["i3"] - length_of("MNI3") // 2, BRIDGE[0], c["i1"], BRIDGE[1])
+    canvas.box("poly", c["mpi3"] - length_of("MPI3") // 2, BRIDGE[0], c["dd_pad"] + long_half_pad, LOW_PAD)
+    canvas.box("poly", c["mpi2"] - length_of("MPI2") // 2, I2_STRAP[0], c["i2_pad"] + half_pad, I2_STRAP[1])
+    canvas.box("poly", c["i2_pad"], I2_JOG[0], c["i2"] + length_of("MNI2") // 2, I2_JOG[1])
+    canvas.box("poly", c["i1_drop"], t.FLOOR_ROW, c["i1_drop"] + p.nm("poly.width"),
+               t.P_TOP - width_of("MPI1") - p.nm("poly.diff_spacing"))
 
     # DIFFUSION CONTACTS
-    def strap_cuts(x, li_bottom):
+    def strap_cuts(x, li_bottom, diffusion_bottom=t.P_TOP - width_of("MPI2")):
         """Cuts of a wide p-contact under a li1 strap that starts at li_bottom."""
         enclosure = p.nm("li.licon_enclosure_one") - p.nm("licon.diff_enclosure_one")
-        low = max(t.P_TOP - width_of("MPI2"), li_bottom + enclosure)
+        low = max(diffusion_bottom, li_bottom + enclosure)
         high = t.P_CONTACT[1] - enclosure
         # centred cuts stay on the 5 nm grid
         low += (low + high) % 10
@@ -207,12 +263,12 @@ def ge_wdet_1():
         p.diff_contacts(canvas, x, *t.n_row(t.NARROW), count=1)
     for x in (c["ground"], c["dynamic_n"], c["ground_e"]):
         p.diff_contacts(canvas, x, *t.n_row(t.NARROW), count=1)
-    for x in (c["ground"], c["dynamic_p"], c["supply_p"], c["ground_e"], c["e2"]):
+    for x in (c["ground"], c["dynamic_p"], c["supply_p"], c["supply_e"], c["dd_p"]):
         p.diff_contacts(canvas, x, *t.p_row(t.NARROW), count=1)
     strap_cuts(c["warn"], HIGH_LI[0])
-    strap_cuts(c["e1"], t.N_CONTACT[0])
     strap_cuts(c["p_p"], P_RUN[0])
-    strap_cuts(c["dd_p"], DYNAMIC_RUN[0])
+    strap_cuts(c["e2_p"], E2_METAL - size // 2)
+    strap_cuts(c["e1_p"], E1_METAL - size // 2, t.P_TOP - width_of("MPI1"))
 
     # POLY CONTACTS
     p.poly_contact(canvas, c["dynamic_pad"], LOW_PAD, reach=c["inverter"])
@@ -221,16 +277,17 @@ def ge_wdet_1():
     p.poly_contact(canvas, c["keeper"], HIGH_PAD, across=True)
     p.poly_contact(canvas, c["precharge"], HIGH_PAD)
     p.poly_contact(canvas, c["mnt_pad"], HIGH_PAD, reach=c["mnt"])
-    p.poly_contact(canvas, c["i1"], LOW_PAD)
-    p.poly_contact(canvas, c["e1_pad"], I2_PAD, reach=c["i2"])
-    p.poly_contact(canvas, c["mpi3"], LOW_PAD)
-    p.poly_contact(canvas, c["mpt"], t.FLOOR_ROW)
+    p.poly_contact(canvas, c["mpt_pad"], MPT_PAD, reach=c["mpt"] + length_of("MPT") // 2, across=True)
+    p.poly_contact(canvas, c["dd_pad"], LOW_PAD, across=True)
+    p.poly_contact(canvas, c["i2_pad"], I2_PAD)
+    p.poly_contact(canvas, c["i1_pad"], t.FLOOR_ROW, reach=c["i1_drop"])
 
     # SUPPLY STRAPS
-    for x in (c["ground"], c["supply_p"], c["ground_e"]):
+    for x in (c["ground"], c["supply_p"], c["supply_e"]):
         p.li_cover(canvas, x - t.PAD_HALF, t.P_CUT[0], x + t.PAD_HALF, p.ROW_HEIGHT)
-    for x in (c["ground"], c["ground_e"]):
-        p.li_cover(canvas, x - t.PAD_HALF, 0, x + t.PAD_HALF, t.N_CUT[1])
+    p.li_cover(canvas, c["ground"] - t.PAD_HALF, 0, c["ground"] + t.PAD_HALF, t.N_CUT[1])
+    # VGND of the edge detector keeps to its cut's width, so that E1 can rise beside it.
+    p.li_cover(canvas, c["ground_e"] - half, 0, c["ground_e"] + half, t.N_CONTACT[1])
 
     # WARN
     # Its two contacts join on metal 1, since DYNAMIC's pad sits beside the column between them.
@@ -244,9 +301,10 @@ def ge_wdet_1():
     # The jumper keeps the router's landing on CLK clear, so it lands left of the p-contact's centre.
     clk_right = c["mnt_pad"] - t.LI_HALF - space
     dynamic = clk_right - half - landing_room
+    dynamic_run = t.run_above(t.N_CONTACT[1])
     p.li_cover(canvas, c["dynamic_pad"] - wide_half, LOW_LI[0], c["dynamic_pad"] + wide_half, LOW_LI[1])
-    p.li_cover(canvas, c["dynamic_pad"] - wide_half, DYNAMIC_RUN[0], dynamic + half, DYNAMIC_RUN[1])
-    p.li_cover(canvas, c["dynamic_n"] - t.LI_HALF, t.N_CONTACT[0], dynamic + half, DYNAMIC_RUN[1])
+    p.li_cover(canvas, c["dynamic_pad"] - wide_half, dynamic_run[0], dynamic + half, dynamic_run[1])
+    p.li_cover(canvas, c["dynamic_n"] - t.LI_HALF, t.N_CONTACT[0], dynamic + half, dynamic_run[1])
     p.li_cover(canvas, dynamic - half, t.P_CONTACT[0], c["dynamic_p"] + t.LI_HALF, t.P_CONTACT[1])
     p.met1_jumper(canvas, [(dynamic, t.P_LANDING), (dynamic, t.N_LANDING)],
                   [(dynamic, t.P_LANDING), (dynamic, t.N_LANDING)])
@@ -258,53 +316,60 @@ def ge_wdet_1():
     p.li_cover(canvas, *clock)
 
     # P
-    # Its long run to P_t is on metal 1, clear of the gates that li1 would cross.
+    # P_n and P_p join on li1 under MPT's pad and the E1 run that passes beneath them.
     p_n, p_p = c["p_n"], c["p_p"]
     p.li_cover(canvas, c["p_pad"] - wide_half, PAD_LI[0], p_n + t.LI_HALF, PAD_LI[1])
     p.li_cover(canvas, p_n - t.LI_HALF, t.N_CONTACT[0], p_n + t.LI_HALF, PAD_LI[1])
+    p.li_cover(canvas, p_n - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, P_RUN[1])
     p.li_cover(canvas, p_p - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, t.P_CONTACT[1])
-    p.met1_jumper(canvas, [(p_n, STACK_PAD), (p_n, P_METAL), (p_p, P_METAL)], [(p_n, STACK_PAD), (p_p, P_METAL)])
 
     # E1
-    e1 = c["e1"]
-    p.li_cover(canvas, e1 - t.LI_HALF, t.N_CONTACT[0], e1 + t.LI_HALF, t.P_CONTACT[1])
+    # E1_n runs along its own cut over MNI1 and rises to MPI2's pad. MNT's pad reaches it over
+    # P_p on metal 1, which drops onto MPI2's pad and E1_p.
+    e1, rise, i2_pad, e1_p = c["e1"], c["e1_rise"], c["i2_pad"], c["e1_p"]
+    drop = c["e1_drop"]
+    jog = t.run_above(t.N_CONTACT[1])
+    p.li_cover(canvas, e1 - wide_half, E1_RUN[0], rise + t.LI_HALF, E1_RUN[1])
+    p.li_cover(canvas, rise - t.LI_HALF, E1_RUN[0], rise + t.LI_HALF, jog[1])
+    p.li_cover(canvas, rise - t.LI_HALF, jog[0], i2_pad + half, jog[1])
+    p.li_cover(canvas, i2_pad - half, jog[0], c["i2_drop"] + half, I2_PAD_LI[1])
     p.li_cover(canvas, c["mnt_pad"] - t.LI_HALF, HIGH_PAD - wide_half, c["mnt_pad"] + t.LI_HALF, HIGH_PAD + wide_half)
-    p.li_cover(canvas, c["mnt_pad"] - t.LI_HALF, HIGH_LI[0], e1 + t.LI_HALF, HIGH_LI[1])
-    i2_li = (I2_PAD - half, I2_PAD + half)
-    p.li_cover(canvas, c["e1_pad"] - wide_half, i2_li[0], c["e1_pad"] + wide_half, i2_li[1])
-    p.li_cover(canvas, c["e1_pad"] - half, i2_li[0], c["e1_pad"] + half, E1_METAL + half)
-    p.met1_jumper(canvas, [(e1, E1_METAL), (c["e1_pad"], E1_METAL)], [(e1, E1_METAL), (c["e1_pad"], E1_METAL)])
+    p.li_cover(canvas, c["mnt_pad"] - t.LI_HALF, HIGH_LI[0], drop + half, HIGH_LI[1])
+    p.li_cover(canvas, e1_p - t.LI_HALF, E1_METAL - half, e1_p + t.LI_HALF, t.P_CONTACT[1])
+    p.met1_jumper(canvas, [(drop, E1_METAL), (e1_p, E1_METAL)], [(drop, E1_METAL), (e1_p, E1_METAL)])
+    p.met1_jumper(canvas, [(c["i2_drop"], E1_METAL), (c["i2_drop"], I2_PAD)], [(c["i2_drop"], I2_PAD)])
 
     # E2
-    # Its jumper drops right of P's landing on P_t.
-    e2, mpt = c["e2"], c["mpt"]
-    drop = p_p + LANDING_HALF + landing_room - PATH_HALF
-    floor_li = (t.FLOOR_ROW - half, t.FLOOR_ROW + half)
-    p.li_cover(canvas, e2 - t.LI_HALF, t.N_CONTACT[0], e2 + t.LI_HALF, t.N_CONTACT[1])
-    p.li_cover(canvas, e2 - t.LI_HALF, t.N_CUT[0], mpt + wide_half, t.N_CUT[1])
-    p.li_cover(canvas, mpt - wide_half, floor_li[0], drop + half, floor_li[1])
-    p.li_cover(canvas, drop - half, floor_li[0], drop + half, t.N_CONTACT[1])
-    p.li_cover(canvas, e2 - t.LI_HALF, t.P_CONTACT[0], e2 + t.LI_HALF, t.P_CONTACT[1])
-    p.met1_jumper(canvas, [(e2, t.P_LANDING), (drop, t.P_LANDING), (drop, t.N_LANDING)],
-                  [(e2, t.P_LANDING), (drop, t.N_LANDING)])
+    # MPT's pad sits inside P's li1, so E2 leaves it on metal 1 to E2_p, which runs on li1 to E2_n.
+    e2_p, e2_n = c["e2_p"], c["e2"]
+    p.li_cover(canvas, c["mpt_pad"] - t.LI_HALF, MPT_PAD - wide_half, c["mpt_pad"] + t.LI_HALF, E2_METAL + half)
+    p.li_cover(canvas, e2_p - t.LI_HALF, E2_METAL - half, e2_p + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(canvas, e2_p - t.LI_HALF, E2_RUN[0], e2_n + t.LI_HALF, E2_RUN[1])
+    p.li_cover(canvas, e2_n - t.LI_HALF, t.N_CONTACT[0], e2_n + t.LI_HALF, E2_RUN[1])
+    p.met1_jumper(canvas, [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)], [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)])
 
     # DD
-    dd_n, dd_p, mpi3 = c["dd_n"], c["dd_p"], c["mpi3"]
-    hop = c["e1"] + t.LI_HALF + space + half
+    # One met1 run along the n-row's landings joins DD_n, DD's pad and MPI1's pad. It rises to DD_p
+    # just right of the router's landing on CLK.
+    dd_n, dd_p, dd_pad, i1_pad = c["dd_n"], c["dd_p"], c["dd_pad"], c["i1_pad"]
+    rise_dd = clk_right - half + landing_room
+    floor_li = (t.FLOOR_ROW - half, t.FLOOR_ROW + half)
+    tail = (i1_pad - half, floor_li[0], i1_pad + wide_half, E1_METAL - half - space)
     p.li_cover(canvas, dd_n - t.LI_HALF, t.N_CONTACT[0], dd_n + t.LI_HALF, t.N_CONTACT[1])
-    p.li_cover(canvas, c["i1"] - wide_half, LOW_LI[0], c["i1"] + wide_half, LOW_LI[1])
-    p.li_cover(canvas, hop - half, DD_RUN[0], dd_p + t.LI_HALF, DD_RUN[1])
-    p.li_cover(canvas, mpi3 - wide_half, LOW_LI[0], mpi3 + wide_half, LOW_LI[1])
-    p.li_cover(canvas, dd_p - t.LI_HALF, DD_RUN[0], dd_p + t.LI_HALF, t.P_CONTACT[1])
-    p.met1_jumper(canvas, [(dd_n, t.N_LANDING), (hop, t.N_LANDING), (hop, DD_DROP)],
-                  [(dd_n, t.N_LANDING), (hop, DD_DROP)])
+    p.li_cover(canvas, dd_p - t.LI_HALF, t.P_CONTACT[0], dd_p + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(canvas, dd_pad - t.LI_HALF, DD_PAD_LI[0], dd_pad + t.LI_HALF, DD_PAD_LI[1])
+    p.li_cover(canvas, i1_pad - wide_half, floor_li[0], i1_pad + wide_half, floor_li[1])
+    p.li_cover(canvas, *tail)
+    p.met1_jumper(canvas, [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)], [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)])
+    p.met1_jumper(canvas, [(rise_dd, t.N_LANDING), (rise_dd, t.P_LANDING), (dd_p, t.P_LANDING)], [(dd_p, t.P_LANDING)])
+    p.met1_jumper(canvas, [(dd_pad, t.N_LANDING), (dd_pad, LOW_PAD)], [(dd_pad, LOW_PAD)])
 
     # PINS
-    # Each pin leaves a router's via and its met1 landing clear of the jumpers.
+    # Each pin leaves a router's via and its met1 landing clear of the jumpers. DD's is the
+    # li1 tail above MPI1's pad.
     warn_pin = warn + half + landing_room
-    dd_pin = hop + landing_room
     p.pin(canvas, "WARN", (warn_pin - wide_half, HIGH_LI[0], warn_pin + wide_half, HIGH_LI[1]))
-    p.pin(canvas, "DD", (dd_pin - wide_half, DD_RUN[0], dd_pin + wide_half, DD_RUN[1]))
+    p.pin(canvas, "DD", tail)
     p.pin(canvas, "CLK", clock)
     p.pin(canvas, "WIN", window)
 
