@@ -25,12 +25,12 @@ module ge_wdet_1 (WARN, CLK, DD, WIN);
     assign WARN = warn;
 
     specify
-        (posedge DD => (WARN +: DD)) = 0.1424387;
-        (negedge DD => (WARN +: DD)) = 0.2181611;
-        (negedge CLK => (WARN +: CLK)) = 0.2808233;
-        $width(posedge CLK, 0.6638973401, 0);
-        $setuphold(negedge WIN, posedge DD, 0.1006482453, -0.07377899286);
-        $setuphold(negedge WIN, negedge DD, 0.172782275, -0.1477958362);
+        (posedge DD => (WARN +: DD)) = 0.1407707;
+        (negedge DD => (WARN +: DD)) = 0.2165086;
+        (negedge CLK => (WARN +: CLK)) = 0.2815119;
+        $width(posedge CLK, 0.662550646, 0);
+        $setuphold(negedge WIN, posedge DD, 0.09910184792, -0.07301362135);
+        $setuphold(negedge WIN, negedge DD, 0.172185512, -0.1473255664);
     endspecify
 endmodule
 `endcelldefine

@@ -78,8 +78,8 @@ floats low until CLK falls, and the detector bench shows it holding for a 10 ns 
 
 Every size was simulated at tt, at ss at 100 °C and at ss at −40 °C by tests/test_devices.py, and
 none is refused by the models. DD drives the long gate of I1 and the diffusions of T, so its input
-capacitance is several times a kit inverter's, and the edge detector that feeds it must be sized for
-that load. The Liberty gives the figure.
+capacitance is 15.1 fF for a rising edge at tt, six and a half times that of the kit's
+sky130_fd_sc_hd__inv_1, and the edge detector that feeds it must be sized for that load.
 
 I1's pull-down is long enough that E1 falls after P has risen through MPT on a rising DD, even at
 ss, 1.20 V and −40 °C, where MPT's hvt threshold leaves it least drive. The pulse then lifts MNEDGE's
@@ -96,12 +96,12 @@ Both rows of the edge detector start from DD on the left and follow one Euler pa
 
 P_n and P_p are then 0.69 µm apart, next to MNEDGE, and P is drawn on li1 only. It runs from
 MNEDGE's pad to P_n along the pad row, crosses to P_p one li1 spacing above E1's contact and meets
-E1's wiring only where E1 and E2 cross it on metal 1. After extraction its wiring capacitance is
-0.98 fF, of which 0.18 fF is to E1.
+E1's wiring only where E1 and E2 cross it on metal 1. In the netlist that ``signoff sim`` extracts
+for the detector bench, P's wiring capacitance is 0.98 fF, of which 0.18 fF is to E1.
 
 MPI3's poly comes straight down onto MNI1's gate, and MNI3 reaches MNI1 by a poly bridge over E1_n,
-so one pad on MPI3's poly serves all three. MPT's pad sits the poly spacing above the bridge, which
-is why MPT is 0.94 µm wide, one contact's clearance under its diffusion. I1 and I2 no longer share
+so one pad on MPI3's poly serves all three. MPT's pad sits the poly spacing above the bridge, and MPT
+is 0.94 µm wide so that the pad's contact keeps the contact spacing from its diffusion. I1 and I2 do not share
 gate columns. MPI2's pad hangs under it on a poly strap and MNI2 reaches it by a jog over MNI1, and
 MPI1's poly drops past the end of the n-row to a pad on the floor row.
 
@@ -219,36 +219,36 @@ come from our characteriser on the extracted netlist (``make lib``).
      - ss_100C_1v60
    * - DD rising to WARN rising
      - rising_edge, cell_rise
-     - 142.4 ps
-     - 241.3 ps
+     - 140.8 ps
+     - 238.8 ps
    * - DD falling to WARN rising
      - falling_edge, cell_rise
-     - 218.2 ps
-     - 345.6 ps
+     - 216.5 ps
+     - 339.5 ps
    * - CLK falling to WARN falling
      - clear, positive_unate, cell_fall
-     - 280.8 ps
-     - 586.9 ps
+     - 281.5 ps
+     - 588.4 ps
    * - Setup of DD rising against WIN falling
      - setup_falling, rise_constraint
-     - 100.6 ps
-     - 173.0 ps
+     - 99.1 ps
+     - 170.6 ps
    * - Setup of DD falling against WIN falling
      - setup_falling, fall_constraint
-     - 172.8 ps
-     - 272.9 ps
+     - 172.2 ps
+     - 268.1 ps
    * - Hold of DD rising against WIN falling
      - hold_falling, rise_constraint
-     - −73.8 ps
-     - −132.2 ps
+     - −73.0 ps
+     - −130.5 ps
    * - Hold of DD falling against WIN falling
      - hold_falling, fall_constraint
-     - −147.8 ps
-     - −232.8 ps
+     - −147.3 ps
+     - −228.4 ps
    * - Minimum CLK high pulse
      - min_pulse_width, rise_constraint
-     - 663.9 ps
-     - 1170 ps
+     - 662.6 ps
+     - 1166 ps
 
 Each figure is the middle point of its table. The DD arcs are at a DD slew of 53 ps at tt and 79 ps
 at ss, the clear at a CLK slew of 282 ps and 630 ps, all into 3.6 fF at tt and 4.7 fF at ss. The
