@@ -141,9 +141,9 @@ Findings of the design review
        rows run at the slow corner only, and the budget is kept in processes and runs.
      - The CI stage times reported in each closing note, with the run held to two cores. With
        ge_isolo_1, ge_wwgen_1 and ge_wdet_1 characterised (34 ngspice processes for both
-       corners, 20 of them for ge_wdet_1 with 1452 transients and 514 CPU seconds), the
+       corners, 20 of them for ge_wdet_1 with 1452 transients and 509 CPU seconds), the
        isolation and window benches and two faults, a clean clone's .ci/run held to two cores
-       took 670 s, 397 s of it for the views.
+       took 759 s, 388 s of it for the views and 306 s for the tests.
    * - R10. Area bounds did not match the gate pitch or the kit
      - With gates at the 0.46 µm site pitch the eight transistors of ge_isolo_1 need 2.80 µm
        against the kit's 2.76 µm and miss the 7.51 µm² bound. The plan also gave ge_lsup_2
@@ -239,7 +239,7 @@ before the other cells follow.
 
 Covered by the CI stage times in each closing note. CI has no sweep yet. The constraint and pulse
 tables of ge_wdet_1 take 1146 transients at both corners, and a clean clone's run held to two cores
-took 670 s.
+took 759 s.
 
 Review of the revised plan
 --------------------------

@@ -202,6 +202,9 @@ Known shortfalls
   rest.
 - At ss, 1.20 V and −40 °C the falling-DD pulse lasts 12.2 ns, because E1 rises slowly through I1's
   long PMOS. A falling DD up to that long before the window still warns there.
+- WARN has no internal_power group in the Liberty, so power analysis sees only the cell's
+  leakage. The characteriser measures the energy of combinational arcs and of the window
+  generator's arc, but not yet of the DD and CLK arcs of a state table.
 
 Timing views
 ------------

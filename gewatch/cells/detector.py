@@ -6,7 +6,7 @@ from . import tracks as t
 # one Euler path each, and both start from DD on the left, so that P_n and P_p stand 0.69 um
 # apart near MNEDGE and P stays on li1, clear of E1's wiring. MPI3 stands over I1's long
 # pull-down and shares its poly, MNI3 reaches it by a bridge over E1, and one pad serves the
-# three. MPI2 and MPI1 have pads of their own, since I1 and I2 no longer share gate columns.
+# three. MPI2 and MPI1 have pads of their own, since I1 and I2 do not share gate columns.
 
 # W and L of each device in nanometres
 SIZES = {
