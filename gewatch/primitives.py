@@ -62,6 +62,41 @@ def new_canvas(name):
     return Canvas(layout, layout.create_cell(name))
 
 
+# PARTS
+
+def mirror(axis):
+    """The transformation that mirrors x about a vertical line at axis."""
+    return db.Trans(db.Trans.M90, axis, 0)
+
+
+def place(canvas, part, trans=None):
+    """Copy a part drawn on a canvas of its own into canvas through trans, flat.
+
+    Its devices and nitride cuts go along, so that the cell closes over them as if they had
+    been drawn in place. Pins are left to the cell.
+    """
+    trans = db.Trans() if trans is None else trans
+    if trans.rot not in (db.Trans.R0.rot, db.Trans.M90.rot) or trans.disp.y != 0:
+        raise GeometryError(f"a part is only shifted or mirrored left to right, not {trans}")
+    if part.pins:
+        raise GeometryError(f"part {part.cell.name} draws pins of its own")
+    for index in part.layout.layer_indexes():
+        target = canvas.layout.layer(part.layout.get_info(index))
+        canvas.cell.shapes(target).insert(part.cell.shapes(index), trans)
+    canvas.npc.insert(part.npc.transformed(trans))
+    for device in part.devices:
+        x = (trans * db.Point(device.x, 0)).x
+        canvas.devices.append(Device(device.model, device.w, device.l, device.gate, x))
+
+
+def moved(box, trans=None):
+    """A box given as (x0, y0, x1, y1), through trans."""
+    if trans is None:
+        return box
+    result = trans * db.Box(*box)
+    return result.left, result.bottom, result.right, result.top
+
+
 # CONTACT ARRAYS
 
 def cut_count(span, size, spacing, enclosure):

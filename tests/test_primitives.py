@@ -240,6 +240,53 @@ def test_gate_ending_on_its_diffusion_is_caught():
     assert any("vertically" in fault for fault in p.gate_extension_faults(canvas))
 
 
+# PARTS
+
+def probe_part():
+    part = p.new_canvas("part")
+    p.fet_row(part, "n", [(500, "A"), (920, "B")], 235, 420)
+    p.poly_contact(part, 500, 1000)
+    return part
+
+
+def test_part_placed_as_drawn_is_unchanged():
+    part = probe_part()
+    canvas = p.new_canvas("probe")
+    p.place(canvas, part)
+    for name in ("diff", "poly", "licon1"):
+        assert (shapes(canvas, name) ^ shapes(part, name)).is_empty()
+    assert canvas.devices == part.devices
+    assert (canvas.npc ^ part.npc).is_empty()
+
+
+def test_mirrored_part_moves_its_devices_and_nitride_cuts():
+    part = probe_part()
+    canvas = p.new_canvas("probe")
+    p.place(canvas, part, p.mirror(2000))
+    assert sorted((device.gate, device.x) for device in canvas.devices) == [("A", 1500), ("B", 1080)]
+    assert canvas.npc.bbox() == db.Box(2000 - part.npc.bbox().right, part.npc.bbox().bottom,
+                                       2000 - part.npc.bbox().left, part.npc.bbox().top)
+    assert shapes(canvas, "diff").bbox().right == 2000 - shapes(part, "diff").bbox().left
+
+
+def test_moved_box_keeps_its_corners_in_order():
+    assert p.moved((100, 200, 300, 400)) == (100, 200, 300, 400)
+    assert p.moved((100, 200, 300, 400), p.mirror(1000)) == (700, 200, 900, 400)
+
+
+@pytest.mark.parametrize("trans", [db.Trans(db.Trans.R90, 0, 0), db.Trans(db.Trans.M0, 0, 0), db.Trans(0, 5)])
+def test_part_turned_or_lifted_is_refused(trans):
+    with pytest.raises(p.GeometryError, match="only shifted or mirrored"):
+        p.place(p.new_canvas("probe"), probe_part(), trans)
+
+
+def test_part_with_its_own_pins_is_refused():
+    part = probe_part()
+    p.pin(part, "A", (400, 900, 600, 1100))
+    with pytest.raises(p.GeometryError, match="draws pins"):
+        p.place(p.new_canvas("probe"), part)
+
+
 # ROOM FOR A ROUTER'S VIA
 
 @pytest.mark.parametrize("left, found", [(340, True), (335, False)])
@@ -300,6 +347,22 @@ def test_detector_pins_leave_room_for_a_via():
     assert set(signals) == {"DD", "WIN", "CLK", "WARN"}
     for name, box in signals.items():
         assert p.via_room(canvas, box) is not None, name
+
+
+def test_mirrored_detector_keeps_to_its_span():
+    canvas = p.new_canvas("probe")
+    span = detector.length()
+    pins = detector.draw(canvas, 1000, mirrored=True)
+    plain = p.new_canvas("probe")
+    straight = detector.draw(plain, 1000)
+    for name in ("diff", "poly", "li1", "met1"):
+        assert shapes(canvas, name).bbox() == db.Box(2000 + span - shapes(plain, name).bbox().right,
+                                                     shapes(plain, name).bbox().bottom,
+                                                     2000 + span - shapes(plain, name).bbox().left,
+                                                     shapes(plain, name).bbox().top)
+    assert 1000 < shapes(canvas, "diff").bbox().left and shapes(canvas, "diff").bbox().right < 1000 + span
+    assert pins["DD"] == p.moved(straight["DD"], p.mirror(2000 + span))
+    assert len(canvas.devices) == 14
 
 
 def test_unknown_cell_refused():

@@ -195,9 +195,17 @@ def columns(start):
     return c
 
 
-def ge_wdet_1():
-    """Warning detector: WARN rises on a DD edge inside the window and falls with CLK."""
-    canvas = p.new_canvas("ge_wdet_1")
+def length():
+    """Span of the detector, from half the diffusion spacing before its first diffusion to half
+    that spacing past its last."""
+    return columns(0)["end"] + p.nm("diff.spacing")
+
+
+def draw(canvas, left, mirrored=False):
+    """The detector's fourteen devices and their wiring in the span from left to left + length(),
+    mirrored left to right within it when asked; returns the boxes of its DD, CLK, WIN and
+    WARN pins without drawing them."""
+    part = p.new_canvas(canvas.cell.name)
     size = p.nm("licon.size")
     half = size // 2
     space = p.nm("li.spacing")
@@ -207,15 +215,11 @@ def ge_wdet_1():
     half_pad = half + p.nm("licon.poly_enclosure")
     long_half_pad = half + p.nm("licon.poly_enclosure_one")
     landing_room = PATH_HALF + p.nm("met1.spacing") + PATH_HALF
+    c = columns(left + gap // 2)
 
-    # CELL WIDTH
-    length = columns(0)["end"] + gap
-    width = -(-length // p.SITE_WIDTH) * p.SITE_WIDTH
-    c = columns(gap // 2 + (width - length) // 10 * 5)
-    p.row_template(canvas, width)
     # The implant over MNWIN and MNEDGE rises with their wider diffusion.
     implant = p.nm("sdm.diff_enclosure")
-    canvas.box("nsdm", c["wide"] - implant, t.N_BOTTOM, c["warn_end"] + implant, WIDE_TOP + implant)
+    part.box("nsdm", c["wide"] - implant, t.N_BOTTOM, c["warn_end"] + implant, WIDE_TOP + implant)
 
     # TRANSISTORS
     top = t.P_TOP + extension
@@ -224,7 +228,7 @@ def ge_wdet_1():
     def row(kind, name, gate, net, x0, x1, **poly):
         w, l = SIZES[name]
         y0 = t.P_TOP - w if kind == "p" else t.N_BOTTOM
-        p.fet_row(canvas, kind, [(gate, net)], y0, w, x0=x0, x1=x1, l=l, **poly)
+        p.fet_row(part, kind, [(gate, net)], y0, w, x0=x0, x1=x1, l=l, **poly)
 
     row("n", "MNWARN", c["inverter"], "DYNAMIC", c["start"], c["wide"], poly_high=top)
     row("n", "MNWIN", c["win"], "WIN", c["wide"], (c["win"] + c["edge"]) // 2, poly_high=STACK_PAD)
@@ -237,17 +241,17 @@ def ge_wdet_1():
     row("n", "MNI3", c["i3"], "DD", c["p_n"], c["e1"], poly_high=BRIDGE[1])
     row("n", "MNI1", c["i1"], "DD", c["e1"], c["ground_e"], poly_high=I1_NECK)
     row("n", "MNI2", c["i2"], "E1", c["ground_e"], c["edge_n_end"], poly_high=I2_JOG[1])
-    canvas.box("diff", c["edge_p_start"], t.P_TOP - t.NARROW, c["mpt_wide"], t.P_TOP)
+    part.box("diff", c["edge_p_start"], t.P_TOP - t.NARROW, c["mpt_wide"], t.P_TOP)
     row("p", "MPT", c["mpt"], "E2", c["mpt_wide"], c["mpi3_wide"], poly_low=MPT_PAD)
     row("p", "MPI3", c["mpi3"], "DD", c["mpi3_wide"], c["e2_p"], poly_low=BRIDGE[0])
     row("p", "MPI2", c["mpi2"], "E1", c["e2_p"], c["i2_wide"], poly_low=I2_STRAP[0])
     row("p", "MPI1", c["mpi1"], "DD", c["i2_wide"], c["edge_p_end"], poly_low=I1_FOOT)
-    canvas.box("poly", c["i3"] - length_of("MNI3") // 2, BRIDGE[0], c["i1"], BRIDGE[1])
-    canvas.box("poly", c["mpi3"] - length_of("MPI3") // 2, BRIDGE[0], c["dd_pad"] + long_half_pad, LOW_PAD)
-    canvas.box("poly", c["mpi2"] - length_of("MPI2") // 2, I2_STRAP[0], c["i2_pad"] + half_pad, I2_STRAP[1])
-    canvas.box("poly", c["i2_pad"], I2_JOG[0], c["i2"] + length_of("MNI2") // 2, I2_JOG[1])
-    canvas.box("poly", c["i1_drop"], t.FLOOR_ROW, c["i1_drop"] + p.nm("poly.width"),
-               t.P_TOP - width_of("MPI1") - p.nm("poly.diff_spacing"))
+    part.box("poly", c["i3"] - length_of("MNI3") // 2, BRIDGE[0], c["i1"], BRIDGE[1])
+    part.box("poly", c["mpi3"] - length_of("MPI3") // 2, BRIDGE[0], c["dd_pad"] + long_half_pad, LOW_PAD)
+    part.box("poly", c["mpi2"] - length_of("MPI2") // 2, I2_STRAP[0], c["i2_pad"] + half_pad, I2_STRAP[1])
+    part.box("poly", c["i2_pad"], I2_JOG[0], c["i2"] + length_of("MNI2") // 2, I2_JOG[1])
+    part.box("poly", c["i1_drop"], t.FLOOR_ROW, c["i1_drop"] + p.nm("poly.width"),
+             t.P_TOP - width_of("MPI1") - p.nm("poly.diff_spacing"))
 
     # DIFFUSION CONTACTS
     def strap_cuts(x, li_bottom, diffusion_bottom=t.P_TOP - width_of("MPI2")):
@@ -257,71 +261,71 @@ def ge_wdet_1():
         high = t.P_CONTACT[1] - enclosure
         # centred cuts stay on the 5 nm grid
         low += (low + high) % 10
-        p.diff_contacts(canvas, x, low, high)
+        p.diff_contacts(part, x, low, high)
 
     for x in (c["warn"], c["dd_n"], c["p_n"], c["e1"], c["e2"]):
-        p.diff_contacts(canvas, x, *t.n_row(t.NARROW), count=1)
+        p.diff_contacts(part, x, *t.n_row(t.NARROW), count=1)
     for x in (c["ground"], c["dynamic_n"], c["ground_e"]):
-        p.diff_contacts(canvas, x, *t.n_row(t.NARROW), count=1)
+        p.diff_contacts(part, x, *t.n_row(t.NARROW), count=1)
     for x in (c["ground"], c["dynamic_p"], c["supply_p"], c["supply_e"], c["dd_p"]):
-        p.diff_contacts(canvas, x, *t.p_row(t.NARROW), count=1)
+        p.diff_contacts(part, x, *t.p_row(t.NARROW), count=1)
     strap_cuts(c["warn"], HIGH_LI[0])
     strap_cuts(c["p_p"], P_RUN[0])
     strap_cuts(c["e2_p"], E2_METAL - size // 2)
     strap_cuts(c["e1_p"], E1_METAL - size // 2, t.P_TOP - width_of("MPI1"))
 
     # POLY CONTACTS
-    p.poly_contact(canvas, c["dynamic_pad"], LOW_PAD, reach=c["inverter"])
-    p.poly_contact(canvas, c["win"], STACK_PAD)
-    p.poly_contact(canvas, c["p_pad"], STACK_PAD, across=True)
-    p.poly_contact(canvas, c["keeper"], HIGH_PAD, across=True)
-    p.poly_contact(canvas, c["precharge"], HIGH_PAD)
-    p.poly_contact(canvas, c["mnt_pad"], HIGH_PAD, reach=c["mnt"])
-    p.poly_contact(canvas, c["mpt_pad"], MPT_PAD, reach=c["mpt"] + length_of("MPT") // 2, across=True)
-    p.poly_contact(canvas, c["dd_pad"], LOW_PAD, across=True)
-    p.poly_contact(canvas, c["i2_pad"], I2_PAD)
-    p.poly_contact(canvas, c["i1_pad"], t.FLOOR_ROW, reach=c["i1_drop"])
+    p.poly_contact(part, c["dynamic_pad"], LOW_PAD, reach=c["inverter"])
+    p.poly_contact(part, c["win"], STACK_PAD)
+    p.poly_contact(part, c["p_pad"], STACK_PAD, across=True)
+    p.poly_contact(part, c["keeper"], HIGH_PAD, across=True)
+    p.poly_contact(part, c["precharge"], HIGH_PAD)
+    p.poly_contact(part, c["mnt_pad"], HIGH_PAD, reach=c["mnt"])
+    p.poly_contact(part, c["mpt_pad"], MPT_PAD, reach=c["mpt"] + length_of("MPT") // 2, across=True)
+    p.poly_contact(part, c["dd_pad"], LOW_PAD, across=True)
+    p.poly_contact(part, c["i2_pad"], I2_PAD)
+    p.poly_contact(part, c["i1_pad"], t.FLOOR_ROW, reach=c["i1_drop"])
 
     # SUPPLY STRAPS
     for x in (c["ground"], c["supply_p"], c["supply_e"]):
-        p.li_cover(canvas, x - t.PAD_HALF, t.P_CUT[0], x + t.PAD_HALF, p.ROW_HEIGHT)
-    p.li_cover(canvas, c["ground"] - t.PAD_HALF, 0, c["ground"] + t.PAD_HALF, t.N_CUT[1])
+        p.li_cover(part, x - t.PAD_HALF, t.P_CUT[0], x + t.PAD_HALF, p.ROW_HEIGHT)
+    p.li_cover(part, c["ground"] - t.PAD_HALF, 0, c["ground"] + t.PAD_HALF, t.N_CUT[1])
     # VGND of the edge detector keeps to its cut's width, so that E1 can rise beside it.
-    p.li_cover(canvas, c["ground_e"] - half, 0, c["ground_e"] + half, t.N_CONTACT[1])
+    p.li_cover(part, c["ground_e"] - half, 0, c["ground_e"] + half, t.N_CONTACT[1])
 
     # WARN
     # Its two contacts join on metal 1, since DYNAMIC's pad sits beside the column between them.
     warn = c["warn"]
-    p.li_cover(canvas, warn - t.LI_HALF, t.N_CONTACT[0], warn + t.LI_HALF, t.N_CONTACT[1])
-    p.li_cover(canvas, warn - t.LI_HALF, HIGH_LI[0], warn + t.LI_HALF, t.P_CONTACT[1])
-    p.li_cover(canvas, warn - t.LI_HALF, HIGH_LI[0], c["keeper"] + wide_half, HIGH_LI[1])
-    p.met1_jumper(canvas, [(warn, t.N_LANDING), (warn, HIGH_PAD)], [(warn, t.N_LANDING), (warn, HIGH_PAD)])
+    p.li_cover(part, warn - t.LI_HALF, t.N_CONTACT[0], warn + t.LI_HALF, t.N_CONTACT[1])
+    p.li_cover(part, warn - t.LI_HALF, HIGH_LI[0], warn + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(part, warn - t.LI_HALF, HIGH_LI[0], c["keeper"] + wide_half, HIGH_LI[1])
+    p.met1_jumper(part, [(warn, t.N_LANDING), (warn, HIGH_PAD)], [(warn, t.N_LANDING), (warn, HIGH_PAD)])
 
     # DYNAMIC
     # The jumper keeps the router's landing on CLK clear, so it lands left of the p-contact's centre.
     clk_right = c["mnt_pad"] - t.LI_HALF - space
     dynamic = clk_right - half - landing_room
     dynamic_run = t.run_above(t.N_CONTACT[1])
-    p.li_cover(canvas, c["dynamic_pad"] - wide_half, LOW_LI[0], c["dynamic_pad"] + wide_half, LOW_LI[1])
-    p.li_cover(canvas, c["dynamic_pad"] - wide_half, dynamic_run[0], dynamic + half, dynamic_run[1])
-    p.li_cover(canvas, c["dynamic_n"] - t.LI_HALF, t.N_CONTACT[0], dynamic + half, dynamic_run[1])
-    p.li_cover(canvas, dynamic - half, t.P_CONTACT[0], c["dynamic_p"] + t.LI_HALF, t.P_CONTACT[1])
-    p.met1_jumper(canvas, [(dynamic, t.P_LANDING), (dynamic, t.N_LANDING)],
+    p.li_cover(part, c["dynamic_pad"] - wide_half, LOW_LI[0], c["dynamic_pad"] + wide_half, LOW_LI[1])
+    p.li_cover(part, c["dynamic_pad"] - wide_half, dynamic_run[0], dynamic + half, dynamic_run[1])
+    p.li_cover(part, c["dynamic_n"] - t.LI_HALF, t.N_CONTACT[0], dynamic + half, dynamic_run[1])
+    p.li_cover(part, dynamic - half, t.P_CONTACT[0], c["dynamic_p"] + t.LI_HALF, t.P_CONTACT[1])
+    p.met1_jumper(part, [(dynamic, t.P_LANDING), (dynamic, t.N_LANDING)],
                   [(dynamic, t.P_LANDING), (dynamic, t.N_LANDING)])
 
     # WIN AND CLK
     window = (c["win"] - wide_half, PAD_LI[0], c["win"] + wide_half, PAD_LI[1])
     clock = (c["precharge"] - wide_half, HIGH_LI[0], clk_right, HIGH_LI[1])
-    p.li_cover(canvas, *window)
-    p.li_cover(canvas, *clock)
+    p.li_cover(part, *window)
+    p.li_cover(part, *clock)
 
     # P
     # P_n and P_p join on li1 under MPT's pad and the E1 run that passes beneath them.
     p_n, p_p = c["p_n"], c["p_p"]
-    p.li_cover(canvas, c["p_pad"] - wide_half, PAD_LI[0], p_n + t.LI_HALF, PAD_LI[1])
-    p.li_cover(canvas, p_n - t.LI_HALF, t.N_CONTACT[0], p_n + t.LI_HALF, PAD_LI[1])
-    p.li_cover(canvas, p_n - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, P_RUN[1])
-    p.li_cover(canvas, p_p - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(part, c["p_pad"] - wide_half, PAD_LI[0], p_n + t.LI_HALF, PAD_LI[1])
+    p.li_cover(part, p_n - t.LI_HALF, t.N_CONTACT[0], p_n + t.LI_HALF, PAD_LI[1])
+    p.li_cover(part, p_n - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, P_RUN[1])
+    p.li_cover(part, p_p - t.LI_HALF, P_RUN[0], p_p + t.LI_HALF, t.P_CONTACT[1])
 
     # E1
     # E1_n runs along its own cut over MNI1 and rises to MPI2's pad. MNT's pad reaches it over
@@ -329,24 +333,24 @@ def ge_wdet_1():
     e1, rise, i2_pad, e1_p = c["e1"], c["e1_rise"], c["i2_pad"], c["e1_p"]
     drop = c["e1_drop"]
     jog = t.run_above(t.N_CONTACT[1])
-    p.li_cover(canvas, e1 - wide_half, E1_RUN[0], rise + t.LI_HALF, E1_RUN[1])
-    p.li_cover(canvas, rise - t.LI_HALF, E1_RUN[0], rise + t.LI_HALF, jog[1])
-    p.li_cover(canvas, rise - t.LI_HALF, jog[0], i2_pad + half, jog[1])
-    p.li_cover(canvas, i2_pad - half, jog[0], c["i2_drop"] + half, I2_PAD_LI[1])
-    p.li_cover(canvas, c["mnt_pad"] - t.LI_HALF, HIGH_PAD - wide_half, c["mnt_pad"] + t.LI_HALF, HIGH_PAD + wide_half)
-    p.li_cover(canvas, c["mnt_pad"] - t.LI_HALF, HIGH_LI[0], drop + half, HIGH_LI[1])
-    p.li_cover(canvas, e1_p - t.LI_HALF, E1_METAL - half, e1_p + t.LI_HALF, t.P_CONTACT[1])
-    p.met1_jumper(canvas, [(drop, E1_METAL), (e1_p, E1_METAL)], [(drop, E1_METAL), (e1_p, E1_METAL)])
-    p.met1_jumper(canvas, [(c["i2_drop"], E1_METAL), (c["i2_drop"], I2_PAD)], [(c["i2_drop"], I2_PAD)])
+    p.li_cover(part, e1 - wide_half, E1_RUN[0], rise + t.LI_HALF, E1_RUN[1])
+    p.li_cover(part, rise - t.LI_HALF, E1_RUN[0], rise + t.LI_HALF, jog[1])
+    p.li_cover(part, rise - t.LI_HALF, jog[0], i2_pad + half, jog[1])
+    p.li_cover(part, i2_pad - half, jog[0], c["i2_drop"] + half, I2_PAD_LI[1])
+    p.li_cover(part, c["mnt_pad"] - t.LI_HALF, HIGH_PAD - wide_half, c["mnt_pad"] + t.LI_HALF, HIGH_PAD + wide_half)
+    p.li_cover(part, c["mnt_pad"] - t.LI_HALF, HIGH_LI[0], drop + half, HIGH_LI[1])
+    p.li_cover(part, e1_p - t.LI_HALF, E1_METAL - half, e1_p + t.LI_HALF, t.P_CONTACT[1])
+    p.met1_jumper(part, [(drop, E1_METAL), (e1_p, E1_METAL)], [(drop, E1_METAL), (e1_p, E1_METAL)])
+    p.met1_jumper(part, [(c["i2_drop"], E1_METAL), (c["i2_drop"], I2_PAD)], [(c["i2_drop"], I2_PAD)])
 
     # E2
     # MPT's pad sits inside P's li1, so E2 leaves it on metal 1 to E2_p, which runs on li1 to E2_n.
     e2_p, e2_n = c["e2_p"], c["e2"]
-    p.li_cover(canvas, c["mpt_pad"] - t.LI_HALF, MPT_PAD - wide_half, c["mpt_pad"] + t.LI_HALF, E2_METAL + half)
-    p.li_cover(canvas, e2_p - t.LI_HALF, E2_METAL - half, e2_p + t.LI_HALF, t.P_CONTACT[1])
-    p.li_cover(canvas, e2_p - t.LI_HALF, E2_RUN[0], e2_n + t.LI_HALF, E2_RUN[1])
-    p.li_cover(canvas, e2_n - t.LI_HALF, t.N_CONTACT[0], e2_n + t.LI_HALF, E2_RUN[1])
-    p.met1_jumper(canvas, [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)], [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)])
+    p.li_cover(part, c["mpt_pad"] - t.LI_HALF, MPT_PAD - wide_half, c["mpt_pad"] + t.LI_HALF, E2_METAL + half)
+    p.li_cover(part, e2_p - t.LI_HALF, E2_METAL - half, e2_p + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(part, e2_p - t.LI_HALF, E2_RUN[0], e2_n + t.LI_HALF, E2_RUN[1])
+    p.li_cover(part, e2_n - t.LI_HALF, t.N_CONTACT[0], e2_n + t.LI_HALF, E2_RUN[1])
+    p.met1_jumper(part, [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)], [(c["mpt_pad"], E2_METAL), (e2_p, E2_METAL)])
 
     # DD
     # One met1 run along the n-row's landings joins DD_n, DD's pad and MPI1's pad. It rises to DD_p
@@ -355,23 +359,38 @@ def ge_wdet_1():
     rise_dd = clk_right - half + landing_room
     floor_li = (t.FLOOR_ROW - half, t.FLOOR_ROW + half)
     tail = (i1_pad - half, floor_li[0], i1_pad + wide_half, E1_METAL - half - space)
-    p.li_cover(canvas, dd_n - t.LI_HALF, t.N_CONTACT[0], dd_n + t.LI_HALF, t.N_CONTACT[1])
-    p.li_cover(canvas, dd_p - t.LI_HALF, t.P_CONTACT[0], dd_p + t.LI_HALF, t.P_CONTACT[1])
-    p.li_cover(canvas, dd_pad - t.LI_HALF, DD_PAD_LI[0], dd_pad + t.LI_HALF, DD_PAD_LI[1])
-    p.li_cover(canvas, i1_pad - wide_half, floor_li[0], i1_pad + wide_half, floor_li[1])
-    p.li_cover(canvas, *tail)
-    p.met1_jumper(canvas, [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)], [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)])
-    p.met1_jumper(canvas, [(rise_dd, t.N_LANDING), (rise_dd, t.P_LANDING), (dd_p, t.P_LANDING)], [(dd_p, t.P_LANDING)])
-    p.met1_jumper(canvas, [(dd_pad, t.N_LANDING), (dd_pad, LOW_PAD)], [(dd_pad, LOW_PAD)])
+    p.li_cover(part, dd_n - t.LI_HALF, t.N_CONTACT[0], dd_n + t.LI_HALF, t.N_CONTACT[1])
+    p.li_cover(part, dd_p - t.LI_HALF, t.P_CONTACT[0], dd_p + t.LI_HALF, t.P_CONTACT[1])
+    p.li_cover(part, dd_pad - t.LI_HALF, DD_PAD_LI[0], dd_pad + t.LI_HALF, DD_PAD_LI[1])
+    p.li_cover(part, i1_pad - wide_half, floor_li[0], i1_pad + wide_half, floor_li[1])
+    p.li_cover(part, *tail)
+    p.met1_jumper(part, [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)], [(dd_n, t.N_LANDING), (i1_pad, t.N_LANDING)])
+    p.met1_jumper(part, [(rise_dd, t.N_LANDING), (rise_dd, t.P_LANDING), (dd_p, t.P_LANDING)], [(dd_p, t.P_LANDING)])
+    p.met1_jumper(part, [(dd_pad, t.N_LANDING), (dd_pad, LOW_PAD)], [(dd_pad, LOW_PAD)])
 
     # PINS
     # Each pin leaves a router's via and its met1 landing clear of the jumpers. DD's is the
     # li1 tail above MPI1's pad.
     warn_pin = warn + half + landing_room
-    p.pin(canvas, "WARN", (warn_pin - wide_half, HIGH_LI[0], warn_pin + wide_half, HIGH_LI[1]))
-    p.pin(canvas, "DD", tail)
-    p.pin(canvas, "CLK", clock)
-    p.pin(canvas, "WIN", window)
+    pins = {
+        "WARN": (warn_pin - wide_half, HIGH_LI[0], warn_pin + wide_half, HIGH_LI[1]),
+        "DD": tail,
+        "CLK": clock,
+        "WIN": window,
+    }
 
+    trans = p.mirror(2 * left + length()) if mirrored else None
+    p.place(canvas, part, trans)
+    return {name: p.moved(box, trans) for name, box in pins.items()}
+
+
+def ge_wdet_1():
+    """Warning detector: WARN rises on a DD edge inside the window and falls with CLK."""
+    canvas = p.new_canvas("ge_wdet_1")
+    width = -(-length() // p.SITE_WIDTH) * p.SITE_WIDTH
+    p.row_template(canvas, width)
+    pins = draw(canvas, (width - length()) // 10 * 5)
+    for name in ("WARN", "DD", "CLK", "WIN"):
+        p.pin(canvas, name, pins[name])
     p.close(canvas)
     return canvas
