@@ -5,7 +5,7 @@ import pytest
 
 from gewatch import layers
 from gewatch import primitives as p
-from gewatch.cells import build, detector
+from gewatch.cells import build, detector, flop
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -363,6 +363,43 @@ def test_mirrored_detector_keeps_to_its_span():
     assert 1000 < shapes(canvas, "diff").bbox().left and shapes(canvas, "diff").bbox().right < 1000 + span
     assert pins["DD"] == p.moved(straight["DD"], p.mirror(2000 + span))
     assert len(canvas.devices) == 14
+
+
+def test_detector_clock_via_keeps_the_met1_spacing():
+    canvas = p.new_canvas("probe")
+    found = detector.draw(canvas, 0, clock_via=True)
+    x, y = found["CLK_VIA"]
+    via = shapes(canvas, "via")
+    assert via.count() == 1 and via.bbox().center() == db.Point(x, y)
+    metal = shapes(canvas, "met1").merged()
+    assert metal.space_check(p.nm("met1.spacing")).is_empty()
+    assert not (shapes(canvas, "met2") & db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+
+def test_detector_without_clock_via_draws_no_met2():
+    canvas = p.new_canvas("probe")
+    assert "CLK_VIA" not in detector.draw(canvas, 0)
+    assert shapes(canvas, "met2").is_empty() and shapes(canvas, "via").is_empty()
+
+
+def test_flop_devices_match_its_schematic():
+    built = build("ge_wdff_1")
+    assert sorted((device.model, device.w, device.l) for device in built.devices) == schematic_sizes("ge_wdff_1")
+    assert len(built.devices) == 42
+
+
+def test_flop_pins_leave_room_for_a_via():
+    canvas = flop.ge_wdff_1()
+    signals = {name: box for name, (metal, box) in canvas.pins.items() if metal == "li1"}
+    assert set(signals) == {"D", "CLK", "WIN", "Q", "WARN"}
+    for name, box in signals.items():
+        assert p.via_room(canvas, box) is not None, name
+
+
+def test_flop_with_unequal_long_stage_lengths_is_refused(monkeypatch):
+    monkeypatch.setitem(flop.SIZES, "MNBUF1", (420, 800))
+    with pytest.raises(p.GeometryError, match="one gate length"):
+        flop.ge_wdff_1()
 
 
 def test_unknown_cell_refused():

@@ -2,12 +2,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import detector, isolation, window
+from . import detector, flop, isolation, window
 
 GENERATORS = {
     "ge_isolo_1": isolation.ge_isolo_1,
     "ge_wwgen_1": window.ge_wwgen_1,
     "ge_wdet_1": detector.ge_wdet_1,
+    "ge_wdff_1": flop.ge_wdff_1,
 }
 
 

@@ -68,6 +68,9 @@ PATH_HALF = p.nm("mcon.size") // 2 + p.nm("met1.mcon_enclosure")
 E2_METAL = DD_PAD_LI[1] + p.nm("li.spacing") + p.nm("licon.size") // 2
 E1_METAL = HIGH_PAD
 
+# A via on CLK sits this far right of the mcon on its pad, inside the met1 that joins them.
+VIA_STEP = 15
+
 # MPI2's gate reaches its pad by a strap the poly spacing above DD's pad, under the p-row.
 I2_STRAP = (LOW_PAD + p.nm("licon.size") // 2 + p.nm("licon.poly_enclosure") + p.nm("poly.spacing"),
             t.P_TOP - width_of("MPI2") - p.nm("poly.diff_spacing"))
@@ -201,10 +204,13 @@ def length():
     return columns(0)["end"] + p.nm("diff.spacing")
 
 
-def draw(canvas, left, mirrored=False):
+def draw(canvas, left, mirrored=False, clock_via=False):
     """The detector's fourteen devices and their wiring in the span from left to left + length(),
     mirrored left to right within it when asked; returns the boxes of its DD, CLK, WIN and
-    WARN pins without drawing them."""
+    WARN pins without drawing them.
+
+    With clock_via, CLK also rises to met2 by a via beside the precharge pad, whose centre is
+    returned as CLK_VIA, for a cell that drives CLK from elsewhere."""
     part = p.new_canvas(canvas.cell.name)
     size = p.nm("licon.size")
     half = size // 2
@@ -357,6 +363,15 @@ def draw(canvas, left, mirrored=False):
     # just right of the router's landing on CLK.
     dd_n, dd_p, dd_pad, i1_pad = c["dd_n"], c["dd_p"], c["dd_pad"], c["i1_pad"]
     rise_dd = clk_right - half + landing_room
+    if clock_via:
+        # The channel between DYNAMIC's jumper and DD's rise only takes an mcon's landing, so DD
+        # rises further right to make room for a via's wider landing on CLK.
+        via_half = p.nm("via.size") // 2 + p.nm("met1.via_enclosure")
+        via = (clk_right - half + VIA_STEP, HIGH_PAD)
+        rise_dd = via[0] + via_half + p.nm("met1.spacing") + PATH_HALF
+        p.li_met1_stack(part, clk_right - half, HIGH_PAD, met1=False)
+        part.box("met1", clk_right - half - PATH_HALF, HIGH_PAD - LANDING_HALF, via[0] + via_half, HIGH_PAD + LANDING_HALF)
+        p.via_stack(part, *via)
     floor_li = (t.FLOOR_ROW - half, t.FLOOR_ROW + half)
     tail = (i1_pad - half, floor_li[0], i1_pad + wide_half, E1_METAL - half - space)
     p.li_cover(part, dd_n - t.LI_HALF, t.N_CONTACT[0], dd_n + t.LI_HALF, t.N_CONTACT[1])
@@ -381,7 +396,10 @@ def draw(canvas, left, mirrored=False):
 
     trans = p.mirror(2 * left + length()) if mirrored else None
     p.place(canvas, part, trans)
-    return {name: p.moved(box, trans) for name, box in pins.items()}
+    found = {name: p.moved(box, trans) for name, box in pins.items()}
+    if clock_via:
+        found["CLK_VIA"] = p.moved(via + via, trans)[:2]
+    return found
 
 
 def ge_wdet_1():

@@ -1,0 +1,393 @@
+from .. import primitives as p
+from . import detector
+from . import tracks as t
+
+# The flip-flop keeps the row orders of the kit's dfxtp_1: the clock inverters on their own
+# strip with CLK inside the loop of CLK_N, then one strip from the input inverter through the
+# master and slave latches, then the slave and output inverters. In each latch the clock that
+# the pass gate's n-device and the keeper's p-device share crosses on poly, and the other on
+# li1; CLK_N and CLK_P run the length of the flop on metal 1. t_buf's long stage joins the
+# main strip at the input inverter's supply contact, and its second stage stands alone beside
+# the clock strip. The detector sits on the left, and CLK reaches it on metal 2 over the edge
+# detector, whose metal 1 leaves no way through.
+
+# W and L of each device in nanometres; MPBUF and MNBUF are t_buf's stages
+SIZES = {
+    "MPCLKN": (640, 150), "MNCLKN": (420, 150),
+    "MPCLKP": (640, 150), "MNCLKP": (420, 150),
+    "MPD": (420, 150), "MND": (420, 150),
+    "MPPASSM": (420, 150), "MNPASSM": (420, 150),
+    "MPM": (750, 150), "MNM": (640, 150),
+    "MPKEEPM1": (420, 150), "MPKEEPM2": (420, 150),
+    "MNKEEPM1": (420, 150), "MNKEEPM2": (420, 150),
+    "MPPASSS": (420, 150), "MNPASSS": (420, 150),
+    "MPS": (1000, 150), "MNS": (650, 150),
+    "MPKEEPS1": (420, 150), "MPKEEPS2": (420, 150),
+    "MNKEEPS1": (420, 150), "MNKEEPS2": (420, 150),
+    "MPQ": (1000, 150), "MNQ": (650, 150),
+    "MPBUF1": (420, 1000), "MNBUF1": (420, 1000),
+    "MPBUF2": (960, 150), "MNBUF2": (420, 150),
+}
+
+# Metal 1 rows of the two clocks
+CLOCK_N_ROW = 1745
+CLOCK_P_ROW = 1375
+
+# The detector stands as far in from the left side as in ge_wdet_1, so that the nitride cut of
+# its DYNAMIC pad stays clear of the side instead of running on to it, where it would face a
+# neighbour's cut at less than the npc spacing.
+DETECTOR_LEFT = 115
+
+# li1 rows between the diffusion rows
+LOW_RUN = (925, 1095)
+HIGH_RUN = (1660, 1830)
+DN_RUN = (1715, 1885)
+
+GAP = p.nm("diff.spacing")
+SIZE = p.nm("licon.size")
+HALF = SIZE // 2
+END = p.nm("licon.diff_enclosure")
+
+
+def device(canvas, name, gate, net, x0, x1, **poly):
+    w, l = SIZES[name]
+    kind = "p" if name.startswith("MP") else "n"
+    y0 = t.P_TOP - w if kind == "p" else t.N_BOTTOM
+    p.fet_row(canvas, kind, [(gate, net)], y0, w, x0=x0, x1=x1, l=l, **poly)
+
+
+def p_bottom(name):
+    return t.P_TOP - SIZES[name][0]
+
+
+def n_top(name):
+    return t.N_BOTTOM + SIZES[name][0]
+
+
+def cuts(canvas, x, low, high, count=1):
+    """Diffusion contacts centred on x with the one-direction enclosure inside [low, high]."""
+    return p.diff_contacts(canvas, x, low, high, count)
+
+
+def strap(canvas, x, cut, rail_low, wide=False):
+    """li1 from a supply contact to its rail.
+
+    A wide strap encloses its cut at the sides and ends at the cut; a narrow one is as wide
+    as the cut and runs past it.
+    """
+    low, high = cut
+    side = p.nm("li.licon_enclosure_one") if wide else 0
+    past = 0 if wide else p.nm("li.licon_enclosure_one")
+    if rail_low:
+        p.li_cover(canvas, x - HALF - side, 0, x + HALF + side, high + past)
+    else:
+        p.li_cover(canvas, x - HALF - side, low - past, x + HALF + side, p.ROW_HEIGHT)
+
+
+# CLOCK INVERTERS
+
+def clock_strip(canvas, k):
+    """CLK_N and CLK_P from CLK, the strip's diffusion starting at k; returns the CLK pin."""
+    first, second = k + 335, k + 755
+    outer, supply, last = k + 125, k + 545, k + 965
+    end = k + 1090
+    extension = p.nm("poly.gate_extension")
+    device(canvas, "MNCLKN", first, "CLK", k, supply)
+    device(canvas, "MNCLKP", second, "CLK_N", supply, end, poly_high=p_bottom("MPCLKP") - extension)
+    device(canvas, "MPCLKN", first, "CLK", k, supply)
+    device(canvas, "MPCLKP", second, "CLK_N", supply, end)
+
+    # CK1's gate steps left between the rows to CLK's pad, inside the loop of CLK_N.
+    line = (k + 95, k + 245)
+    canvas.box("poly", line[0], 730, first + 75, 880)
+    canvas.box("poly", line[0], 730, line[1], 1740)
+    canvas.box("poly", line[0], 1590, first + 75, 1740)
+    p.poly_contact(canvas, k + 110, 1160)
+    p.poly_contact(canvas, k + 620, 1235, reach=second, across=True)
+
+    # CONTACTS
+    n_top_ = n_top("MNCLKN")
+    p_low = t.P_TOP - 330
+    cuts(canvas, outer, n_top_ - 290, n_top_)
+    cuts(canvas, last, n_top_ - 290, n_top_)
+    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True, wide=True)
+    for x in (outer, last):
+        low, high = cuts(canvas, x, p_low, t.P_TOP - 40)
+    strap(canvas, supply, cuts(canvas, supply, p_low, t.P_TOP - 40), False, wide=True)
+
+    # CLK_N LOOP AND CLK_P
+    p.li_cover(canvas, outer - t.LI_HALF, 345, outer + t.LI_HALF, 805)
+    p.li_cover(canvas, outer - t.LI_HALF, 635, k + 705, 805)
+    p.li_cover(canvas, k + 475, 635, k + 705, 1965)
+    p.li_cover(canvas, outer - t.LI_HALF, 1795, k + 705, 1965)
+    p.li_cover(canvas, outer - t.LI_HALF, 1795, outer + t.LI_HALF, high + p.nm("li.licon_enclosure_one"))
+    p.li_cover(canvas, last - t.LI_HALF, 345, last + t.LI_HALF, high + p.nm("li.licon_enclosure_one"))
+
+    clock = (k - 45, 975, k + 305, 1625)
+    p.li_cover(canvas, *clock)
+    return {"CLK": clock, "clock_n": (k + 590, CLOCK_N_ROW), "clock_p": (last, CLOCK_P_ROW),
+            "clock_via": (k + 130, CLOCK_N_ROW), "clock_mcon": (k + 130, 1540), "end": end}
+
+
+# T_BUF SECOND STAGE
+
+def buffer_strip(canvas, left):
+    """MPBUF2 and MNBUF2 with DD on the left; returns DD's contact and the DELAYED pad."""
+    output, gate, supply = left + 125, left + 335, left + 545
+    end = left + 670
+    device(canvas, "MNBUF2", gate, "DELAYED", left, end, poly_high=p_bottom("MPBUF2"))
+    device(canvas, "MPBUF2", gate, "DELAYED", left, end)
+    pad = gate + 130
+    p.poly_contact(canvas, pad, 1205, reach=gate)
+
+    cuts(canvas, output, t.N_BOTTOM, n_top("MNBUF2"))
+    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True, wide=True)
+    room = t.P_TOP - 40 - p_bottom("MPBUF2")
+    count = max(1, p.cut_count(room, SIZE, p.nm("licon.spacing"), p.nm("licon.diff_enclosure_one")))
+    low, high = cuts(canvas, output, p_bottom("MPBUF2"), t.P_TOP - 40, count)
+    strap(canvas, supply, cuts(canvas, supply, p_bottom("MPBUF2"), t.P_TOP - 40, count), False, wide=True)
+
+    enclosure = p.nm("li.licon_enclosure_one")
+    p.li_cover(canvas, output - t.LI_HALF, t.N_CONTACT[0], output + t.LI_HALF, high + enclosure)
+    p.li_cover(canvas, pad - HALF, 1040, pad + HALF, 1370)
+    return {"dd": output, "delayed": pad, "end": end}
+
+
+# LATCHES
+
+def latch(canvas, origin, start, ends, names, nets, pad_high):
+    """Pass gate and clocked keeper of one latch, the pass gate's p-gate 140 nm right of origin.
+
+    The latch's diffusion runs from start to ends (p-row, n-row). names maps
+    pass, keep2 and keep1 to device names without their MP or MN prefix; nets maps node,
+    diagonal (the clock of the pass gate's n-device and the keeper's p-device), straight (the
+    other clock) and feedback. Returns the places that the cell wires on to.
+    """
+    o = origin
+    enclosure = p.nm("li.licon_enclosure_one")
+    pass_p, pass_n = o + 215, o + 320
+    keep2_p, keep2_n = o + 690, o + 920
+    keep1_p, keep1_n = o + 1305, o + 1320
+    node_p, node_n = o + 460, o + 560
+
+    # TRANSISTORS
+    block = (1610, 1880) if pad_high else (795, 1065)
+    device(canvas, "MP" + names["pass"], pass_p, nets["straight"], start, node_p, poly_low=1610)
+    device(canvas, "MP" + names["keep2"], keep2_p, nets["diagonal"], node_p, o + 1000, poly_low=1275)
+    device(canvas, "MP" + names["keep1"], keep1_p, nets["feedback"], o + 1000, ends[0], poly_low=block[0])
+    device(canvas, "MN" + names["pass"], pass_n, nets["diagonal"], start, node_n, poly_high=1400)
+    device(canvas, "MN" + names["keep2"], keep2_n, nets["straight"], node_n, o + 1120, poly_high=800)
+    device(canvas, "MN" + names["keep1"], keep1_n, nets["feedback"], o + 1120, ends[1], poly_high=block[1])
+
+    # The diagonal clock steps up between the straight clock's two pads, so that it clears the
+    # pass gate's pad above it on the left and the keeper's pad below it on the right.
+    canvas.box("poly", o + 245, 1250, o + 590, 1400)
+    canvas.box("poly", o + 505, 1275, o + 765, 1425)
+    p.poly_contact(canvas, o + 240, 1745, across=True)
+    p.poly_contact(canvas, o + 780, 1745, across=True)
+    p.poly_contact(canvas, o + 855, 930, across=True)
+    canvas.box("poly", o + 1230, block[0], o + 1700, block[1])
+    feedback = o + 1535
+    p.poly_contact(canvas, feedback, sum(block) // 2, across=True)
+
+    # CONTACTS
+    p_cut = cuts(canvas, node_p, t.P_TOP - t.NARROW, t.P_TOP)
+    n_cut = cuts(canvas, node_n, t.N_BOTTOM, t.N_BOTTOM + t.NARROW)
+
+    # NODE
+    # It leaves both contacts to the right and rises beyond the keeper's pads.
+    rise = (o + 1110, o + 1280)
+    p.li_cover(canvas, node_n - HALF - enclosure, n_cut[0], rise[1], n_cut[1])
+    p.li_cover(canvas, node_p - HALF - enclosure, p_cut[0], rise[1], p_cut[1])
+    p.li_cover(canvas, rise[0], n_cut[0], rise[1], p_cut[1])
+
+    # STRAIGHT CLOCK
+    p.li_cover(canvas, o + 155, 1580, o + 325, 1910)
+    p.li_cover(canvas, o + 155, LOW_RUN[0], o + 325, 1910)
+    p.li_cover(canvas, o + 155, LOW_RUN[0], o + 940, LOW_RUN[1])
+    p.li_cover(canvas, o + 770, 765, o + 940, LOW_RUN[1])
+
+    # DIAGONAL CLOCK
+    p.li_cover(canvas, o + 695, 1290, o + 865, 1910)
+
+    # FEEDBACK PAD
+    y = sum(block) // 2
+    p.li_cover(canvas, feedback - HALF, y - HALF - enclosure, feedback + HALF, y + HALF + enclosure)
+
+    return {"straight": o + 240, "diagonal": o + 780, "rise": rise, "feedback": feedback}
+
+
+def input_contact(canvas, x, rise):
+    """The contacts of a latch's input and the li1 that joins them, rising at rise."""
+    p.diff_contacts(canvas, x, t.N_BOTTOM, t.N_BOTTOM + t.NARROW, 1)
+    p.diff_contacts(canvas, x, t.P_TOP - t.NARROW, t.P_TOP, 1)
+    p.li_cover(canvas, x - HALF, t.N_CONTACT[0], x + HALF, t.N_CONTACT[1])
+    p.li_cover(canvas, x - HALF, t.P_CONTACT[0], x + HALF, t.P_CONTACT[1])
+    p.li_cover(canvas, rise[0], t.N_CONTACT[0], rise[1], t.P_CONTACT[1])
+
+
+# MAIN STRIP
+
+def main_strip(canvas, m, delayed_pad):
+    """t_buf's long stage, the input inverter and both latches, the diffusion starting at m."""
+    length = SIZES["MPBUF1"][1]
+    if SIZES["MNBUF1"][1] != length:
+        raise p.GeometryError("t_buf's long stage needs one gate length for both devices")
+    enclosure = p.nm("li.licon_enclosure_one")
+    delayed = m + 125
+    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + length // 2
+    supply = long_gate + length // 2 + p.nm("licon.gate_spacing") + HALF
+    origin = supply + 440
+    slave = origin + 2360
+
+    # T_BUF LONG STAGE
+    device(canvas, "MNBUF1", long_gate, "D_N", m, supply)
+    device(canvas, "MPBUF1", long_gate, "D_N", m, supply)
+    # Between the rows its gate narrows on the left, clear of D's pad.
+    canvas.box("poly", long_gate - length // 2, n_top("MNBUF1") + 130, origin - 820, p_bottom("MPBUF1") - 130)
+    p.poly_contact(canvas, origin - 1000, 1745)
+    cuts(canvas, delayed, t.N_BOTTOM, n_top("MNBUF1"))
+    cuts(canvas, delayed, p_bottom("MPBUF1"), t.P_TOP)
+    p.li_cover(canvas, delayed - HALF, t.N_CONTACT[0], delayed + HALF, t.P_CONTACT[1])
+    p.li_cover(canvas, delayed_pad - HALF, 1120, delayed + HALF, 1290)
+
+    # INPUT INVERTER
+    gate = origin - 210
+    device(canvas, "MND", gate, "D", supply, origin)
+    device(canvas, "MPD", gate, "D", supply, origin)
+    canvas.box("poly", gate - 75, n_top("MND") + 130, gate + 75, p_bottom("MPD") - 130)
+    p.poly_contact(canvas, origin - 475, 1380, reach=gate)
+    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    strap(canvas, supply, cuts(canvas, supply, t.P_TOP - 330, t.P_TOP - 40), False)
+    data = (origin - 670, 715, origin - 390, 1545)
+    p.li_cover(canvas, *data)
+
+    # D_N
+    # It runs from the latch's input over the inverter to t_buf's gate, above D's pin.
+    input_contact(canvas, origin, (origin - 185, origin - 15))
+    p.li_cover(canvas, origin - 1085, 1580, origin - 915, 1910)
+    p.li_cover(canvas, origin - 1085, DN_RUN[0], origin - 15, DN_RUN[1])
+
+    # MASTER
+    master = latch(canvas, origin, origin, (origin + 1575, origin + 1810),
+                   {"pass": "PASSM", "keep2": "KEEPM2", "keep1": "KEEPM1"},
+                   {"node": "MASTER", "diagonal": "CLK_N", "straight": "CLK_P", "feedback": "MASTER_N"}, False)
+
+    # MASTER INVERTER
+    # Its n-gate stands right of its p-gate: the n-row widens only clear of the keeper's pad,
+    # and the p-row narrows again clear of the slave's pass gate pad.
+    gate_n, gate_p = origin + 2135, origin + 1955
+    device(canvas, "MNM", gate_n, "MASTER", origin + 1810, slave + 100)
+    device(canvas, "MPM", gate_p, "MASTER", origin + 1575, origin + 2280)
+    canvas.box("poly", gate_n - 75, n_top("MNM") + 130, gate_n + 75, 1275)
+    canvas.box("poly", origin + 1705, 1275, gate_n + 75, p_bottom("MPM") - 130)
+    p.poly_contact(canvas, origin + 1870, 1410, across=True)
+    strap(canvas, origin + 1840, cuts(canvas, origin + 1840, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    strap(canvas, origin + 1745, cuts(canvas, origin + 1745, p_bottom("MPM"), t.P_TOP - 40, 2), False)
+    p.li_cover(canvas, origin + 1785, 1245, origin + 1955, 1575)
+    p.li_cover(canvas, master["rise"][0], 1325, origin + 1955, 1495)
+
+    # MASTER_N
+    # It joins the slave's input to the master's keeper below the master's inverter pad.
+    start = slave - 15
+    input_contact(canvas, start, (slave - 185, slave - 15))
+    p.li_cover(canvas, master["feedback"] - HALF, 845, slave - 15, 1015)
+
+    # SLAVE
+    end = slave + 1660
+    latch_slave = latch(canvas, slave, origin + 2175, (end, end),
+                        {"pass": "PASSS", "keep2": "KEEPS2", "keep1": "KEEPS1"},
+                        {"node": "SLAVE", "diagonal": "CLK_P", "straight": "CLK_N", "feedback": "SLAVE_N"}, True)
+    supply_end = slave + 1535
+    strap(canvas, supply_end, cuts(canvas, supply_end, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    strap(canvas, supply_end, cuts(canvas, supply_end, t.P_TOP - 330, t.P_TOP - 40), False)
+
+    return {"D": data, "master": master, "slave": latch_slave, "end": end, "origin": origin}
+
+
+# SLAVE AND OUTPUT INVERTERS
+
+def output_strip(canvas, g, slave):
+    """SLAVE_N and Q, the strip's diffusion starting at g; SI's pad stands left of it."""
+    inverter, supply, output = g + 335, g + 545, g + 755
+    node, q = g + 125, g + 965
+    end = g + 1090
+    device(canvas, "MNS", inverter, "SLAVE", g, supply)
+    device(canvas, "MPS", inverter, "SLAVE", g, supply)
+    device(canvas, "MNQ", output, "SLAVE_N", supply, end)
+    device(canvas, "MPQ", output, "SLAVE_N", supply, end)
+    for x in (inverter, output):
+        canvas.box("poly", x - 75, n_top("MNS") + 130, x + 75, p_bottom("MPS") - 130)
+    canvas.box("poly", g - 350, 995, inverter + 75, 1325)
+    p.poly_contact(canvas, g - 215, 1160)
+    p.poly_contact(canvas, output, 1160)
+
+    for x in (node, q):
+        cuts(canvas, x, t.N_BOTTOM + 10, n_top("MNS") - 10, 2)
+        cuts(canvas, x, p_bottom("MPS"), t.P_TOP - 40, 2)
+    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    strap(canvas, supply, cuts(canvas, supply, p_bottom("MPS"), t.P_TOP - 40, 2), False)
+
+    # SLAVE_N
+    p.li_cover(canvas, g - 40, 305, g + 290, 815)
+    p.li_cover(canvas, node - HALF, 305, node + HALF, 2300)
+    p.li_cover(canvas, node - HALF, 1075, output + HALF, 1245)
+    p.li_cover(canvas, output - HALF, 995, output + HALF, 1325)
+    p.li_cover(canvas, slave["feedback"] - HALF, HIGH_RUN[0], node + HALF, HIGH_RUN[1])
+
+    # SLAVE
+    p.li_cover(canvas, g - 300, 995, g - 130, 1325)
+    p.li_cover(canvas, slave["rise"][0], 1075, g - 130, 1245)
+
+    # Q
+    p.li_cover(canvas, g + 800, 305, g + 1130, 815)
+    p.li_cover(canvas, g + 880, 1630, g + 1180, 2300)
+    pin = (g + 1010, 305, g + 1180, 1710)
+    p.li_cover(canvas, *pin)
+    return {"Q": pin, "right": g + 1180}
+
+
+# CELL
+
+def ge_wdff_1():
+    """Warning flip-flop: Q = D at the rising CLK, and WARN as ge_wdet_1 on D delayed by t_buf."""
+    canvas = p.new_canvas("ge_wdff_1")
+    found = detector.draw(canvas, DETECTOR_LEFT, clock_via=True)
+
+    # The clock strip keeps CLK's pad the li1 spacing from the detector's DD tail.
+    clocks = clock_strip(canvas, DETECTOR_LEFT + detector.length() + 150)
+    buffer = buffer_strip(canvas, clocks["end"] + GAP)
+    main = main_strip(canvas, buffer["end"] + GAP, buffer["delayed"])
+    # SI's pad keeps the poly spacing from the slave keeper's n-gate, which rises past it.
+    output = output_strip(canvas, main["end"] + 300, main["slave"])
+    width = -(-(output["right"] + 85) // p.SITE_WIDTH) * p.SITE_WIDTH
+    p.row_template(canvas, width)
+
+    # CLOCK LINES
+    master, slave = main["master"], main["slave"]
+    p.met1_jumper(canvas, [clocks["clock_n"], (master["diagonal"], CLOCK_N_ROW), (slave["straight"], CLOCK_N_ROW)],
+                  [clocks["clock_n"], (master["diagonal"], CLOCK_N_ROW), (slave["straight"], CLOCK_N_ROW)])
+    p.met1_jumper(canvas, [clocks["clock_p"], (master["straight"], CLOCK_P_ROW), (slave["diagonal"], CLOCK_P_ROW)],
+                  [clocks["clock_p"], (master["straight"], CLOCK_P_ROW), (slave["diagonal"], CLOCK_P_ROW)])
+
+    # CLK TO THE DETECTOR
+    x, y = clocks["clock_mcon"]
+    p.li_met1_stack(canvas, x, y)
+    p.via_stack(canvas, *clocks["clock_via"])
+    left, row = found["CLK_VIA"]
+    half = p.nm("met2.width") // 2
+    canvas.box("met2", left, row - half, clocks["clock_via"][0], row + half)
+
+    # DD
+    tail = detector.columns(DETECTOR_LEFT + GAP // 2)["i1_pad"]
+    p.met1_jumper(canvas, [(tail, t.N_LANDING), (buffer["dd"], t.N_LANDING)], [(buffer["dd"], t.N_LANDING)])
+
+    # PINS
+    p.pin(canvas, "CLK", clocks["CLK"])
+    p.pin(canvas, "D", main["D"])
+    p.pin(canvas, "Q", output["Q"])
+    p.pin(canvas, "WIN", found["WIN"])
+    p.pin(canvas, "WARN", found["WARN"])
+
+    p.close(canvas)
+    return canvas
