@@ -388,6 +388,13 @@ def test_flop_devices_match_its_schematic():
     assert len(built.devices) == 42
 
 
+def test_flop_fits_thirty_three_sites():
+    built = build("ge_wdff_1")
+    boundary = built.layout.layer(*layers.layer("areaid.standardc"))
+    box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
+    assert (box.width(), box.height()) == (33 * p.SITE_WIDTH, p.ROW_HEIGHT)
+
+
 def test_flop_pins_leave_room_for_a_via():
     canvas = flop.ge_wdff_1()
     signals = {name: box for name, (metal, box) in canvas.pins.items() if metal == "li1"}

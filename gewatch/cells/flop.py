@@ -4,12 +4,11 @@ from . import tracks as t
 
 # The flip-flop keeps the row orders of the kit's dfxtp_1: the clock inverters on their own
 # strip with CLK inside the loop of CLK_N, then one strip from the input inverter through the
-# master and slave latches, then the slave and output inverters. In each latch the clock that
-# the pass gate's n-device and the keeper's p-device share crosses on poly, and the other on
-# li1; CLK_N and CLK_P run the length of the flop on metal 1. t_buf's long stage joins the
-# main strip at the input inverter's supply contact, and its second stage stands alone beside
-# the clock strip. The detector sits on the left, and CLK reaches it on metal 2 over the edge
-# detector, whose metal 1 leaves no way through.
+# master and slave latches, then the slave and output inverters. In both latches CLK_P
+# crosses from one row to the other on poly and CLK_N on li1, and both clocks run the length
+# of the flop on metal 1. t_buf's long stage shares the input inverter's supply contact, and
+# its second stage stands alone beside the clock strip. The detector sits on the left, and
+# CLK reaches it on metal 2 over the edge detector, whose metal 1 leaves no way through.
 
 # W and L of each device in nanometres; MPBUF and MNBUF are t_buf's stages
 SIZES = {
@@ -46,7 +45,6 @@ DN_RUN = (1715, 1885)
 GAP = p.nm("diff.spacing")
 SIZE = p.nm("licon.size")
 HALF = SIZE // 2
-END = p.nm("licon.diff_enclosure")
 
 
 def device(canvas, name, gate, net, x0, x1, **poly):
@@ -112,7 +110,7 @@ def clock_strip(canvas, k):
     cuts(canvas, last, n_top_ - 290, n_top_)
     strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True, wide=True)
     for x in (outer, last):
-        low, high = cuts(canvas, x, p_low, t.P_TOP - 40)
+        high = cuts(canvas, x, p_low, t.P_TOP - 40)[1]
     strap(canvas, supply, cuts(canvas, supply, p_low, t.P_TOP - 40), False, wide=True)
 
     # CLK_N LOOP AND CLK_P
@@ -144,7 +142,7 @@ def buffer_strip(canvas, left):
     strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True, wide=True)
     room = t.P_TOP - 40 - p_bottom("MPBUF2")
     count = max(1, p.cut_count(room, SIZE, p.nm("licon.spacing"), p.nm("licon.diff_enclosure_one")))
-    low, high = cuts(canvas, output, p_bottom("MPBUF2"), t.P_TOP - 40, count)
+    high = cuts(canvas, output, p_bottom("MPBUF2"), t.P_TOP - 40, count)[1]
     strap(canvas, supply, cuts(canvas, supply, p_bottom("MPBUF2"), t.P_TOP - 40, count), False, wide=True)
 
     enclosure = p.nm("li.licon_enclosure_one")
@@ -155,66 +153,102 @@ def buffer_strip(canvas, left):
 
 # LATCHES
 
-def latch(canvas, origin, start, ends, names, nets, pad_high):
-    """Pass gate and clocked keeper of one latch, the pass gate's p-gate 140 nm right of origin.
+def slave_latch(canvas, o, start, end):
+    """The slave's pass gate and keeper, its pass gate's p-gate 140 nm right of o and its
+    diffusion running from start to end.
 
-    The latch's diffusion runs from start to ends (p-row, n-row). names maps
-    pass, keep2 and keep1 to device names without their MP or MN prefix; nets maps node,
-    diagonal (the clock of the pass gate's n-device and the keeper's p-device), straight (the
-    other clock) and feedback. Returns the places that the cell wires on to.
+    CLK_P crosses on poly from the pass gate's n-device up to the keeper's p-device, stepping
+    up between CLK_N's two pads, and CLK_N runs on li1 from the pass gate's p-pad down to the
+    keeper's n-pad. SLAVE leaves both contacts to the right and rises beyond the keeper's
+    n-pad, and the keeper's SLAVE_N pad stands high, clear of SLAVE's way to the right.
     """
-    o = origin
     enclosure = p.nm("li.licon_enclosure_one")
-    pass_p, pass_n = o + 215, o + 320
-    keep2_p, keep2_n = o + 690, o + 920
-    keep1_p, keep1_n = o + 1305, o + 1320
     node_p, node_n = o + 460, o + 560
 
     # TRANSISTORS
-    block = (1610, 1880) if pad_high else (795, 1065)
-    device(canvas, "MP" + names["pass"], pass_p, nets["straight"], start, node_p, poly_low=1610)
-    device(canvas, "MP" + names["keep2"], keep2_p, nets["diagonal"], node_p, o + 1000, poly_low=1275)
-    device(canvas, "MP" + names["keep1"], keep1_p, nets["feedback"], o + 1000, ends[0], poly_low=block[0])
-    device(canvas, "MN" + names["pass"], pass_n, nets["diagonal"], start, node_n, poly_high=1400)
-    device(canvas, "MN" + names["keep2"], keep2_n, nets["straight"], node_n, o + 1120, poly_high=800)
-    device(canvas, "MN" + names["keep1"], keep1_n, nets["feedback"], o + 1120, ends[1], poly_high=block[1])
+    device(canvas, "MPPASSS", o + 215, "CLK_N", start, node_p, poly_low=1610)
+    device(canvas, "MPKEEPS2", o + 690, "CLK_P", node_p, o + 1000, poly_low=1275)
+    device(canvas, "MPKEEPS1", o + 1305, "SLAVE_N", o + 1000, end, poly_low=1610)
+    device(canvas, "MNPASSS", o + 320, "CLK_P", start, node_n, poly_high=1400)
+    device(canvas, "MNKEEPS2", o + 920, "CLK_N", node_n, o + 1120, poly_high=800)
+    device(canvas, "MNKEEPS1", o + 1320, "SLAVE_N", o + 1120, end, poly_high=1880)
 
-    # The diagonal clock steps up between the straight clock's two pads, so that it clears the
-    # pass gate's pad above it on the left and the keeper's pad below it on the right.
     canvas.box("poly", o + 245, 1250, o + 590, 1400)
     canvas.box("poly", o + 505, 1275, o + 765, 1425)
     p.poly_contact(canvas, o + 240, 1745, across=True)
     p.poly_contact(canvas, o + 780, 1745, across=True)
     p.poly_contact(canvas, o + 855, 930, across=True)
-    canvas.box("poly", o + 1230, block[0], o + 1700, block[1])
-    feedback = o + 1535
-    p.poly_contact(canvas, feedback, sum(block) // 2, across=True)
+    canvas.box("poly", o + 1230, 1610, o + 1700, 1880)
+    p.poly_contact(canvas, o + 1535, 1745, across=True)
 
     # CONTACTS
     p_cut = cuts(canvas, node_p, t.P_TOP - t.NARROW, t.P_TOP)
     n_cut = cuts(canvas, node_n, t.N_BOTTOM, t.N_BOTTOM + t.NARROW)
 
-    # NODE
-    # It leaves both contacts to the right and rises beyond the keeper's pads.
+    # SLAVE
     rise = (o + 1110, o + 1280)
     p.li_cover(canvas, node_n - HALF - enclosure, n_cut[0], rise[1], n_cut[1])
     p.li_cover(canvas, node_p - HALF - enclosure, p_cut[0], rise[1], p_cut[1])
     p.li_cover(canvas, rise[0], n_cut[0], rise[1], p_cut[1])
 
-    # STRAIGHT CLOCK
-    p.li_cover(canvas, o + 155, 1580, o + 325, 1910)
+    # CLOCKS
     p.li_cover(canvas, o + 155, LOW_RUN[0], o + 325, 1910)
     p.li_cover(canvas, o + 155, LOW_RUN[0], o + 940, LOW_RUN[1])
     p.li_cover(canvas, o + 770, 765, o + 940, LOW_RUN[1])
-
-    # DIAGONAL CLOCK
     p.li_cover(canvas, o + 695, 1290, o + 865, 1910)
 
-    # FEEDBACK PAD
-    y = sum(block) // 2
-    p.li_cover(canvas, feedback - HALF, y - HALF - enclosure, feedback + HALF, y + HALF + enclosure)
+    # SLAVE_N PAD
+    p.li_cover(canvas, o + 1535 - HALF, 1580, o + 1535 + HALF, 1910)
+    return {"CLK_N": o + 240, "CLK_P": o + 780, "rise": rise, "feedback": o + 1535}
 
-    return {"straight": o + 240, "diagonal": o + 780, "rise": rise, "feedback": feedback}
+
+def master_latch(canvas, o, ends):
+    """The master's pass gate and keeper, its input contact at o and its diffusion running to
+    ends (p-row, n-row).
+
+    CLK_P crosses on poly from the pass gate's p-device down to the keeper's n-device, and
+    CLK_N on li1 from the pass gate's n-pad up to the keeper's p-pad. MASTER leaves both
+    contacts to the right, rises under CLK_N's pad and climbs over the keeper's pad.
+    """
+    # TRANSISTORS
+    device(canvas, "MPPASSM", o + 215, "CLK_P", o, o + 425, poly_low=1275)
+    device(canvas, "MPKEEPM2", o + 855, "CLK_N", o + 425, o + 1080, poly_low=1610)
+    device(canvas, "MPKEEPM1", o + 1305, "MASTER_N", o + 1080, ends[0], poly_low=795)
+    device(canvas, "MNPASSM", o + 320, "CLK_N", o, o + 530, poly_high=1065)
+    device(canvas, "MNKEEPM2", o + 740, "CLK_P", o + 530, o + 1000, poly_high=1400)
+    device(canvas, "MNKEEPM1", o + 1275, "MASTER_N", o + 1000, ends[1], poly_high=1065)
+
+    # CLK_P steps down to the right, over CLK_N's n-pad and under its p-pad, and stays 150 nm
+    # wide across the step.
+    canvas.box("poly", o + 140, 1275, o + 590, 1425)
+    canvas.box("poly", o + 505, 1250, o + 815, 1400)
+    p.poly_contact(canvas, o + 240, 1560, across=True)
+    p.poly_contact(canvas, o + 240, 930, across=True)
+    p.poly_contact(canvas, o + 855, 1745, across=True)
+    canvas.box("poly", o + 1200, 795, o + 1530, 1065)
+    p.poly_contact(canvas, o + 1365, 930, across=True)
+
+    # CONTACTS
+    cuts(canvas, o + 425, t.P_TOP - t.NARROW, t.P_TOP)
+    cuts(canvas, o + 530, t.N_BOTTOM, t.N_BOTTOM + t.NARROW)
+
+    # CLOCKS
+    p.li_cover(canvas, o + 155, 1290, o + 325, 1725)
+    p.li_cover(canvas, o + 155, 765, o + 325, LOW_RUN[1])
+    p.li_cover(canvas, o + 155, LOW_RUN[0], o + 770, LOW_RUN[1])
+    p.li_cover(canvas, o + 600, LOW_RUN[0], o + 770, HIGH_RUN[1])
+    p.li_cover(canvas, o + 690, HIGH_RUN[0], o + 1020, HIGH_RUN[1])
+
+    # MASTER
+    p.li_cover(canvas, o + 365, t.N_CUT[0], o + 1110, t.N_CUT[1])
+    p.li_cover(canvas, o + 940, t.N_CUT[0], o + 1110, 1435)
+    p.li_cover(canvas, o + 940, 1265, o + 1850, 1435)
+    p.li_cover(canvas, o + 1190, 1265, o + 1360, t.P_CUT[1])
+    p.li_cover(canvas, o + 260, t.P_CUT[0], o + 1360, t.P_CUT[1])
+
+    # MASTER_N PAD
+    p.li_cover(canvas, o + 1280, 765, o + 1450, 1095)
+    return {"CLK_P": o + 240, "CLK_N": o + 855, "feedback": o + 1365}
 
 
 def input_contact(canvas, x, rise):
@@ -233,12 +267,11 @@ def main_strip(canvas, m, delayed_pad):
     length = SIZES["MPBUF1"][1]
     if SIZES["MNBUF1"][1] != length:
         raise p.GeometryError("t_buf's long stage needs one gate length for both devices")
-    enclosure = p.nm("li.licon_enclosure_one")
     delayed = m + 125
     long_gate = delayed + HALF + p.nm("licon.gate_spacing") + length // 2
     supply = long_gate + length // 2 + p.nm("licon.gate_spacing") + HALF
     origin = supply + 440
-    slave = origin + 2360
+    slave = origin + 2250
 
     # T_BUF LONG STAGE
     device(canvas, "MNBUF1", long_gate, "D_N", m, supply)
@@ -269,23 +302,20 @@ def main_strip(canvas, m, delayed_pad):
     p.li_cover(canvas, origin - 1085, DN_RUN[0], origin - 15, DN_RUN[1])
 
     # MASTER
-    master = latch(canvas, origin, origin, (origin + 1575, origin + 1810),
-                   {"pass": "PASSM", "keep2": "KEEPM2", "keep1": "KEEPM1"},
-                   {"node": "MASTER", "diagonal": "CLK_N", "straight": "CLK_P", "feedback": "MASTER_N"}, False)
+    master = master_latch(canvas, origin, (origin + 1500, origin + 1640))
 
     # MASTER INVERTER
     # Its n-gate stands right of its p-gate: the n-row widens only clear of the keeper's pad,
     # and the p-row narrows again clear of the slave's pass gate pad.
-    gate_n, gate_p = origin + 2135, origin + 1955
-    device(canvas, "MNM", gate_n, "MASTER", origin + 1810, slave + 100)
-    device(canvas, "MPM", gate_p, "MASTER", origin + 1575, origin + 2280)
+    gate_n, gate_p = origin + 1965, origin + 1845
+    device(canvas, "MNM", gate_n, "MASTER", origin + 1640, origin + 2290)
+    device(canvas, "MPM", gate_p, "MASTER", origin + 1500, origin + 2170)
     canvas.box("poly", gate_n - 75, n_top("MNM") + 130, gate_n + 75, 1275)
-    canvas.box("poly", origin + 1705, 1275, gate_n + 75, p_bottom("MPM") - 130)
-    p.poly_contact(canvas, origin + 1870, 1410, across=True)
-    strap(canvas, origin + 1840, cuts(canvas, origin + 1840, t.N_BOTTOM, t.N_BOTTOM + 290), True)
-    strap(canvas, origin + 1745, cuts(canvas, origin + 1745, p_bottom("MPM"), t.P_TOP - 40, 2), False)
-    p.li_cover(canvas, origin + 1785, 1245, origin + 1955, 1575)
-    p.li_cover(canvas, master["rise"][0], 1325, origin + 1955, 1495)
+    canvas.box("poly", origin + 1600, 1275, gate_n + 75, p_bottom("MPM") - 130)
+    p.poly_contact(canvas, origin + 1765, 1410, across=True)
+    strap(canvas, origin + 1665, cuts(canvas, origin + 1665, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    strap(canvas, origin + 1625, cuts(canvas, origin + 1625, p_bottom("MPM"), t.P_TOP - 40, 2), False)
+    p.li_cover(canvas, origin + 1680, 1245, origin + 1850, 1575)
 
     # MASTER_N
     # It joins the slave's input to the master's keeper below the master's inverter pad.
@@ -295,9 +325,7 @@ def main_strip(canvas, m, delayed_pad):
 
     # SLAVE
     end = slave + 1660
-    latch_slave = latch(canvas, slave, origin + 2175, (end, end),
-                        {"pass": "PASSS", "keep2": "KEEPS2", "keep1": "KEEPS1"},
-                        {"node": "SLAVE", "diagonal": "CLK_P", "straight": "CLK_N", "feedback": "SLAVE_N"}, True)
+    latch_slave = slave_latch(canvas, slave, origin + 2170, end)
     supply_end = slave + 1535
     strap(canvas, supply_end, cuts(canvas, supply_end, t.N_BOTTOM, t.N_BOTTOM + 290), True)
     strap(canvas, supply_end, cuts(canvas, supply_end, t.P_TOP - 330, t.P_TOP - 40), False)
@@ -365,10 +393,9 @@ def ge_wdff_1():
 
     # CLOCK LINES
     master, slave = main["master"], main["slave"]
-    p.met1_jumper(canvas, [clocks["clock_n"], (master["diagonal"], CLOCK_N_ROW), (slave["straight"], CLOCK_N_ROW)],
-                  [clocks["clock_n"], (master["diagonal"], CLOCK_N_ROW), (slave["straight"], CLOCK_N_ROW)])
-    p.met1_jumper(canvas, [clocks["clock_p"], (master["straight"], CLOCK_P_ROW), (slave["diagonal"], CLOCK_P_ROW)],
-                  [clocks["clock_p"], (master["straight"], CLOCK_P_ROW), (slave["diagonal"], CLOCK_P_ROW)])
+    for net, row, start in (("CLK_N", CLOCK_N_ROW, clocks["clock_n"]), ("CLK_P", CLOCK_P_ROW, clocks["clock_p"])):
+        points = [start, (master[net], row), (slave[net], row)]
+        p.met1_jumper(canvas, points, points)
 
     # CLK TO THE DETECTOR
     x, y = clocks["clock_mcon"]
