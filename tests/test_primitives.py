@@ -382,17 +382,33 @@ def test_detector_without_clock_via_draws_no_met2():
     assert shapes(canvas, "met2").is_empty() and shapes(canvas, "via").is_empty()
 
 
-def test_flop_devices_match_its_schematic():
+def schematic_widths(cell):
+    """Whole width of each model, gate net and length in the schematic, multipliers included."""
+    widths = {}
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            values = dict(field.split("=") for field in fields[6:])
+            key = (fields[5], fields[2], float(values["l"]))
+            widths[key] = round(widths.get(key, 0) + float(values["w"]) * int(values.get("m", 1)), 3)
+    return widths
+
+
+def test_flop_fingers_add_up_to_its_schematic():
     built = build("ge_wdff_1")
-    assert sorted((device.model, device.w, device.l) for device in built.devices) == schematic_sizes("ge_wdff_1")
-    assert len(built.devices) == 42
+    drawn = {}
+    for device in built.devices:
+        key = (device.model, device.gate, device.l)
+        drawn[key] = round(drawn.get(key, 0) + device.w, 3)
+    assert drawn == schematic_widths("ge_wdff_1")
+    assert len(built.devices) == 50
 
 
-def test_flop_fits_thirty_three_sites():
+def test_flop_fits_thirty_six_sites():
     built = build("ge_wdff_1")
     boundary = built.layout.layer(*layers.layer("areaid.standardc"))
     box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
-    assert (box.width(), box.height()) == (33 * p.SITE_WIDTH, p.ROW_HEIGHT)
+    assert (box.width(), box.height()) == (36 * p.SITE_WIDTH, p.ROW_HEIGHT)
 
 
 def test_flop_pins_leave_room_for_a_via():
@@ -403,10 +419,16 @@ def test_flop_pins_leave_room_for_a_via():
         assert p.via_room(canvas, box) is not None, name
 
 
-def test_flop_with_unequal_long_stage_lengths_is_refused(monkeypatch):
-    monkeypatch.setitem(flop.SIZES, "MNBUF1", (420, 800))
-    with pytest.raises(p.GeometryError, match="one gate length"):
-        flop.ge_wdff_1()
+@pytest.mark.parametrize("fingers, width", [(3, 500), (2, 750)])
+def test_flop_finger_width_splits_the_whole_width(monkeypatch, fingers, width):
+    monkeypatch.setitem(flop.FINGERS, "MNBUF3", fingers)
+    assert flop.finger_width("MNBUF3") == width
+
+
+def test_flop_finger_off_the_grid_is_refused(monkeypatch):
+    monkeypatch.setitem(flop.FINGERS, "MNBUF3", 7)
+    with pytest.raises(p.GeometryError, match="does not split"):
+        flop.finger_width("MNBUF3")
 
 
 def test_unknown_cell_refused():

@@ -7,14 +7,16 @@ from . import tracks as t
 # master and slave latches, then the slave and output inverters. In both latches CLK_P
 # crosses from one row to the other on poly and CLK_N on li1, and both clocks run the length
 # of the flop on metal 1. t_buf's long stage shares the input inverter's supply contact, and
-# its second stage stands alone beside the clock strip. The detector sits on the left, and
-# CLK reaches it on metal 2 over the edge detector, whose metal 1 leaves no way through.
+# its pre-driver and driver share one strip beside the clock strip. The detector sits on the
+# left, and CLK reaches it on metal 2 over the edge detector, whose metal 1 leaves no way
+# through.
 
-# W and L of each device in nanometres; MPBUF and MNBUF are t_buf's stages
+# W and L of each device in nanometres, as in the schematic; MPBUF and MNBUF are t_buf's
+# stages: the long stage, the pre-driver and the driver
 SIZES = {
     "MPCLKN": (640, 150), "MNCLKN": (420, 150),
     "MPCLKP": (640, 150), "MNCLKP": (420, 150),
-    "MPD": (420, 150), "MND": (420, 150),
+    "MPD": (840, 150), "MND": (640, 150),
     "MPPASSM": (420, 150), "MNPASSM": (420, 150),
     "MPM": (750, 150), "MNM": (640, 150),
     "MPKEEPM1": (420, 150), "MPKEEPM2": (420, 150),
@@ -24,9 +26,18 @@ SIZES = {
     "MPKEEPS1": (420, 150), "MPKEEPS2": (420, 150),
     "MNKEEPS1": (420, 150), "MNKEEPS2": (420, 150),
     "MPQ": (1000, 150), "MNQ": (650, 150),
-    "MPBUF1": (420, 1000), "MNBUF1": (420, 1000),
-    "MPBUF2": (960, 150), "MNBUF2": (420, 150),
+    "MPBUF1": (640, 420), "MNBUF1": (640, 150),
+    "MPBUF2": (1000, 150), "MNBUF2": (840, 150),
+    "MPBUF3": (1000, 150), "MNBUF3": (750, 150),
 }
+
+# Devices that the schematic multiplies
+MULTIPLIERS = {"MPBUF3": 4, "MNBUF3": 2}
+
+# Fingers drawn for each device whose whole width does not fit the row in one, or that the
+# schematic multiplies. An n-row ends 0.34 um under the n-well, so no finger is wider than
+# 0.73 um; LVS merges the fingers again.
+FINGERS = {"MPBUF3": 4, "MNBUF3": 3, "MNBUF2": 2}
 
 # Metal 1 rows of the two clocks
 CLOCK_N_ROW = 1745
@@ -47,19 +58,27 @@ SIZE = p.nm("licon.size")
 HALF = SIZE // 2
 
 
+def finger_width(name):
+    whole = SIZES[name][0] * MULTIPLIERS.get(name, 1)
+    fingers = FINGERS.get(name, 1)
+    if whole % (10 * fingers):
+        raise p.GeometryError(f"{name}: {whole} nm does not split into {fingers} fingers on the 10 nm grid")
+    return whole // fingers
+
+
 def device(canvas, name, gate, net, x0, x1, **poly):
-    w, l = SIZES[name]
+    w, l = finger_width(name), SIZES[name][1]
     kind = "p" if name.startswith("MP") else "n"
     y0 = t.P_TOP - w if kind == "p" else t.N_BOTTOM
     p.fet_row(canvas, kind, [(gate, net)], y0, w, x0=x0, x1=x1, l=l, **poly)
 
 
 def p_bottom(name):
-    return t.P_TOP - SIZES[name][0]
+    return t.P_TOP - finger_width(name)
 
 
 def n_top(name):
-    return t.N_BOTTOM + SIZES[name][0]
+    return t.N_BOTTOM + finger_width(name)
 
 
 def cuts(canvas, x, low, high, count=1):
@@ -127,28 +146,81 @@ def clock_strip(canvas, k):
             "clock_via": (k + 130, CLOCK_N_ROW), "clock_mcon": (k + 130, 1540), "end": end}
 
 
-# T_BUF SECOND STAGE
+# T_BUF PRE-DRIVER AND DRIVER
 
-def buffer_strip(canvas, left):
-    """MPBUF2 and MNBUF2 with DD on the left; returns DD's contact and the DELAYED pad."""
-    output, gate, supply = left + 125, left + 335, left + 545
-    end = left + 670
-    device(canvas, "MNBUF2", gate, "DELAYED", left, end, poly_high=p_bottom("MPBUF2"))
-    device(canvas, "MPBUF2", gate, "DELAYED", left, end)
-    pad = gate + 130
-    p.poly_contact(canvas, pad, 1205, reach=gate)
+def driver_strip(canvas, b):
+    """The driver's fingers and the pre-driver, the strip's diffusion starting at b.
 
-    cuts(canvas, output, t.N_BOTTOM, n_top("MNBUF2"))
-    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True, wide=True)
-    room = t.P_TOP - 40 - p_bottom("MPBUF2")
-    count = max(1, p.cut_count(room, SIZE, p.nm("licon.spacing"), p.nm("licon.diff_enclosure_one")))
-    high = cuts(canvas, output, p_bottom("MPBUF2"), t.P_TOP - 40, count)[1]
-    strap(canvas, supply, cuts(canvas, supply, p_bottom("MPBUF2"), t.P_TOP - 40, count), False, wide=True)
+    The p-row runs VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF2, DD_N and
+    the n-row DD, MNBUF3, VGND, MNBUF3, DD, MNBUF3, VGND, MNBUF2, DD_N, MNBUF2, VGND, so the
+    fourth gate column holds a driver p-finger over a pre-driver n-finger. DD_N joins the
+    driver's gates on a poly bar above the rows' meeting and DELAYED the pre-driver's on one
+    below it. DD's n-contacts join on metal 1 from the detector, its p-contacts on metal 1
+    along the p-row, and one li1 step joins the two.
+    """
+    contacts = [b + 125 + 420 * i for i in range(4)]
+    # The n-row narrows from the driver's fingers to the pre-driver's the extension past the
+    # last driver gate plus the poly to diffusion spacing before the next gate.
+    contacts += [contacts[-1] + 475, contacts[-1] + 895]
+    gates = [(left + right) // 2 for left, right in zip(contacts, contacts[1:])]
+    gates[3] = contacts[3] + 265
+    end = contacts[-1] + 125
+    step = gates[2] + 75 + p.nm("diff.gate_extension")
 
-    enclosure = p.nm("li.licon_enclosure_one")
-    p.li_cover(canvas, output - t.LI_HALF, t.N_CONTACT[0], output + t.LI_HALF, high + enclosure)
-    p.li_cover(canvas, pad - HALF, 1040, pad + HALF, 1370)
-    return {"dd": output, "delayed": pad, "end": end}
+    # TRANSISTORS
+    p_low = p_bottom("MPBUF3") - 130
+    starts = [b] + contacts[1:]
+    for i in range(3):
+        device(canvas, "MNBUF3", gates[i], "DD_N", starts[i], contacts[i + 1], poly_high=p_low)
+    for i in range(4):
+        device(canvas, "MPBUF3", gates[i], "DD_N", starts[i], contacts[i + 1], poly_low=1100 if i == 3 else None)
+    device(canvas, "MPBUF2", gates[4], "DELAYED", contacts[4], end)
+    canvas.box("diff", contacts[2], t.N_BOTTOM, step, n_top("MNBUF3"))
+    device(canvas, "MNBUF2", gates[3], "DELAYED", step, contacts[4], poly_high=890)
+    device(canvas, "MNBUF2", gates[4], "DELAYED", contacts[4], end, poly_high=p_low)
+
+    # The driver's bar and pad sit 235 nm under the p-row, the pre-driver's bar 210 nm below
+    # the driver's where the fourth column changes net.
+    canvas.box("poly", gates[0] - 75, 1100, gates[3] + 75, 1250)
+    canvas.box("poly", gates[3] - 75, 740, gates[4] + 75, 890)
+    p.poly_contact(canvas, contacts[2], 1165, across=True)
+    delayed = gates[4] + 130
+    p.poly_contact(canvas, delayed, 930, across=True)
+
+    # CONTACTS
+    n_cut = {}
+    for i in (0, 2):
+        n_cut[i] = cuts(canvas, contacts[i], t.N_BOTTOM, n_top("MNBUF3"))
+    n_cut[4] = cuts(canvas, contacts[4], t.N_BOTTOM, n_top("MNBUF2"))
+    for i in (1, 3, 5):
+        strap(canvas, contacts[i], cuts(canvas, contacts[i], t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    for i in range(6):
+        cut = cuts(canvas, contacts[i], p_bottom("MPBUF3"), t.P_TOP - 40, 2)
+        if i in (0, 2, 4):
+            strap(canvas, contacts[i], cut, False, wide=True)
+    p_top = cut[1] + p.nm("li.licon_enclosure_one")
+    p_cover = cut[0] - p.nm("li.licon_enclosure_one")
+
+    # DD
+    first, second = contacts[0], contacts[1]
+    for i in (0, 2):
+        p.li_cover(canvas, contacts[i] - HALF, n_cut[i][0] - 80, contacts[i] + HALF, max(n_cut[i][1] + 80, 610))
+    p.li_cover(canvas, first - HALF, 320, first + HALF, 1170)
+    p.li_cover(canvas, first - HALF, 1000, second + HALF, 1170)
+    p.li_cover(canvas, second - HALF, 1000, second + HALF, p_top)
+    p.li_cover(canvas, contacts[3] - HALF, p_cover, contacts[3] + HALF, p_top)
+    p.met1_jumper(canvas, [(second, t.P_LANDING), (contacts[3], t.P_LANDING)],
+                  [(second, t.P_LANDING), (contacts[3], t.P_LANDING)])
+
+    # DD_N
+    p.li_cover(canvas, contacts[2] - HALF, 1000, contacts[2] + HALF, 1330)
+    p.li_cover(canvas, contacts[2] - HALF, 1265, contacts[5] + HALF, 1435)
+    p.li_cover(canvas, contacts[4] - HALF, t.N_CONTACT[0], contacts[4] + HALF, 1435)
+    p.li_cover(canvas, contacts[5] - HALF, 1265, contacts[5] + HALF, p_top)
+
+    # DELAYED PAD
+    p.li_cover(canvas, delayed - HALF, 765, delayed + HALF, 1095)
+    return {"dd": (contacts[0], contacts[2]), "delayed": delayed, "end": end}
 
 
 # LATCHES
@@ -264,42 +336,50 @@ def input_contact(canvas, x, rise):
 
 def main_strip(canvas, m, delayed_pad):
     """t_buf's long stage, the input inverter and both latches, the diffusion starting at m."""
-    length = SIZES["MPBUF1"][1]
-    if SIZES["MNBUF1"][1] != length:
-        raise p.GeometryError("t_buf's long stage needs one gate length for both devices")
     delayed = m + 125
-    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + length // 2
-    supply = long_gate + length // 2 + p.nm("licon.gate_spacing") + HALF
-    origin = supply + 440
+    long_p, long_n = SIZES["MPBUF1"][1], SIZES["MNBUF1"][1]
+    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + long_p // 2
+    supply = long_gate + long_p // 2 + p.nm("licon.gate_spacing") + HALF
+    # The input inverter's wider p-row starts the poly to diffusion spacing past the long
+    # stage's gate and runs the extension on each side of its own gate; the latch's pads
+    # keep their spacings from where it ends.
+    wide = long_gate + long_p // 2 + p.nm("poly.diff_spacing")
+    gate = wide + p.nm("diff.gate_extension") + 75
+    origin = gate + 75 + 330
     slave = origin + 2250
 
     # T_BUF LONG STAGE
     device(canvas, "MNBUF1", long_gate, "D_N", m, supply)
-    device(canvas, "MPBUF1", long_gate, "D_N", m, supply)
-    # Between the rows its gate narrows on the left, clear of D's pad.
-    canvas.box("poly", long_gate - length // 2, n_top("MNBUF1") + 130, origin - 820, p_bottom("MPBUF1") - 130)
-    p.poly_contact(canvas, origin - 1000, 1745)
+    device(canvas, "MPBUF1", long_gate, "D_N", m, wide)
+    # Between the rows its gate keeps to the left, clear of D's pad.
+    canvas.box("poly", long_gate - long_p // 2, n_top("MNBUF1") + 130, long_gate + long_n // 2 + 55,
+               p_bottom("MPBUF1") - 130)
+    # Its pad keeps the contact spacing from the corner of the inverter's wider p-row.
+    p.poly_contact(canvas, delayed + 340, 1445)
     cuts(canvas, delayed, t.N_BOTTOM, n_top("MNBUF1"))
-    cuts(canvas, delayed, p_bottom("MPBUF1"), t.P_TOP)
-    p.li_cover(canvas, delayed - HALF, t.N_CONTACT[0], delayed + HALF, t.P_CONTACT[1])
-    p.li_cover(canvas, delayed_pad - HALF, 1120, delayed + HALF, 1290)
+    cuts(canvas, delayed, p_bottom("MPBUF1"), t.P_TOP - 40)
+    p.li_cover(canvas, delayed - HALF, 280, delayed + HALF, 2310)
+    p.li_cover(canvas, delayed_pad - HALF, 845, delayed + HALF, 1015)
 
     # INPUT INVERTER
-    gate = origin - 210
-    device(canvas, "MND", gate, "D", supply, origin)
-    device(canvas, "MPD", gate, "D", supply, origin)
+    narrow = gate + 75 + p.nm("diff.gate_extension")
+    device(canvas, "MND", gate, "D", supply, narrow)
+    device(canvas, "MPD", gate, "D", wide, narrow)
+    canvas.box("diff", narrow, t.N_BOTTOM, origin, t.N_BOTTOM + t.NARROW)
+    canvas.box("diff", narrow, t.P_TOP - t.NARROW, origin, t.P_TOP)
     canvas.box("poly", gate - 75, n_top("MND") + 130, gate + 75, p_bottom("MPD") - 130)
-    p.poly_contact(canvas, origin - 475, 1380, reach=gate)
+    pad = long_gate + long_n // 2 + 55 + 210 + 135
+    p.poly_contact(canvas, pad, 1235, reach=gate)
     strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True)
     strap(canvas, supply, cuts(canvas, supply, t.P_TOP - 330, t.P_TOP - 40), False)
-    data = (origin - 670, 715, origin - 390, 1545)
+    data = (pad - HALF, 715, pad + HALF, 1400)
     p.li_cover(canvas, *data)
 
     # D_N
     # It runs from the latch's input over the inverter to t_buf's gate, above D's pin.
     input_contact(canvas, origin, (origin - 185, origin - 15))
-    p.li_cover(canvas, origin - 1085, 1580, origin - 915, 1910)
-    p.li_cover(canvas, origin - 1085, DN_RUN[0], origin - 15, DN_RUN[1])
+    p.li_cover(canvas, delayed + 255, 1280, delayed + 425, DN_RUN[1])
+    p.li_cover(canvas, delayed + 255, DN_RUN[0], origin - 15, DN_RUN[1])
 
     # MASTER
     master = master_latch(canvas, origin, (origin + 1500, origin + 1640))
@@ -384,7 +464,7 @@ def ge_wdff_1():
 
     # The clock strip keeps CLK's pad the li1 spacing from the detector's DD tail.
     clocks = clock_strip(canvas, DETECTOR_LEFT + detector.length() + 150)
-    buffer = buffer_strip(canvas, clocks["end"] + GAP)
+    buffer = driver_strip(canvas, clocks["end"] + GAP)
     main = main_strip(canvas, buffer["end"] + GAP, buffer["delayed"])
     # SI's pad keeps the poly spacing from the slave keeper's n-gate, which rises past it.
     output = output_strip(canvas, main["end"] + 300, main["slave"])
@@ -407,7 +487,9 @@ def ge_wdff_1():
 
     # DD
     tail = detector.columns(DETECTOR_LEFT + GAP // 2)["i1_pad"]
-    p.met1_jumper(canvas, [(tail, t.N_LANDING), (buffer["dd"], t.N_LANDING)], [(buffer["dd"], t.N_LANDING)])
+    first, second = buffer["dd"]
+    p.met1_jumper(canvas, [(tail, t.N_LANDING), (first, t.N_LANDING), (second, t.N_LANDING)],
+                  [(first, t.N_LANDING), (second, t.N_LANDING)])
 
     # PINS
     p.pin(canvas, "CLK", clocks["CLK"])
