@@ -5,8 +5,8 @@ MPCLKN CLK_N CLK VPWR VPB pfet_01v8_hvt w=0.64 l=0.15
 MNCLKN CLK_N CLK VGND VNB nfet_01v8 w=0.42 l=0.15
 MPCLKP CLK_P CLK_N VPWR VPB pfet_01v8_hvt w=0.64 l=0.15
 MNCLKP CLK_P CLK_N VGND VNB nfet_01v8 w=0.42 l=0.15
-MPD D_N D VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-MND D_N D VGND VNB nfet_01v8 w=0.42 l=0.15
+MPD D_N D VPWR VPB pfet_01v8_hvt w=0.84 l=0.15
+MND D_N D VGND VNB nfet_01v8 w=0.64 l=0.15
 MPPASSM MASTER CLK_P D_N VPB pfet_01v8_hvt w=0.42 l=0.15
 MNPASSM MASTER CLK_N D_N VNB nfet_01v8 w=0.42 l=0.15
 MPM MASTER_N MASTER VPWR VPB pfet_01v8_hvt w=0.75 l=0.15
@@ -25,10 +25,12 @@ MNKEEPS1 KEEP_SN SLAVE_N VGND VNB nfet_01v8 w=0.42 l=0.15
 MNKEEPS2 SLAVE CLK_N KEEP_SN VNB nfet_01v8 w=0.42 l=0.15
 MPQ Q SLAVE_N VPWR VPB pfet_01v8_hvt w=1 l=0.15
 MNQ Q SLAVE_N VGND VNB nfet_01v8 w=0.65 l=0.15
-MPBUF1 DELAYED D_N VPWR VPB pfet_01v8_hvt w=0.42 l=1.0
-MNBUF1 DELAYED D_N VGND VNB nfet_01v8 w=0.42 l=1.0
-MPBUF2 DD DELAYED VPWR VPB pfet_01v8_hvt w=0.96 l=0.15
-MNBUF2 DD DELAYED VGND VNB nfet_01v8 w=0.42 l=0.15
+MPBUF1 DELAYED D_N VPWR VPB pfet_01v8_hvt w=0.64 l=0.42
+MNBUF1 DELAYED D_N VGND VNB nfet_01v8 w=0.64 l=0.15
+MPBUF2 DD_N DELAYED VPWR VPB pfet_01v8_hvt w=1 l=0.15
+MNBUF2 DD_N DELAYED VGND VNB nfet_01v8 w=0.84 l=0.15
+MPBUF3 DD DD_N VPWR VPB pfet_01v8_hvt w=1 l=0.15 m=4
+MNBUF3 DD DD_N VGND VNB nfet_01v8 w=0.75 l=0.15 m=2
 MPI1 E1 DD VPWR VPB pfet_01v8_hvt w=0.9 l=0.5
 MNI1 E1 DD VGND VNB nfet_01v8 w=0.42 l=1.0
 MPI2 E2 E1 VPWR VPB pfet_01v8_hvt w=0.96 l=0.15
