@@ -5,7 +5,7 @@ MPCLKN CLK_N CLK VPWR VPB pfet_01v8_hvt w=0.64 l=0.15
 MNCLKN CLK_N CLK VGND VNB nfet_01v8 w=0.42 l=0.15
 MPCLKP CLK_P CLK_N VPWR VPB pfet_01v8_hvt w=0.64 l=0.15
 MNCLKP CLK_P CLK_N VGND VNB nfet_01v8 w=0.42 l=0.15
-MPD D_N D VPWR VPB pfet_01v8_hvt w=1 l=0.15
+MPD D_N D VPWR VPB pfet_01v8_hvt w=0.84 l=0.15
 MND D_N D VGND VNB nfet_01v8 w=0.64 l=0.15
 MPPASSM MASTER CLK_P D_N VPB pfet_01v8_hvt w=0.42 l=0.15
 MNPASSM MASTER CLK_N D_N VNB nfet_01v8 w=0.42 l=0.15

@@ -26,10 +26,12 @@ SIZES = {
     "MPKEEPS1": (420, 150), "MPKEEPS2": (420, 150),
     "MNKEEPS1": (420, 150), "MNKEEPS2": (420, 150),
     "MPQ": (1000, 150), "MNQ": (650, 150),
-    "MPBUF1": (640, 420), "MNBUF1": (640, 150),
+    "MPBUF1": (640, 300), "MNBUF1": (640, 150),
     "MPBUF2": (1000, 150), "MNBUF2": (840, 150),
     "MPBUF3": (1000, 150), "MNBUF3": (750, 150),
 }
+
+LONG_ROOM = 420
 
 # Devices that the schematic multiplies
 MULTIPLIERS = {"MPBUF3": 4, "MNBUF3": 2}
@@ -338,12 +340,15 @@ def main_strip(canvas, m, delayed_pad):
     """t_buf's long stage, the input inverter and both latches, the diffusion starting at m."""
     delayed = m + 125
     long_p, long_n = SIZES["MPBUF1"][1], SIZES["MNBUF1"][1]
-    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + long_p // 2
-    supply = long_gate + long_p // 2 + p.nm("licon.gate_spacing") + HALF
+    # The long stage keeps the room of a 0.42 um gate whatever its length, so that the pads
+    # around it and the rest of the strip stay where they were drawn.
+    room = max(long_p, LONG_ROOM)
+    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + room // 2
+    supply = long_gate + room // 2 + p.nm("licon.gate_spacing") + HALF
     # The input inverter's wider p-row starts the poly to diffusion spacing past the long
     # stage's gate and runs the extension on each side of its own gate; the latch's pads
     # keep their spacings from where it ends.
-    wide = long_gate + long_p // 2 + p.nm("poly.diff_spacing")
+    wide = long_gate + room // 2 + p.nm("poly.diff_spacing")
     gate = wide + p.nm("diff.gate_extension") + 75
     origin = gate + 75 + 330
     slave = origin + 2250
@@ -352,7 +357,7 @@ def main_strip(canvas, m, delayed_pad):
     device(canvas, "MNBUF1", long_gate, "D_N", m, supply)
     device(canvas, "MPBUF1", long_gate, "D_N", m, wide)
     # Between the rows its gate keeps to the left, clear of D's pad.
-    canvas.box("poly", long_gate - long_p // 2, n_top("MNBUF1") + 130, long_gate + long_n // 2 + 55,
+    canvas.box("poly", long_gate - room // 2, n_top("MNBUF1") + 130, long_gate + long_n // 2 + 55,
                p_bottom("MPBUF1") - 130)
     # Its pad keeps the contact spacing from the corner of the inverter's wider p-row.
     p.poly_contact(canvas, delayed + 340, 1445)
