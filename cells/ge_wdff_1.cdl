@@ -1,4 +1,4 @@
-* ge_wdff_1: Q = D at rising CLK (master-slave), DD = D through t_buf into the detector of ge_wdet_1, WARN set by a DD edge while WIN is high, cleared while CLK is low
+* ge_wdff_1: Q = D at rising CLK (master-slave), DD = D through t_buf (a stacked pre-driver and a wide driver) into the detector of ge_wdet_1, WARN set by a DD edge while WIN is high, cleared while CLK is low
 .SUBCKT ge_wdff_1 CLK D Q VGND VNB VPB VPWR WARN WIN
 *.PININFO CLK:I D:I Q:O VGND:I VNB:I VPB:I VPWR:I WARN:O WIN:I
 MPCLKN CLK_N CLK VPWR VPB pfet_01v8_hvt w=0.64 l=0.15
@@ -25,12 +25,11 @@ MNKEEPS1 KEEP_SN SLAVE_N VGND VNB nfet_01v8 w=0.42 l=0.15
 MNKEEPS2 SLAVE CLK_N KEEP_SN VNB nfet_01v8 w=0.42 l=0.15
 MPQ Q SLAVE_N VPWR VPB pfet_01v8_hvt w=1 l=0.15
 MNQ Q SLAVE_N VGND VNB nfet_01v8 w=0.65 l=0.15
-MPBUF1 DELAYED D_N VPWR VPB pfet_01v8_hvt w=0.64 l=0.3
-MNBUF1 DELAYED D_N VGND VNB nfet_01v8 w=0.64 l=0.15
-MPBUF2 DD_N DELAYED VPWR VPB pfet_01v8_hvt w=1 l=0.15
-MNBUF2 DD_N DELAYED VGND VNB nfet_01v8 w=0.84 l=0.15
+MPBUF1 DD_N D VPWR VPB pfet_01v8_hvt w=1 l=0.15 m=2
+MNBUF1 DD_N D BUFFER_STACK VNB nfet_01v8 w=0.42 l=0.15
+MNBUF2 BUFFER_STACK D VGND VNB nfet_01v8 w=0.42 l=0.15
 MPBUF3 DD DD_N VPWR VPB pfet_01v8_hvt w=1 l=0.15 m=4
-MNBUF3 DD DD_N VGND VNB nfet_01v8 w=0.75 l=0.15 m=2
+MNBUF3 DD DD_N VGND VNB nfet_01v8 w=0.7 l=0.15 m=3
 MPI1 E1 DD VPWR VPB pfet_01v8_hvt w=0.9 l=0.5
 MNI1 E1 DD VGND VNB nfet_01v8 w=0.42 l=1.0
 MPI2 E2 E1 VPWR VPB pfet_01v8_hvt w=0.96 l=0.15
