@@ -401,14 +401,14 @@ def test_flop_fingers_add_up_to_its_schematic():
         key = (device.model, device.gate, device.l)
         drawn[key] = round(drawn.get(key, 0) + device.w, 3)
     assert drawn == schematic_widths("ge_wdff_1")
-    assert len(built.devices) == 50
+    assert len(built.devices) == 49
 
 
-def test_flop_fits_thirty_six_sites():
+def test_flop_fits_thirty_five_sites():
     built = build("ge_wdff_1")
     boundary = built.layout.layer(*layers.layer("areaid.standardc"))
     box = db.Region(built.cell.begin_shapes_rec(boundary)).bbox()
-    assert (box.width(), box.height()) == (36 * p.SITE_WIDTH, p.ROW_HEIGHT)
+    assert (box.width(), box.height()) == (35 * p.SITE_WIDTH, p.ROW_HEIGHT)
 
 
 def test_flop_pins_leave_room_for_a_via():
@@ -419,14 +419,14 @@ def test_flop_pins_leave_room_for_a_via():
         assert p.via_room(canvas, box) is not None, name
 
 
-@pytest.mark.parametrize("fingers, width", [(3, 500), (2, 750)])
+@pytest.mark.parametrize("fingers, width", [(3, 700), (2, 1050)])
 def test_flop_finger_width_splits_the_whole_width(monkeypatch, fingers, width):
     monkeypatch.setitem(flop.FINGERS, "MNBUF3", fingers)
     assert flop.finger_width("MNBUF3") == width
 
 
 def test_flop_finger_off_the_grid_is_refused(monkeypatch):
-    monkeypatch.setitem(flop.FINGERS, "MNBUF3", 7)
+    monkeypatch.setitem(flop.FINGERS, "MNBUF3", 4)
     with pytest.raises(p.GeometryError, match="does not split"):
         flop.finger_width("MNBUF3")
 

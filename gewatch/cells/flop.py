@@ -6,13 +6,13 @@ from . import tracks as t
 # strip with CLK inside the loop of CLK_N, then one strip from the input inverter through the
 # master and slave latches, then the slave and output inverters. In both latches CLK_P
 # crosses from one row to the other on poly and CLK_N on li1, and both clocks run the length
-# of the flop on metal 1. t_buf's long stage shares the input inverter's supply contact, and
-# its pre-driver and driver share one strip beside the clock strip. The detector sits on the
+# of the flop on metal 1. t_buf's driver and pre-driver open the main strip, the pre-driver
+# sharing its supply contact and D's poly with the input inverter. The detector sits on the
 # left, and CLK reaches it on metal 2 over the edge detector, whose metal 1 leaves no way
 # through.
 
 # W and L of each device in nanometres, as in the schematic; MPBUF and MNBUF are t_buf's
-# stages: the long stage, the pre-driver and the driver
+# stages: the stacked pre-driver and the driver
 SIZES = {
     "MPCLKN": (640, 150), "MNCLKN": (420, 150),
     "MPCLKP": (640, 150), "MNCLKP": (420, 150),
@@ -26,20 +26,17 @@ SIZES = {
     "MPKEEPS1": (420, 150), "MPKEEPS2": (420, 150),
     "MNKEEPS1": (420, 150), "MNKEEPS2": (420, 150),
     "MPQ": (1000, 150), "MNQ": (650, 150),
-    "MPBUF1": (640, 300), "MNBUF1": (640, 150),
-    "MPBUF2": (1000, 150), "MNBUF2": (840, 150),
-    "MPBUF3": (1000, 150), "MNBUF3": (750, 150),
+    "MPBUF1": (1000, 150), "MNBUF1": (420, 150), "MNBUF2": (420, 150),
+    "MPBUF3": (1000, 150), "MNBUF3": (700, 150),
 }
 
-LONG_ROOM = 420
-
 # Devices that the schematic multiplies
-MULTIPLIERS = {"MPBUF3": 4, "MNBUF3": 2}
+MULTIPLIERS = {"MPBUF1": 2, "MPBUF3": 4, "MNBUF3": 3}
 
 # Fingers drawn for each device whose whole width does not fit the row in one, or that the
 # schematic multiplies. An n-row ends 0.34 um under the n-well, so no finger is wider than
 # 0.73 um; LVS merges the fingers again.
-FINGERS = {"MPBUF3": 4, "MNBUF3": 3, "MNBUF2": 2}
+FINGERS = {"MPBUF1": 2, "MPBUF3": 4, "MNBUF3": 3}
 
 # Metal 1 rows of the two clocks
 CLOCK_N_ROW = 1745
@@ -53,7 +50,6 @@ DETECTOR_LEFT = 115
 # li1 rows between the diffusion rows
 LOW_RUN = (925, 1095)
 HIGH_RUN = (1660, 1830)
-DN_RUN = (1715, 1885)
 
 GAP = p.nm("diff.spacing")
 SIZE = p.nm("licon.size")
@@ -148,81 +144,100 @@ def clock_strip(canvas, k):
             "clock_via": (k + 130, CLOCK_N_ROW), "clock_mcon": (k + 130, 1540), "end": end}
 
 
-# T_BUF PRE-DRIVER AND DRIVER
+# T_BUF AND THE INPUT INVERTER
 
-def driver_strip(canvas, b):
-    """The driver's fingers and the pre-driver, the strip's diffusion starting at b.
+def buffer_strip(canvas, b):
+    """t_buf's driver and pre-driver and the input inverter, the strip's diffusion starting at
+    b; returns the master's input contact, D's pin and DD's n-contacts.
 
-    The p-row runs VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF2, DD_N and
-    the n-row DD, MNBUF3, VGND, MNBUF3, DD, MNBUF3, VGND, MNBUF2, DD_N, MNBUF2, VGND, so the
-    fourth gate column holds a driver p-finger over a pre-driver n-finger. DD_N joins the
-    driver's gates on a poly bar above the rows' meeting and DELAYED the pre-driver's on one
-    below it. DD's n-contacts join on metal 1 from the detector, its p-contacts on metal 1
-    along the p-row, and one li1 step joins the two.
+    The p-row runs VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF3, DD, MPBUF3, VPWR, MPBUF1, DD_N,
+    MPBUF1, VPWR, MPD, D_N and the n-row DD, MNBUF3, VGND, MNBUF3, DD, MNBUF3, VGND, then
+    after a break DD_N, MNBUF1, MNBUF2, VGND, MND, D_N. The break stands under the fourth
+    driver p-finger, with DD_N's pad in it. D's three gate columns join on one poly bar
+    between the rows, which holds D's pad.
     """
     contacts = [b + 125 + 420 * i for i in range(4)]
-    # The n-row narrows from the driver's fingers to the pre-driver's the extension past the
-    # last driver gate plus the poly to diffusion spacing before the next gate.
-    contacts += [contacts[-1] + 475, contacts[-1] + 895]
     gates = [(left + right) // 2 for left, right in zip(contacts, contacts[1:])]
-    gates[3] = contacts[3] + 265
-    end = contacts[-1] + 125
-    step = gates[2] + 75 + p.nm("diff.gate_extension")
+    last = contacts[3]
+    gates.append(last + 210)
 
-    # TRANSISTORS
-    p_low = p_bottom("MPBUF3") - 130
+    # A poly contact needs 0.595 um between an n-row and a p-row, and the driver's rows
+    # leave 0.55 um, so DD_N's pad stands in the n-row's break instead. Its contact keeps
+    # the licon to diffusion spacing from the driver's last n-contact and its poly the poly
+    # spacing from the pre-driver's first gate, 190 nm more than the contacted pitch.
+    pad = last + 125 + p.nm("licon.poly_diff_spacing") + HALF
+    first = pad + HALF + p.nm("licon.poly_enclosure") + p.nm("poly.spacing") + 75
+    stack, node, second = first - 210, first + 210, first + 420
+    # Where the rows change width, the wider diffusion ends the poly to diffusion spacing
+    # short of the next gate.
+    inverter = second + 75 + p.nm("diff.gate_extension") + p.nm("poly.diff_spacing") + 75
+    supply = second + 235
+    narrow = inverter + 75 + p.nm("diff.gate_extension")
+    origin = inverter + 405
+
+    # DRIVER
+    bar = 1100
     starts = [b] + contacts[1:]
     for i in range(3):
-        device(canvas, "MNBUF3", gates[i], "DD_N", starts[i], contacts[i + 1], poly_high=p_low)
+        right = contacts[i + 1] if i < 2 else last + 125
+        device(canvas, "MNBUF3", gates[i], "DD_N", starts[i], right, poly_high=p_bottom("MPBUF3") - 130)
+    ends = contacts[1:] + [stack]
     for i in range(4):
-        device(canvas, "MPBUF3", gates[i], "DD_N", starts[i], contacts[i + 1], poly_low=1100 if i == 3 else None)
-    device(canvas, "MPBUF2", gates[4], "DELAYED", contacts[4], end)
-    canvas.box("diff", contacts[2], t.N_BOTTOM, step, n_top("MNBUF3"))
-    device(canvas, "MNBUF2", gates[3], "DELAYED", step, contacts[4], poly_high=890)
-    device(canvas, "MNBUF2", gates[4], "DELAYED", contacts[4], end, poly_high=p_low)
+        device(canvas, "MPBUF3", gates[i], "DD_N", starts[i], ends[i], poly_low=bar if i == 3 else None)
+    canvas.box("poly", gates[0] - 75, bar, gates[3] + 75, bar + 150)
+    p.poly_contact(canvas, pad, 1165)
 
-    # The driver's bar and pad sit 235 nm under the p-row, the pre-driver's bar 210 nm below
-    # the driver's where the fourth column changes net.
-    canvas.box("poly", gates[0] - 75, 1100, gates[3] + 75, 1250)
-    canvas.box("poly", gates[3] - 75, 740, gates[4] + 75, 890)
-    p.poly_contact(canvas, contacts[2], 1165, across=True)
-    delayed = gates[4] + 130
-    p.poly_contact(canvas, delayed, 930, across=True)
+    # PRE-DRIVER AND INPUT INVERTER
+    device(canvas, "MPBUF1", first, "D", stack, node)
+    device(canvas, "MPBUF1", second, "D", node, second + 75 + p.nm("diff.gate_extension"))
+    device(canvas, "MPD", inverter, "D", supply - 125, narrow)
+    device(canvas, "MNBUF1", first, "D", stack - 125, node, poly_high=p_bottom("MPBUF1"))
+    device(canvas, "MNBUF2", second, "D", node, inverter, poly_high=p_bottom("MPBUF1"))
+    device(canvas, "MND", inverter, "D", supply - 85, narrow, poly_high=p_bottom("MPD"))
+    canvas.box("diff", narrow, t.N_BOTTOM, origin, t.N_BOTTOM + t.NARROW)
+    canvas.box("diff", narrow, t.P_TOP - t.NARROW, origin, t.P_TOP)
+    canvas.box("poly", first - 75, 1025, inverter + 75, 1295)
+    p.poly_contact(canvas, supply, 1160, across=True)
 
     # CONTACTS
     n_cut = {}
     for i in (0, 2):
-        n_cut[i] = cuts(canvas, contacts[i], t.N_BOTTOM, n_top("MNBUF3"))
-    n_cut[4] = cuts(canvas, contacts[4], t.N_BOTTOM, n_top("MNBUF2"))
-    for i in (1, 3, 5):
-        strap(canvas, contacts[i], cuts(canvas, contacts[i], t.N_BOTTOM, t.N_BOTTOM + 290), True)
-    for i in range(6):
-        cut = cuts(canvas, contacts[i], p_bottom("MPBUF3"), t.P_TOP - 40, 2)
-        if i in (0, 2, 4):
-            strap(canvas, contacts[i], cut, False, wide=True)
+        n_cut[i] = cuts(canvas, contacts[i], t.N_BOTTOM, n_top("MNBUF3"), 2)
+    for x in (contacts[1], last, supply):
+        strap(canvas, x, cuts(canvas, x, t.N_BOTTOM, t.N_BOTTOM + 290), True)
+    for x in contacts + [stack, node]:
+        cut = cuts(canvas, x, p_bottom("MPBUF3"), t.P_TOP - 40, 2)
+        if x in (contacts[0], contacts[2], stack):
+            strap(canvas, x, cut, False)
+    strap(canvas, supply, cuts(canvas, supply, p_bottom("MPD"), t.P_TOP - 40, 2), False)
     p_top = cut[1] + p.nm("li.licon_enclosure_one")
     p_cover = cut[0] - p.nm("li.licon_enclosure_one")
+    stack_cut = cuts(canvas, stack, t.N_BOTTOM, n_top("MNBUF1"))
 
     # DD
-    first, second = contacts[0], contacts[1]
-    for i in (0, 2):
-        p.li_cover(canvas, contacts[i] - HALF, n_cut[i][0] - 80, contacts[i] + HALF, max(n_cut[i][1] + 80, 610))
-    p.li_cover(canvas, first - HALF, 320, first + HALF, 1170)
-    p.li_cover(canvas, first - HALF, 1000, second + HALF, 1170)
-    p.li_cover(canvas, second - HALF, 1000, second + HALF, p_top)
-    p.li_cover(canvas, contacts[3] - HALF, p_cover, contacts[3] + HALF, p_top)
-    p.met1_jumper(canvas, [(second, t.P_LANDING), (contacts[3], t.P_LANDING)],
-                  [(second, t.P_LANDING), (contacts[3], t.P_LANDING)])
+    # Its n-contacts hold two cuts each, so their li1 encloses them at the sides and stops
+    # at the cuts, clear of the VGND strip.
+    near, far = contacts[0], contacts[1]
+    enclosure = p.nm("li.licon_enclosure_one")
+    p.li_cover(canvas, near - HALF - enclosure, n_cut[0][0], near + HALF + enclosure, 1170)
+    p.li_cover(canvas, contacts[2] - HALF - enclosure, n_cut[2][0], contacts[2] + HALF + enclosure, n_cut[2][1])
+    p.li_cover(canvas, near - HALF, 1000, far + HALF, 1170)
+    p.li_cover(canvas, far - HALF, 1000, far + HALF, p_top)
+    p.li_cover(canvas, last - HALF, p_cover, last + HALF, p_top)
+    p.met1_jumper(canvas, [(far, t.P_LANDING), (last, t.P_LANDING)],
+                  [(far, t.P_LANDING), (last, t.P_LANDING)])
 
     # DD_N
-    p.li_cover(canvas, contacts[2] - HALF, 1000, contacts[2] + HALF, 1330)
-    p.li_cover(canvas, contacts[2] - HALF, 1265, contacts[5] + HALF, 1435)
-    p.li_cover(canvas, contacts[4] - HALF, t.N_CONTACT[0], contacts[4] + HALF, 1435)
-    p.li_cover(canvas, contacts[5] - HALF, 1265, contacts[5] + HALF, p_top)
+    p.li_cover(canvas, pad - HALF, 1000, stack + HALF, 1330)
+    p.li_cover(canvas, stack - HALF, stack_cut[0] - enclosure, stack + HALF, 1330)
+    p.li_cover(canvas, pad - HALF, 1080, node + HALF, 1250)
+    p.li_cover(canvas, node - HALF, 1080, node + HALF, p_top)
 
-    # DELAYED PAD
-    p.li_cover(canvas, delayed - HALF, 765, delayed + HALF, 1095)
-    return {"dd": (contacts[0], contacts[2]), "delayed": delayed, "end": end}
+    # D
+    data = (supply - HALF, 715, supply + HALF, 1325)
+    p.li_cover(canvas, *data)
+    input_contact(canvas, origin, (origin - 185, origin - 15))
+    return {"dd": (contacts[0], contacts[2]), "D": data, "origin": origin}
 
 
 # LATCHES
@@ -336,57 +351,9 @@ def input_contact(canvas, x, rise):
 
 # MAIN STRIP
 
-def main_strip(canvas, m, delayed_pad):
-    """t_buf's long stage, the input inverter and both latches, the diffusion starting at m."""
-    delayed = m + 125
-    long_p, long_n = SIZES["MPBUF1"][1], SIZES["MNBUF1"][1]
-    # The long stage keeps the room of a 0.42 um gate whatever its length, so that the pads
-    # around it and the rest of the strip stay where they were drawn.
-    room = max(long_p, LONG_ROOM)
-    long_gate = delayed + HALF + p.nm("licon.gate_spacing") + room // 2
-    supply = long_gate + room // 2 + p.nm("licon.gate_spacing") + HALF
-    # The input inverter's wider p-row starts the poly to diffusion spacing past the long
-    # stage's gate and runs the extension on each side of its own gate; the latch's pads
-    # keep their spacings from where it ends.
-    wide = long_gate + room // 2 + p.nm("poly.diff_spacing")
-    gate = wide + p.nm("diff.gate_extension") + 75
-    origin = gate + 75 + 330
+def main_strip(canvas, origin):
+    """Both latches and the master inverter, from the master's input contact at origin."""
     slave = origin + 2250
-
-    # T_BUF LONG STAGE
-    device(canvas, "MNBUF1", long_gate, "D_N", m, supply)
-    device(canvas, "MPBUF1", long_gate, "D_N", m, wide)
-    # Between the rows its gate keeps to the left, clear of D's pad.
-    canvas.box("poly", long_gate - room // 2, n_top("MNBUF1") + 130, long_gate + long_n // 2 + 55,
-               p_bottom("MPBUF1") - 130)
-    # Its pad keeps the contact spacing from the corner of the inverter's wider p-row.
-    p.poly_contact(canvas, delayed + 340, 1445)
-    cuts(canvas, delayed, t.N_BOTTOM, n_top("MNBUF1"))
-    cuts(canvas, delayed, p_bottom("MPBUF1"), t.P_TOP - 40)
-    p.li_cover(canvas, delayed - HALF, 280, delayed + HALF, 2310)
-    p.li_cover(canvas, delayed_pad - HALF, 845, delayed + HALF, 1015)
-
-    # INPUT INVERTER
-    narrow = gate + 75 + p.nm("diff.gate_extension")
-    device(canvas, "MND", gate, "D", supply, narrow)
-    device(canvas, "MPD", gate, "D", wide, narrow)
-    canvas.box("diff", narrow, t.N_BOTTOM, origin, t.N_BOTTOM + t.NARROW)
-    canvas.box("diff", narrow, t.P_TOP - t.NARROW, origin, t.P_TOP)
-    canvas.box("poly", gate - 75, n_top("MND") + 130, gate + 75, p_bottom("MPD") - 130)
-    pad = long_gate + long_n // 2 + 55 + 210 + 135
-    p.poly_contact(canvas, pad, 1235, reach=gate)
-    strap(canvas, supply, cuts(canvas, supply, t.N_BOTTOM, t.N_BOTTOM + 290), True)
-    strap(canvas, supply, cuts(canvas, supply, t.P_TOP - 330, t.P_TOP - 40), False)
-    data = (pad - HALF, 715, pad + HALF, 1400)
-    p.li_cover(canvas, *data)
-
-    # D_N
-    # It runs from the latch's input over the inverter to t_buf's gate, above D's pin.
-    input_contact(canvas, origin, (origin - 185, origin - 15))
-    p.li_cover(canvas, delayed + 255, 1280, delayed + 425, DN_RUN[1])
-    p.li_cover(canvas, delayed + 255, DN_RUN[0], origin - 15, DN_RUN[1])
-
-    # MASTER
     master = master_latch(canvas, origin, (origin + 1500, origin + 1640))
 
     # MASTER INVERTER
@@ -415,7 +382,7 @@ def main_strip(canvas, m, delayed_pad):
     strap(canvas, supply_end, cuts(canvas, supply_end, t.N_BOTTOM, t.N_BOTTOM + 290), True)
     strap(canvas, supply_end, cuts(canvas, supply_end, t.P_TOP - 330, t.P_TOP - 40), False)
 
-    return {"D": data, "master": master, "slave": latch_slave, "end": end, "origin": origin}
+    return {"master": master, "slave": latch_slave, "end": end}
 
 
 # SLAVE AND OUTPUT INVERTERS
@@ -469,8 +436,8 @@ def ge_wdff_1():
 
     # The clock strip keeps CLK's pad the li1 spacing from the detector's DD tail.
     clocks = clock_strip(canvas, DETECTOR_LEFT + detector.length() + 150)
-    buffer = driver_strip(canvas, clocks["end"] + GAP)
-    main = main_strip(canvas, buffer["end"] + GAP, buffer["delayed"])
+    buffer = buffer_strip(canvas, clocks["end"] + GAP)
+    main = main_strip(canvas, buffer["origin"])
     # SI's pad keeps the poly spacing from the slave keeper's n-gate, which rises past it.
     output = output_strip(canvas, main["end"] + 300, main["slave"])
     width = -(-(output["right"] + 85) // p.SITE_WIDTH) * p.SITE_WIDTH
@@ -498,7 +465,7 @@ def ge_wdff_1():
 
     # PINS
     p.pin(canvas, "CLK", clocks["CLK"])
-    p.pin(canvas, "D", main["D"])
+    p.pin(canvas, "D", buffer["D"])
     p.pin(canvas, "Q", output["Q"])
     p.pin(canvas, "WIN", found["WIN"])
     p.pin(canvas, "WARN", found["WARN"])
