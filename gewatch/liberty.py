@@ -57,6 +57,14 @@ class StateTable:
 
 
 @dataclass
+class Register:
+    node: str         # the stored value that an output's function names, e.g. "IQ"
+    inverted: str     # its complement, e.g. "IQ_N"
+    clocked_on: str   # e.g. "CLK"
+    next_state: str   # e.g. "D"
+
+
+@dataclass
 class PowerArc:       # output pin internal_power; energy per transition in pJ
     related_pin: str
     when: str | None
@@ -100,6 +108,7 @@ class Cell:
     leakage: list
     attributes: dict = field(default_factory=dict)   # e.g. {"is_isolation_cell": "true"}
     statetable: StateTable | None = None
+    register: Register | None = None
 
 
 @dataclass
@@ -140,7 +149,7 @@ INPUT_KEYS = {"direction", "capacitance", "rise_capacitance", "fall_capacitance"
               "related_power_pin", "related_ground_pin"}
 OUTPUT_KEYS = {"direction", "function", "state_function", "max_capacitance", "max_transition",
                "related_power_pin", "related_ground_pin"}
-SEQUENTIAL_GROUPS = {"ff", "latch", "ff_bank", "latch_bank", "bus", "bundle"}
+SEQUENTIAL_GROUPS = {"latch", "ff_bank", "latch_bank", "bus", "bundle"}
 
 # Values a statetable row may hold in its inputs, its current state and its next state
 STATE_INPUTS = {"L", "H", "-", "R", "F", "~R", "~F", "L/H", "H/L"}
@@ -334,6 +343,19 @@ def check_statetable(table, cell, where):
         raise LibertyError(f"{where}: no output follows node {table.node}")
 
 
+def check_register(register, cell, where):
+    where = f"{where} ff"
+    inputs = [pin.name for pin in cell.inputs]
+    taken = inputs + [pin.name for pin in cell.outputs] + ([cell.statetable.node] if cell.statetable else [])
+    for node in (register.node, register.inverted):
+        if not NAME.fullmatch(node or "") or node in taken:
+            raise LibertyError(f"{where}: node {node!r} is no free plain identifier")
+    if register.node == register.inverted:
+        raise LibertyError(f"{where}: its two nodes are both {register.node!r}")
+    check_expression(register.clocked_on, inputs, f"{where} clocked_on")
+    check_expression(register.next_state, inputs, f"{where} next_state")
+
+
 def check_cell(cell):
     where = f"cell {cell.name}"
     if not NAME.fullmatch(cell.name or ""):
@@ -361,18 +383,21 @@ def check_cell(cell):
         for constraint in pin.constraints:
             check_constraint(constraint, pin.name, inputs, f"{where} pin {pin.name}")
     # A stored state may name the outputs in a leakage condition
-    stored = [pin.name for pin in cell.outputs] if cell.statetable is not None else []
+    stored = [pin.name for pin in cell.outputs] if cell.statetable or cell.register else []
     for state in cell.leakage:
         check_expression(state.when, inputs + stored, f"{where} leakage when", "input" if not stored else "pin")
         check_number(state.value, f"{where} leakage {state.when}")
     if cell.statetable is not None:
         check_statetable(cell.statetable, cell, where)
+    if cell.register is not None:
+        check_register(cell.register, cell, where)
+    nodes = [cell.register.node, cell.register.inverted] if cell.register else []
     for pin in cell.outputs:
         here = f"{where} pin {pin.name}"
         if not NAME.fullmatch(pin.name):
             raise LibertyError(f"{where}: pin name {pin.name!r} is not a plain identifier")
         if pin.function is not None:
-            check_expression(pin.function, inputs, f"{here} function")
+            check_expression(pin.function, inputs + nodes, f"{here} function", "input or register node" if nodes else "input")
         if pin.state_function is not None:
             if pin.function is not None:
                 raise LibertyError(f"{here} has both a function and a state_function")
@@ -602,6 +627,12 @@ def cell_lines(cell):
                     lines += table_lines(name, template_name("delay", table), table, "                ")
             lines.append("            }")
         lines.append("        }")
+    if cell.register is not None:
+        register = cell.register
+        lines += [f'        ff ("{register.node}", "{register.inverted}") {{',
+                  f'            clocked_on : "{register.clocked_on}";',
+                  f'            next_state : "{register.next_state}";',
+                  "        }"]
     if cell.statetable is not None:
         table = cell.statetable
         lines += [f'        pin ("{table.node}") {{',
@@ -862,6 +893,16 @@ def read_statetable(group, where):
     return StateTable(tuple(group.args[0].split()), group.args[1], rows)
 
 
+def read_register(group, where):
+    where = f"{where} ff"
+    if len(group.args) != 2:
+        raise LibertyError(f"{where} has arguments {group.args}, not a node and its complement")
+    unknown = sorted(set(group.simple) - {"clocked_on", "next_state"})
+    if unknown:
+        raise LibertyError(f"{where}: {', '.join(unknown)} is not read; only a plain edge-triggered ff is")
+    return Register(*group.args, required(group, "clocked_on", where), required(group, "next_state", where))
+
+
 def pulse_width(path, cell, pin):
     """The high-pulse min_pulse_width of one pin of a cell in a large Liberty file, such as the kit's."""
     path = Path(path)
@@ -903,11 +944,15 @@ def read_cell_group(group):
     where = f"cell {name}"
     held = sorted({child.kind for child in group.groups} & SEQUENTIAL_GROUPS)
     if held:
-        raise LibertyError(f"{where} holds {', '.join(held)}; only combinational cells and statetables are read")
+        raise LibertyError(f"{where} holds {', '.join(held)}; only combinational cells, statetables and one ff are read")
     tables = group.all("statetable")
     if len(tables) > 1:
         raise LibertyError(f"{where} holds {len(tables)} statetables")
     statetable = read_statetable(tables[0], where) if tables else None
+    flops = group.all("ff")
+    if len(flops) > 1:
+        raise LibertyError(f"{where} holds {len(flops)} ff groups")
+    register = read_register(flops[0], where) if flops else None
     leakage = [Leakage(state.simple.get("when", ""), to_number(required(state, "value", f"{where} leakage_power"), where))
                for state in group.all("leakage_power")]
     inputs, outputs = [], []
@@ -939,7 +984,7 @@ def read_cell_group(group):
         else:
             raise LibertyError(f"{here}: direction {direction} is not supported")
     return Cell(name, to_number(required(group, "area", where), where), inputs, outputs, leakage, extras(group, CELL_KEYS),
-                statetable)
+                statetable, register)
 
 
 def read_header(library, where):

@@ -9,7 +9,7 @@ import pytest
 
 from gewatch import liberty
 from gewatch.liberty import (Cell, Constraint, Corner, Curve, InputPin, Leakage, LibertyError, OutputPin, PowerArc,
-                             StateTable, Table, TimingArc)
+                             Register, StateTable, Table, TimingArc)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -85,6 +85,27 @@ def detector_cell():
         [Leakage("!CLK&!DD&!WIN&!WARN", 0.0084), Leakage("CLK&DD&WIN&!WARN", 0.0192)],
         statetable=StateTable(("CLK", "WIN", "DD"), "IQ", (
             "L - - : - : L", "H L - : - : N", "H H R : - : H", "H H F : - : H", "H H L : - : N", "H H H : - : N")))
+
+
+def flop_cell():
+    """A warning flip-flop: Q = D at rising CLK from a register, WARN from a statetable beside it."""
+    detector = detector_cell()
+    warn = detector.outputs[0]
+    for arc in warn.timing:
+        arc.related_pin = "D" if arc.related_pin == "DD" else arc.related_pin
+    data = detector.inputs[1]
+    data.name = "D"
+    data.constraints += [Constraint("CLK", "setup_rising", constraint(0.10), constraint(0.20)),
+                         Constraint("CLK", "hold_rising", constraint(-0.06), constraint(-0.11))]
+    detector.inputs[0].constraints[0].fall_constraint = Curve(list(GRID), [0.15, 0.16, 0.19])
+    clock = TimingArc("CLK", "non_unate", None, table(0.17, 0.3, 5.0), table(0.03, 0.05, 8.0),
+                      table(0.19, 0.3, 4.0), table(0.03, 0.04, 6.0), "rising_edge")
+    return Cell(
+        "ge_probe_wdff_1", 40.0384, detector.inputs,
+        [OutputPin("Q", "IQ", 0.162058, [clock], []), OutputPin("WARN", None, 0.00900162, warn.timing, [], state_function="IW")],
+        [Leakage("!CLK&!D&!WIN&!Q&!WARN", 0.0211), Leakage("CLK&D&WIN&Q&!WARN", 0.0302)],
+        statetable=StateTable(("CLK", "WIN", "D"), "IW", tuple(row for row in detector.statetable.rows)),
+        register=Register("IQ", "IQ_N", "CLK", "D"))
 
 
 def probe_cells():
@@ -326,9 +347,15 @@ def test_missing_kit_cell_fails():
         liberty.read_cell(path, "sky130_fd_sc_hd__inv")
 
 
-def test_sequential_kit_cell_fails_clearly():
-    with pytest.raises(LibertyError, match="only combinational cells"):
-        liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__dfxtp_1")
+def test_latch_kit_cell_fails_clearly():
+    with pytest.raises(LibertyError, match="holds latch; only combinational cells, statetables and one ff are read"):
+        liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__dlxbn_1")
+
+
+def test_kit_flop_is_read():
+    cell = liberty.read_cell(liberty.kit_liberty("tt_025C_1v80"), "sky130_fd_sc_hd__dfxtp_1")
+    assert cell.register == Register("IQ", "IQ_N", "CLK", "D")
+    assert [(pin.name, pin.function, [arc.kind for arc in pin.timing]) for pin in cell.outputs] == [("Q", "IQ", ["rising_edge"])]
 
 
 def test_truncated_kit_file_fails(tmp_path):
@@ -383,6 +410,56 @@ def test_opensta_and_yosys_read_detector_without_warning(tmp_path):
     code, complaints, output = yosys(path)
     assert code == 0 and complaints == [], output
     assert "Imported 3 cell types" in output
+
+
+def test_flop_round_trip_and_form(tmp_path):
+    cell = flop_cell()
+    text = liberty.format_library(TYPICAL, [cell])
+    assert liberty.read_library(text)[1] == [cell]
+    assert liberty.read_cell(write_probe(tmp_path, [cell]), "ge_probe_wdff_1") == cell
+    assert re.search(r'ff \("IQ", "IQ_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*\}', text)
+    q = text[text.index('pin ("Q")'):text.index('pin ("WARN")')]
+    assert 'function : "IQ";' in q and "state_function" not in q
+    assert q.count("cell_rise") == q.count("cell_fall") == 1
+
+
+def test_opensta_and_yosys_read_flop_without_warning(tmp_path):
+    path = write_probe(tmp_path, probe_cells() + [flop_cell()])
+    code, complaints, output = opensta(path)
+    assert code == 0 and complaints == [], output
+    assert "CELLS 3" in output
+    code, complaints, output = yosys(path)
+    assert code == 0 and complaints == [], output
+    assert "Imported 3 cell types" in output
+
+
+def test_register_that_clashes_or_names_no_input_is_refused():
+    cell = flop_cell()
+    cell.register.inverted = "IW"
+    refused(cell, "node 'IW' is no free plain identifier")
+    cell = flop_cell()
+    cell.register.inverted = "IQ"
+    refused(cell, "its two nodes are both 'IQ'")
+    cell = flop_cell()
+    cell.register.next_state = "DD"
+    refused(cell, "names DD, which is no input of the cell")
+    cell = flop_cell()
+    cell.outputs[0].function = "IQX"
+    refused(cell, "names IQX, which is no input or register node of the cell")
+    cell = flop_cell()
+    cell.register = None
+    refused(cell, "names IQ, which is no input of the cell")
+
+
+def test_register_with_a_clear_or_a_second_ff_fails():
+    text = liberty.format_library(TYPICAL, [flop_cell()])
+    with pytest.raises(LibertyError, match="clear is not read; only a plain edge-triggered ff is"):
+        liberty.read_library(text.replace('next_state : "D";', 'next_state : "D";\n            clear : "WIN";'))
+    group = re.search(r'        ff \(.*?\n        \}\n', text, re.S).group()
+    with pytest.raises(LibertyError, match="holds 2 ff groups"):
+        liberty.read_library(text.replace(group, group + group.replace('"IQ", "IQ_N"', '"IP", "IP_N"')))
+    with pytest.raises(LibertyError, match="has no next_state"):
+        liberty.read_library(text.replace('next_state : "D";', ""))
 
 
 @pytest.mark.parametrize("rows, match", [
