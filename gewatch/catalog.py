@@ -1,6 +1,10 @@
 from dataclasses import dataclass, field
 
-from .liberty import StateTable
+from .liberty import Register, StateTable
+
+# A register's output settles within 0.5 ns of its clock edge at ss into the constraint load, so a
+# register's lead waits 0.8 ns after each setting edge, not the detector's 1.5 ns
+REGISTER_SETTLE = 8e-10
 
 
 @dataclass(frozen=True)
@@ -8,7 +12,8 @@ class Lead:
     """Input levels at the start of a transient and the edges that follow, one after another."""
     start: dict
     steps: tuple = ()          # (pin, level) pairs
-    sets: tuple = ()           # pins whose step moves the output, which then needs time to settle
+    sets: tuple = ()           # pins, or (pin, level) steps, after which the cell needs time to settle
+    settle: float | None = None   # seconds after a setting step, where it differs from the detector's
 
 
 @dataclass(frozen=True)
@@ -22,6 +27,7 @@ class Arc:
     leads: tuple = ()          # sequential arcs: states set before the judged edge; the slowest is kept
     slew_points: tuple = ()    # points of the kit's slew index, where they differ from the cell's
     gives: str = "both"        # the output edges that the arc makes: "rise", "fall" or both
+    load_points: tuple = ()    # points of the kit's load index, where they differ from the cell's
 
 
 @dataclass(frozen=True)
@@ -32,6 +38,28 @@ class Check:
     kind: str                  # "setup_falling", "hold_falling"
     output: str
     lead: Lead                 # sets the state in which an edge of pin moves output to its other level
+
+
+@dataclass(frozen=True)
+class Capture:
+    """A setup or hold of pin against the rising edge of clock, judged by output taking the value that the edge
+    stores: the pin's new value for a setup, its old one for a hold."""
+    pin: str
+    clock: str
+    kind: str                  # "setup_rising", "hold_rising"
+    output: str
+    quiet: dict                # levels of the other inputs, which keep the rest of the cell still
+
+
+@dataclass(frozen=True)
+class Phase:
+    """The shortest high (level 1) or low (level 0) phase of clock after which output still takes the value of pin
+    on time, for either value."""
+    clock: str
+    level: int
+    pin: str
+    output: str
+    quiet: dict
 
 
 @dataclass(frozen=True)
@@ -59,7 +87,10 @@ class CellSpec:
     load_points: tuple = (0, 2, 3, 4, 6)
     checks: tuple = ()
     pulses: tuple = ()
+    captures: tuple = ()
+    phases: tuple = ()
     statetable: StateTable | None = None
+    register: Register | None = None
     capacitance_sides: dict = field(default_factory=dict)   # levels of the other inputs while a pin swings
 
 
@@ -125,6 +156,49 @@ CELLS = {
             "H H H : - : N",
         )),
         capacitance_sides={"CLK": {"DD": 0, "WIN": 0}, "DD": {"CLK": 1, "WIN": 1}, "WIN": {"CLK": 1, "DD": 0}},
+    ),
+    # Q is a plain register beside the detector's statetable, so that static timing and synthesis
+    # see a flip-flop clocked by CLK. The detector watches D through t_buf, and its arcs and
+    # checks are taken at D. D passes through the flop's input inverter and t_buf before the edge
+    # detector, which restore a slow edge, so D takes the full slew index. Before a clock arc the
+    # first clock pulse stores the old value and D moves while the clock is high, so the cell
+    # settles once, after the clock falls, however heavy the load.
+    "ge_wdff_1": CellSpec(
+        name="ge_wdff_1",
+        inputs=("CLK", "D", "WIN"),
+        outputs={"Q": "IQ", "WARN": None},
+        arcs=(
+            *(Arc("CLK", "Q", "non_unate", None, {"D": level, "WIN": 0}, "rising_edge",
+                  (Lead({"CLK": 0, "WIN": 0, "D": 1 - level}, (("CLK", 1), ("D", level), ("CLK", 0)), (("CLK", 0),),
+                        REGISTER_SETTLE),),
+                  gives=edge)
+              for level, edge in ((1, "rise"), (0, "fall"))),
+            Arc("D", "WARN", "non_unate", None, {"CLK": 1, "WIN": 1}, "rising_edge",
+                (Lead({"CLK": 0, "WIN": 0, "D": 0}, (("CLK", 1), ("WIN", 1))),), (), "rise", (0, 1, 2, 2.5, 3)),
+            Arc("D", "WARN", "non_unate", None, {"CLK": 1, "WIN": 1}, "falling_edge",
+                (Lead({"CLK": 0, "WIN": 0, "D": 1}, (("CLK", 1), ("WIN", 1))),), (), "rise", (0, 1, 2, 2.5, 3)),
+            Arc("CLK", "WARN", "positive_unate", None, {"D": 0, "WIN": 0}, "clear",
+                tuple(Lead({"CLK": 0, "WIN": 0, "D": 1 - level}, (("CLK", 1), ("WIN", 1), ("D", level), ("WIN", win)),
+                           ("D",))
+                      for level in (0, 1) for win in (0, 1)), (0, 2, 4, 5, 6), "fall", (0, 1, 2, 2.5, 3)),
+        ),
+        kit_cell="sky130_fd_sc_hd__dfxtp_1",
+        pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
+        checks=tuple(Check("D", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
+                     for kind in ("setup_falling", "hold_falling")),
+        pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK"),),
+        captures=tuple(Capture("D", "CLK", kind, "Q", {"WIN": 0}) for kind in ("setup_rising", "hold_rising")),
+        phases=tuple(Phase("CLK", level, "D", "Q", {"WIN": 0}) for level in (1, 0)),
+        statetable=StateTable(("CLK", "WIN", "D"), "IW", (
+            "L - - : - : L",
+            "H L - : - : N",
+            "H H R : - : H",
+            "H H F : - : H",
+            "H H L : - : N",
+            "H H H : - : N",
+        )),
+        register=Register("IQ", "IQ_N", "CLK", "D"),
+        capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
     ),
 }
 

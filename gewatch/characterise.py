@@ -13,7 +13,7 @@ from itertools import product
 from pathlib import Path
 
 from . import kit, liberty
-from .catalog import spec
+from .catalog import REGISTER_SETTLE, Lead, spec
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 TABLE_POINTS = (0, 2, 3, 4, 6)
@@ -247,14 +247,16 @@ def leakage_deck(cell_spec, corner, netlist, gmin=LEAKAGE_GMIN):
     # With its clock high a dynamic node holds either state, and the set one only by charge on a
     # node that the operating point leaves floating halfway, where the output stage then draws
     # microamperes. The operating point therefore starts from every output low, the kept state.
-    if cell_spec.statetable:
+    # A register keeps either value in every input state, and the condition names the one found.
+    stored = cell_spec.statetable or cell_spec.register
+    if stored:
         at = lines.index(".control")
         lines.insert(at, ".nodeset " + " ".join(f"v({output.lower()})=0" for output in cell_spec.outputs))
     for number, state in enumerate(states(cell_spec.inputs)):
         for pin, level in state.items():
             lines.append(f"alter {source(pin)} dc={vdd * level}")
         kept = [f"let kept_{output.lower()} = v({output.lower()})" for output in cell_spec.outputs] \
-            if cell_spec.statetable else []
+            if stored else []
         shown = " ".join(f"kept_{output.lower()}" for output in cell_spec.outputs) if kept else ""
         lines += ["op", f"let current_supply = i(vdd)", *kept, f"echo STATE {number}",
                   f"print current_supply {shown}".rstrip(), "destroy all"]
@@ -282,7 +284,8 @@ def lead_points(cell_spec, lead, load):
         if pin not in points:
             raise CharacteriseError(f"{cell_spec.name}: a lead steps {pin}, which is no input")
         points[pin] += [(time, points[pin][-1][1]), (time + LEAD_RAMP, level)]
-        time += LEAD_SETTLE + SETTLE_PER_FARAD * load if pin in lead.sets else LEAD_GAP
+        settle = LEAD_SETTLE if lead.settle is None else lead.settle
+        time += settle + SETTLE_PER_FARAD * load if pin in lead.sets or (pin, level) in lead.sets else LEAD_GAP
     return points, time
 
 
@@ -591,6 +594,234 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     return "\n".join(lines)
 
 
+# REGISTER DECKS
+# A register's output follows the clock edge, not the data edge, so its setup, hold and clock
+# phases are timed from the clock. Each deck judges the node JUDGED, which is the output where
+# the judged edge raises it and the output's complement where it lowers it, so that every judge
+# looks for a rise.
+
+CAPTURE_SPAN = 1e-9
+PHASE_SPAN = 1.5e-9
+
+
+def judged_lines(output, vdd):
+    """Sources that show the output rising (judged_rise) and its complement rising (judged_fall)."""
+    out = f"v({output.lower()})"
+    return [f"Bjudged_rise judged_rise 0 v={out}", f"Bjudged_fall judged_fall 0 v={vdd}-{out}"]
+
+
+def judged(rises):
+    return f"v(judged_{'rise' if rises else 'fall'})"
+
+
+def capture_lead(capture, target):
+    """The lead before a setup or hold: for a setup the output holds the old value, 1 - target, and the pin
+    moves to target around the clock edge; for a hold the output holds target, the pin stands at 1 - target
+    through the clock edge and moves back to target after it."""
+    start = {capture.clock: 0, **capture.quiet}
+    if capture.kind == "setup_rising":
+        return Lead({**start, capture.pin: 1 - target}, ((capture.clock, 1), (capture.clock, 0)), (capture.clock,),
+                    REGISTER_SETTLE)
+    if capture.kind == "hold_rising":
+        return Lead({**start, capture.pin: target}, ((capture.clock, 1), (capture.pin, 1 - target), (capture.clock, 0)),
+                    (capture.clock,), REGISTER_SETTLE)
+    raise CharacteriseError(f"{capture.pin} against {capture.clock}: {capture.kind} is no register check")
+
+
+def capture_ends(related_ramp, pin_ramp):
+    """The pin's edge long before the clock edge and long after it, as offsets from the clock edge."""
+    span = CAPTURE_SPAN + (related_ramp + pin_ramp) / 2 + MARGIN
+    return -span, span
+
+
+def capture_deck(cell_spec, capture, edge, corner, netlist, slews, load):
+    """A setup or hold table of one edge of the pin against the rising clock, by bisection at each point of
+    the 3 x 3 grid. The clock edge stays at base and the pin's edge moves to base + x."""
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    vdd = corner.vdd
+    target = 1 if edge == "rise" else 0
+    setup = capture.kind == "setup_rising"
+    lead = capture_lead(capture, target)
+    points, judged_start = lead_points(cell_spec, lead, load * 1e-12)
+    if points[capture.clock][-1][1] != 0:
+        raise CharacteriseError(f"{cell_spec.name}: {capture.clock} is not low when its rising edge is due")
+    points[capture.clock] += [("{related-related_ramp/2}", 0), ("{related+related_ramp/2}", 1)]
+    points[capture.pin] += [("{pin-pin_ramp/2}", 1 - target), ("{pin+pin_ramp/2}", target)]
+    # A setup stores the pin's new value, a hold its old one
+    node = judged(target == 1 if setup else target == 0)
+    clock = f"v({capture.clock.lower()})"
+    lines = [header(corner, netlist, f"{cell_spec.name} {capture.kind} of {capture.pin} {edge} at {corner.name}"),
+             f"Vdd vdd 0 {vdd}",
+             ".param related=1 related_ramp=1e-11 pin=1 pin_ramp=1e-11"]
+    lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(points[name], vdd)})" for name in cell_spec.inputs]
+    lines.append(instance(cell_spec.name, order, nodes))
+    lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
+    lines += judged_lines(capture.output, vdd)
+    lines += [".control", "set num_threads=1"]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step")]
+    run = [
+        "let edge = base + x",
+        "let early = base + late50",
+        "let final = base + late90",
+        "let stop = final + 2e-12",
+        "alterparam pin = $&edge",
+        "reset",
+        "tran $&step $&stop 0 $&step",
+        f"meas tran reached max {node} from={judged_start:.6e} to=$&early",
+        f"meas tran settled find {node} at=$&final",
+        "print x reached settled",
+    ]
+    for (i, related_slew), (j, pin_slew) in product(enumerate(slews), enumerate(slews)):
+        related_ramp, pin_ramp = ramp_time(related_slew) * 1e-9, ramp_time(pin_slew) * 1e-9
+        early_end, late_end = capture_ends(related_ramp, pin_ramp)
+        good, bad = (early_end, late_end) if setup else (late_end, early_end)
+        base = judged_start + pin_ramp / 2 - early_end
+        step = step_size(related_ramp, pin_ramp)
+        lines += [
+            f"alterparam related_ramp={related_ramp:.6e}",
+            f"alterparam pin_ramp={pin_ramp:.6e}",
+            f"alterparam related={base:.6e}",
+            f"alterparam pin={base + good:.6e}",
+            "reset",
+            f"tran {step:.3e} {base + window(related_slew, load * 1e-12):.6e} 0 {step:.3e}",
+            f"meas tran delay_half trig {clock} val={vdd / 2} td={judged_start:.6e} rise=1 "
+            f"targ {node} val={vdd / 2} td={judged_start:.6e} rise=1",
+            f"meas tran delay_high trig {clock} val={vdd / 2} td={judged_start:.6e} rise=1 "
+            f"targ {node} val={vdd * HIGH_SHARE} td={judged_start:.6e} rise=1",
+            f"meas tran before find {node} at={judged_start:.6e}",
+            "print delay_half delay_high before",
+            f"echo NOMINAL {i} {j}",
+            f"let late50 = {LATE} * delay_half",
+            f"let late90 = {LATE} * delay_high",
+            "destroy all",
+            f"let step = {step:.3e}",
+            f"let base = {base:.6e}",
+            f"let good = {good:.6e}",
+            f"let bad = {bad:.6e}",
+            "let x = bad",
+            *run, f"echo END {i} {j}",
+            "destroy all",
+            *bisection_lines([*run, f"echo STEP {i} {j} $&k"],
+                             f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}"),
+        ]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def phase_timing(phase):
+    """The lead's times and levels for one phase: the clock's two lead edges at first and second (the
+    second may be no edge), the pin's edge, and the start of the judged phase."""
+    first = LEAD_START + LEAD_RAMP / 2
+    if phase.level == 1:
+        # The register holds the old value and its master takes the new one while the clock is low
+        second = first + REGISTER_SETTLE
+        data = second + REGISTER_SETTLE
+        return {"levels": (0, 1, 0, 1, 0), "first": first, "second": second, "data": data,
+                "judged": data + REGISTER_SETTLE}
+    if phase.level == 0:
+        # The pin moves while the clock is high, so that only the low phase can let it in
+        data = first + REGISTER_SETTLE
+        return {"levels": (0, 1, 1, 0, 1), "first": first, "second": data, "data": data,
+                "judged": data + LEAD_GAP}
+    raise CharacteriseError(f"{phase.clock}: phase level {phase.level} is neither 0 nor 1")
+
+
+def phase_deck(cell_spec, phases, corner, netlist, slews, load):
+    """The shortest high and low phases of the clock at each of its slews, by bisection of the phase for each
+    value that the register takes."""
+    clocks = {(phase.clock, phase.pin, phase.output) for phase in phases}
+    if len(clocks) != 1 or sorted(phase.level for phase in phases) != [0, 1]:
+        raise CharacteriseError(f"{cell_spec.name}: the phases are one high and one low phase of one clock and pin")
+    clock, pin, output = clocks.pop()
+    quiet = phases[0].quiet
+    if set(cell_spec.inputs) != {clock, pin, *quiet}:
+        raise CharacteriseError(f"{cell_spec.name}: the phases set {sorted({clock, pin, *quiet})}, not every input")
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    vdd = corner.vdd
+    levels = " ".join(f"c{k}=0" for k in range(5))
+    lines = [header(corner, netlist, f"{cell_spec.name} {clock} phases at {corner.name}"),
+             f"Vdd vdd 0 {vdd}",
+             f".param first=1 second=1 start=1 width=1 clock_ramp=1e-11 lead_ramp={LEAD_RAMP:.6e} data=1 "
+             f"data_from=0 data_to=0 {levels}"]
+    # Each clock level appears twice in a row, at the end of one edge and the start of the next
+    pairs = [f"{{{t}}} {{c{k}*{vdd}}}" for k, t in zip((0, 1, 1, 2, 2, 3, 3, 4), (
+        "first-lead_ramp/2", "first+lead_ramp/2", "second-lead_ramp/2", "second+lead_ramp/2",
+        "start-clock_ramp/2", "start+clock_ramp/2", "start+width-clock_ramp/2", "start+width+clock_ramp/2"))]
+    lines.append(f"{source(clock)} {clock.lower()} 0 pwl(0 {{c0*{vdd}}} {' '.join(pairs)})")
+    lines.append(f"{source(pin)} {pin.lower()} 0 pwl(0 {{data_from*{vdd}}} {{data-lead_ramp/2}} {{data_from*{vdd}}} "
+                 f"{{data+lead_ramp/2}} {{data_to*{vdd}}})")
+    lines += [f"{source(name)} {name.lower()} 0 {vdd * level}" for name, level in quiet.items()]
+    lines.append(instance(cell_spec.name, order, nodes))
+    lines += [f"Cload{name.lower()} {name.lower()} 0 {load * 1e-12:.6e}" for name in cell_spec.outputs]
+    lines += judged_lines(output, vdd)
+    lines += [".control", "set num_threads=1"]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "x", "good", "bad", "k", "step", "start")]
+    for (i, slew), phase, target in product(enumerate(slews), sorted(phases, key=lambda phase: -phase.level), (1, 0)):
+        clock_ramp = ramp_time(slew) * 1e-9
+        timing = phase_timing(phase)
+        start = timing["judged"] + clock_ramp / 2
+        node = judged(target == 1)
+        step = step_size(clock_ramp)
+        good, bad = clock_ramp + PHASE_SPAN, clock_ramp
+        name = f"{i} {'high' if phase.level else 'low'} {'rise' if target else 'fall'}"
+        # The capturing edge is the phase's first edge when high and its second when low
+        capture = "start" if phase.level else "start + x"
+        until = "start + x + late90" if phase.level else "capture + 2 * late90"
+        measure = [
+            f"let capture = {capture}",
+            "let early = capture + late50",
+            "let look = capture + late90",
+            f"let until = {until}",
+        ]
+        run = [
+            *measure,
+            "let stop = until + 2e-12",
+            "alterparam width = $&x",
+            "reset",
+            "tran $&step $&stop 0 $&step",
+            f"meas tran reached max {node} from={timing['judged']:.6e} to=$&early",
+            f"meas tran lowest min {node} from=$&look to=$&until",
+            "print x reached lowest",
+        ]
+        lines += [
+            *(f"alterparam c{k}={level}" for k, level in enumerate(timing["levels"])),
+            f"alterparam first={timing['first']:.6e}",
+            f"alterparam second={timing['second']:.6e}",
+            f"alterparam data={timing['data']:.6e}",
+            f"alterparam data_from={1 - target}",
+            f"alterparam data_to={target}",
+            f"alterparam start={start:.6e}",
+            f"alterparam clock_ramp={clock_ramp:.6e}",
+            f"alterparam width={good:.6e}",
+            "reset",
+            f"let start = {start:.6e}",
+            f"let x = {good:.6e}",
+            f"let capture = {capture}",
+            f"let trigger = capture - {clock_ramp:.6e}",
+            f"tran {step:.3e} {start + good + window(slew, load * 1e-12):.6e} 0 {step:.3e}",
+            f"meas tran delay_half trig v({clock.lower()}) val={vdd / 2} td=$&trigger rise=1 "
+            f"targ {node} val={vdd / 2} td={timing['judged']:.6e} rise=1",
+            f"meas tran delay_high trig v({clock.lower()}) val={vdd / 2} td=$&trigger rise=1 "
+            f"targ {node} val={vdd * HIGH_SHARE} td={timing['judged']:.6e} rise=1",
+            f"meas tran before find {node} at={timing['judged']:.6e}",
+            f"let late50 = {LATE} * delay_half",
+            f"let late90 = {LATE} * delay_high",
+            *measure,
+            f"meas tran lowest min {node} from=$&look to=$&until",
+            "print delay_half delay_high before lowest",
+            f"echo NOMINAL {name}",
+            "destroy all",
+            f"let step = {step:.3e}",
+            f"let good = {good:.6e}",
+            f"let bad = {bad:.6e}",
+            *bisection_lines([*run, f"echo STEP {name} $&k"], f"reached >= {vdd * HALF_SHARE} & lowest >= {vdd * HIGH_SHARE}"),
+        ]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # RUNNING
 
 def run_measured(job):
@@ -762,20 +993,26 @@ def parse_leakage(log, job, cell_spec, corner):
     found = {}
     every = states(cell_spec.inputs)
     # A cell with a statetable is measured in the state that it keeps statically, with every
-    # output low, and each condition names it
-    kept = {output: f"kept_{output.lower()}" for output in cell_spec.outputs} if cell_spec.statetable else {}
-    suffix = "".join(f"&!{output}" for output in kept)
+    # state output low and a register's output at either rail, and each condition names it
+    stored = cell_spec.statetable or cell_spec.register
+    kept = {output: f"kept_{output.lower()}" for output in cell_spec.outputs} if stored else {}
+    suffixes = {}
     for key, text in blocks(log, "STATE", job):
         number = int(key[0])
         where = f"{job.cell} state {when(every[number])} at {job.corner}"
         current = values(text, ("current_supply", *kept.values()), where)
+        suffixes[number] = ""
         for output, name in kept.items():
-            if current[name] > LOW_SHARE * corner.vdd:
-                raise CharacteriseError(f"{where}: {output} settles at {current[name]:.3g} V, not in its kept low state")
+            level = current[name]
+            if cell_spec.outputs[output] is None and level > LOW_SHARE * corner.vdd:
+                raise CharacteriseError(f"{where}: {output} settles at {level:.3g} V, not in its kept low state")
+            if LOW_SHARE * corner.vdd < level < HIGH_SHARE * corner.vdd:
+                raise CharacteriseError(f"{where}: {output} settles halfway, at {level:.3g} V")
+            suffixes[number] += f"&{output}" if level >= HIGH_SHARE * corner.vdd else f"&!{output}"
         found[number] = abs(current["current_supply"]) * corner.vdd * 1e9
     if set(found) != set(range(len(every))):
         raise CharacteriseError(f"{job.cell} at {job.corner}: leakage of some states is missing")
-    return [liberty.Leakage(when(every[number]) + suffix, found[number]) for number in range(len(every))]
+    return [liberty.Leakage(when(every[number]) + suffixes[number], found[number]) for number in range(len(every))]
 
 
 def sections(log, job):
@@ -975,6 +1212,78 @@ def parse_pulse(log, job, corner, slews, data_slew, flag):
     return liberty.Curve(list(slews), widths)
 
 
+def parse_capture(log, job, capture, edge, corner, slews, load):
+    """One register constraint table in ns: index_1 the clock's slew, index_2 the pin's."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    setup = capture.kind == "setup_rising"
+    wanted = {("NOMINAL", 2): ("delay_half", "delay_high", "before"), ("END", 2): ("x", "reached", "settled"),
+              ("STEP", 3): ("x", "reached", "settled")}
+    found = gather(log, job, where, lambda marker, key: wanted.get((marker, len(key))))
+    works = lambda found: setup_works(found, vdd)
+    rows = [[None] * len(slews) for _ in slews]
+    for i, j in product(range(len(slews)), range(len(slews))):
+        here = f"{where}, point {i} {j}"
+        nominal(found, (i, j), here, vdd)
+        early_end, late_end = capture_ends(*(ramp_time(slew) * 1e-9 for slew in (slews[i], slews[j])))
+        good, bad = (early_end, late_end) if setup else (late_end, early_end)
+        end = block(found, "END", (i, j), here)
+        if abs(end["x"] - bad) > 1e-5 * (late_end - early_end):
+            raise CharacteriseError(f"{here}: the far end ran at {end['x']:.6g} s, not at {bad:.6g} s")
+        if works(end):
+            raise CharacteriseError(f"{here}: {capture.output} takes the {'new' if setup else 'old'} value of "
+                                    f"{capture.pin} even with its edge {'after' if setup else 'before'} "
+                                    f"{capture.clock} rises")
+        steps = [block(found, "STEP", (i, j, k), here) for k in range(BISECTION_STEPS)]
+        border = replay(good, bad, steps, works, here)
+        rows[i][j] = (-border if setup else border) * 1e9
+    expected = len(slews) ** 2 * (2 + BISECTION_STEPS)
+    if len(found) != expected:
+        raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
+    return liberty.Table(list(slews), list(slews), rows)
+
+
+def phase_measures(marker, key):
+    if len(key) == 3 + (marker == "STEP") and key[1] in ("high", "low") and key[2] in ("rise", "fall"):
+        if marker == "NOMINAL":
+            return ("delay_half", "delay_high", "before", "lowest")
+        if marker == "STEP":
+            return ("x", "reached", "lowest")
+    return None
+
+
+def phase_works(found, vdd):
+    return found["reached"] >= HALF_SHARE * vdd and found["lowest"] >= HIGH_SHARE * vdd
+
+
+def parse_phases(log, job, corner, slews):
+    """The shortest high and low phases in ns at each clock slew, each the longer of the two values'."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    found = gather(log, job, where, phase_measures)
+    curves = {}
+    for phase in ("high", "low"):
+        widths = []
+        for i, slew in enumerate(slews):
+            clock_ramp = ramp_time(slew) * 1e-9
+            longest = None
+            for value in ("rise", "fall"):
+                here = f"{where}, slew {i}, {phase} phase, {value}"
+                nominal(found, (i, phase, value), here, vdd)
+                if block(found, "NOMINAL", (i, phase, value), here)["lowest"] < HIGH_SHARE * vdd:
+                    raise CharacteriseError(f"{here}: the output does not hold its new value even after a "
+                                            f"{(clock_ramp + PHASE_SPAN) * 1e9:.3f} ns phase")
+                steps = [block(found, "STEP", (i, phase, value, k), here) for k in range(BISECTION_STEPS)]
+                width = replay(clock_ramp + PHASE_SPAN, clock_ramp, steps, lambda found: phase_works(found, vdd), here)
+                longest = width if longest is None else max(longest, width)
+            widths.append(longest * 1e9)
+        curves[phase] = liberty.Curve(list(slews), widths)
+    expected = len(slews) * 2 * 2 * (1 + BISECTION_STEPS)
+    if len(found) != expected:
+        raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
+    return curves["high"], curves["low"]
+
+
 # CELLS
 
 def flag_time(corner, pulse):
@@ -997,16 +1306,27 @@ def jobs_for(cell_spec, corner, netlists, root):
         made.append((key, Job(cell_spec.name, corner.name, name, folder / name, deck)))
 
     for arc in cell_spec.arcs:
-        arc_slews = index_values(corner, cell_spec.kit_cell, cell_spec.load_points, arc.slew_points)[0] \
-            if arc.slew_points else slews
+        arc_slews, arc_loads = index_values(corner, cell_spec.kit_cell, arc.load_points or cell_spec.load_points,
+                                            arc.slew_points or TABLE_POINTS)
+        name = f"{arc.pin}_{arc.output}"
         if arc.leads:
-            add(("arc", arc, arc_slews, loads), f"{arc.pin}_{arc.output}_{arc.kind}",
-                sequential_arc_deck(cell_spec, arc, corner, netlist, arc_slews, loads))
+            # A register's edge arc makes both output edges, each from its own lead
+            twins = [other for other in cell_spec.arcs if (other.pin, other.output, other.kind) == (arc.pin, arc.output, arc.kind)]
+            name += f"_{arc.kind}" + (f"_{arc.gives}" if len(twins) > 1 else "")
+            add(("arc", arc, arc_slews, arc_loads), name,
+                sequential_arc_deck(cell_spec, arc, corner, netlist, arc_slews, arc_loads))
         else:
-            add(("arc", arc, arc_slews, loads), f"{arc.pin}_{arc.output}",
-                arc_deck(cell_spec, arc, corner, netlist, arc_slews, loads))
-    if cell_spec.checks or cell_spec.pulses:
+            add(("arc", arc, arc_slews, arc_loads), name, arc_deck(cell_spec, arc, corner, netlist, arc_slews, arc_loads))
+    if cell_spec.checks or cell_spec.pulses or cell_spec.captures or cell_spec.phases:
         grid = index_values(corner, cell_spec.kit_cell, cell_spec.load_points, CONSTRAINT_POINTS)[0]
+    for capture in cell_spec.captures:
+        for edge in ("rise", "fall"):
+            add(("capture", (capture, edge), grid, loads[0]), f"{capture.kind}_{capture.pin}_{edge}",
+                capture_deck(cell_spec, capture, edge, corner, netlist, grid, loads[0]))
+    if cell_spec.phases:
+        clock = cell_spec.phases[0].clock
+        add(("phase", clock, grid, loads[0]), f"phases_{clock}",
+            phase_deck(cell_spec, cell_spec.phases, corner, netlist, grid, loads[0]))
     for check in cell_spec.checks:
         for edge in ("rise", "fall"):
             add(("check", (check, edge), grid, loads[0]), f"{check.kind}_{check.pin}_{edge}",
@@ -1023,14 +1343,15 @@ def jobs_for(cell_spec, corner, netlists, root):
 
 
 def assemble(cell_spec, corner, results, area):
-    timing, power, constraints, capacitance, leakage, slowest, loads = {}, {}, {}, None, None, {}, None
+    timing, power, constraints, capacitance, leakage, slowest, loads = {}, {}, {}, None, None, {}, {}
+    widths = {}
     for (kind, subject, slews, extra), job, log in results:
         if kind == "arc":
-            loads = extra
+            loads[subject.output] = max(loads.get(subject.output, 0.0), extra[-1])
             if subject.leads:
-                timing.setdefault(subject.output, []).append(parse_sequential_arc(log, job, subject, corner, slews, loads))
+                timing.setdefault(subject.output, []).append(parse_sequential_arc(log, job, subject, corner, slews, extra))
             else:
-                arc_timing, arc_power = parse_arc(log, job, subject, corner, slews, loads)
+                arc_timing, arc_power = parse_arc(log, job, subject, corner, slews, extra)
                 timing.setdefault(subject.output, []).append(arc_timing)
                 power.setdefault(subject.output, []).append(arc_power)
             if subject.slew_points:
@@ -1039,13 +1360,23 @@ def assemble(cell_spec, corner, results, area):
             check, edge = subject
             table = parse_check(log, job, check, edge, corner, slews, extra)
             constraints.setdefault((check.pin, check.related, check.kind), {})[edge] = table
+        elif kind == "capture":
+            capture, edge = subject
+            table = parse_capture(log, job, capture, edge, corner, slews, extra)
+            constraints.setdefault((capture.pin, capture.clock, capture.kind), {})[edge] = table
         elif kind == "pulse":
-            curve = parse_pulse(log, job, corner, slews, *extra)
-            constraints[subject.pin, subject.pin, "min_pulse_width"] = {"rise": curve}
+            widths.setdefault(subject.pin, []).append({"rise": parse_pulse(log, job, corner, slews, *extra)})
+        elif kind == "phase":
+            high, low = parse_phases(log, job, corner, slews)
+            widths.setdefault(subject, []).append({"rise": high, "fall": low})
         elif kind == "capacitance":
             capacitance = parse_capacitance(log, job, cell_spec, corner)
         else:
             leakage = parse_leakage(log, job, cell_spec, corner)
+    # One pulse-width group for each clock carries the longest of each phase
+    for pin, found in widths.items():
+        constraints[pin, pin, "min_pulse_width"] = {edge: widest([curves[edge] for curves in found if edge in curves])
+                                                    for edge in ("rise", "fall") if any(edge in curves for curves in found)}
     inputs = []
     for pin in cell_spec.inputs:
         held = [liberty.Constraint(related, kind, tables.get("rise"), tables.get("fall"))
@@ -1054,11 +1385,37 @@ def assemble(cell_spec, corner, results, area):
                                        dict(cell_spec.pin_attributes.get(pin, {})), held,
                                        min(slowest.get(pin, liberty.INPUT_MAX_TRANSITION), liberty.INPUT_MAX_TRANSITION)))
     node = cell_spec.statetable.node if cell_spec.statetable else None
-    outputs = [liberty.OutputPin(output, function, loads[-1], timing.get(output, []), power.get(output, []),
+    outputs = [liberty.OutputPin(output, function, loads[output], joined(timing.get(output, [])), power.get(output, []),
                                  state_function=node if function is None else None)
                for output, function in cell_spec.outputs.items()]
     return liberty.Cell(cell_spec.name, area, inputs, outputs, leakage, dict(cell_spec.attributes),
-                        cell_spec.statetable)
+                        cell_spec.statetable, cell_spec.register)
+
+
+def widest(curves):
+    """The longest of several pulse widths at each slew, which must share their slews."""
+    if not curves:
+        raise CharacteriseError("no pulse width to take the longest of")
+    if any(curve.index_1 != curves[0].index_1 for curve in curves):
+        raise CharacteriseError(f"pulse widths at different slews: {[curve.index_1 for curve in curves]}")
+    return liberty.Curve(list(curves[0].index_1), [max(values) for values in zip(*(curve.values for curve in curves))])
+
+
+def joined(arcs):
+    """Edge arcs of one pin, kind and condition that give one output edge each, joined into one timing group."""
+    found = {}
+    for arc in arcs:
+        key = (arc.related_pin, arc.kind, arc.when)
+        if key not in found:
+            found[key] = arc
+            continue
+        first = found[key]
+        for name in liberty.TIMING_TABLES:
+            if getattr(arc, name) is not None:
+                if getattr(first, name) is not None:
+                    raise CharacteriseError(f"two {arc.kind} arcs from {arc.related_pin} both give {name}")
+                found[key] = first = liberty.TimingArc(**{**vars(first), name: getattr(arc, name)})
+    return list(found.values())
 
 
 def characterise(cells, chosen, netlists, areas, root="build/char", workers=None):
@@ -1086,6 +1443,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--output", default="build/lib")
     parser.add_argument("--corner", action="append", help="only these corners")
+    parser.add_argument("--workers", type=int, help="ngspice processes at a time, by default one for each core")
     args = parser.parse_args(argv)
     from .area import AreaError, outline_area
     try:
@@ -1104,7 +1462,7 @@ def main(argv=None):
         print("characterise: no corner selected", file=sys.stderr)
         return 2
     try:
-        made, count = characterise(args.cells, chosen, netlists, areas)
+        made, count = characterise(args.cells, chosen, netlists, areas, workers=args.workers)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

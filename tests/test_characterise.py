@@ -1,6 +1,7 @@
 import os
 import re
 import statistics
+from itertools import product
 import subprocess
 from pathlib import Path
 
@@ -871,3 +872,321 @@ def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlis
             fall = clock + share * width
             held = warn[(time >= fall - flag) & (time <= fall)]
             assert (held.min() >= 0.9 * vdd) == lasts, f"DD {edge}, CLK high for {share} of the phase"
+
+
+# REGISTER CHECKS
+
+FLOP = spec("ge_wdff_1")
+SETUP_CLOCK, HOLD_CLOCK = FLOP.captures
+HIGH, LOW = FLOP.phases
+
+
+def capture_log(capture, border, far_end_works=False):
+    """A planted setup or hold run against the rising clock, whose register works on one side of border(i, j)."""
+    setup = capture.kind == "setup_rising"
+    blocks = ["Circuit: planted"]
+    for i, j in ((i, j) for i in range(3) for j in range(3)):
+        works = (lambda x: x <= border(i, j)) if setup else (lambda x: x >= border(i, j))
+        early_end, late_end = c.capture_ends(*(c.ramp_time(slew) * 1e-9 for slew in (GRID[i], GRID[j])))
+        good, bad = (early_end, late_end) if setup else (late_end, early_end)
+        blocks.append(printed(f"NOMINAL {i} {j}", {"delay_half": NOMINAL_HALF, "delay_high": NOMINAL_HIGH,
+                                                   "before": 0.001}))
+        verdict = far_end_works or works(bad)
+        blocks.append(printed(f"END {i} {j}", {"x": bad, "reached": 1.3 if verdict else 0.2,
+                                               "settled": 1.75 if verdict else 0.3}))
+        for k in range(c.BISECTION_STEPS):
+            x = (good + bad) / 2
+            blocks.append(printed(f"STEP {i} {j} {k}", {"x": x, "reached": 1.3 if works(x) else 0.2,
+                                                        "settled": 1.75 if works(x) else 0.3}))
+            good, bad = (x, bad) if works(x) else (good, x)
+    return "\n".join(blocks + ["DONE"])
+
+
+def parse_capture(log, capture=SETUP_CLOCK):
+    return c.parse_capture(log, job(capture.kind), capture, "rise", TYPICAL, GRID, 0.0005)
+
+
+def capture_resolution(i, j):
+    early_end, late_end = c.capture_ends(*(c.ramp_time(slew) * 1e-9 for slew in (GRID[i], GRID[j])))
+    return (late_end - early_end) / 2 ** c.BISECTION_STEPS * 1e9
+
+
+@pytest.mark.parametrize("capture, sign", [(SETUP_CLOCK, -1), (HOLD_CLOCK, 1)])
+def test_register_check_is_found_on_the_working_side(capture, sign):
+    table = parse_capture(capture_log(capture, border_at), capture)
+    assert table.index_1 == GRID and table.index_2 == GRID
+    for i in range(3):
+        for j in range(3):
+            truth = sign * border_at(i, j) * 1e9
+            assert truth <= table.values[i][j] <= truth + capture_resolution(i, j)
+
+
+@pytest.mark.parametrize("capture, match", [(SETUP_CLOCK, "takes the new value of D even with its edge after CLK"),
+                                            (HOLD_CLOCK, "takes the old value of D even with its edge before CLK")])
+def test_register_check_whose_far_end_works_fails(capture, match):
+    with pytest.raises(c.CharacteriseError, match=match):
+        parse_capture(capture_log(capture, border_at, far_end_works=True), capture)
+
+
+def test_truncated_or_garbled_register_check_fails():
+    log = capture_log(HOLD_CLOCK, border_at)
+    with pytest.raises(c.CharacteriseError, match="stopped before its end"):
+        parse_capture(log[:log.index("STEP 1 1 4")], HOLD_CLOCK)
+    with pytest.raises(c.CharacteriseError, match="settled was not measured"):
+        parse_capture(log.replace("tran1.settled = 1.750000e+00", "tran1.settled = 1.7x", 1), HOLD_CLOCK)
+    with pytest.raises(c.CharacteriseError, match="point 0 2: the output is at 1.7 V before the nominal edge"):
+        parse_capture(log.replace("tran1.before = 1.000000e-03\nNOMINAL 0 2", "tran1.before = 1.700000e+00\nNOMINAL 0 2"),
+                      HOLD_CLOCK)
+
+
+def test_register_check_with_a_step_missing_fails():
+    log = capture_log(SETUP_CLOCK, border_at)
+    start = log.index("STEP 2 0 9")
+    cut = log.rindex("\n", 0, log.rindex("const.x", 0, start))
+    with pytest.raises(c.CharacteriseError, match="no STEP 2 0 9"):
+        parse_capture(log[:cut] + log[start + len("STEP 2 0 9"):])
+
+
+def phase_log(widths, nominal_holds=True):
+    """A planted phase run: widths[(phase, value)] is the shortest working phase in seconds."""
+    blocks = ["Circuit: planted"]
+    for i, slew in enumerate(GRID):
+        ramp = c.ramp_time(slew) * 1e-9
+        for phase in ("high", "low"):
+            for value in ("rise", "fall"):
+                name = f"{i} {phase} {value}"
+                blocks.append(printed(f"NOMINAL {name}", {"delay_half": NOMINAL_HALF, "delay_high": NOMINAL_HIGH,
+                                                          "before": 0.001, "lowest": 1.78 if nominal_holds else 1.5}))
+                good, bad = ramp + c.PHASE_SPAN, ramp
+                for k in range(c.BISECTION_STEPS):
+                    x = (good + bad) / 2
+                    works = x >= widths[phase, value]
+                    blocks.append(printed(f"STEP {name} {k}", {"x": x, "reached": 1.3 if works else 0.4,
+                                                               "lowest": 1.75 if works else 0.6}))
+                    good, bad = (x, bad) if works else (good, x)
+    return "\n".join(blocks + ["DONE"])
+
+
+def parse_phases(log):
+    return c.parse_phases(log, job("phases_CLK"), TYPICAL, GRID)
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0e-10, 2.6e-10), (2.6e-10, 2.0e-10)])
+def test_each_phase_is_the_longer_value(rise, fall):
+    high, low = parse_phases(phase_log({("high", "rise"): rise, ("high", "fall"): fall,
+                                        ("low", "rise"): fall + 4e-11, ("low", "fall"): rise + 4e-11}))
+    resolution = c.PHASE_SPAN / 2 ** c.BISECTION_STEPS * 1e9
+    assert high.index_1 == low.index_1 == GRID
+    # A phase can be no shorter than the clock's own edges
+    for slew, high_value, low_value in zip(GRID, high.values, low.values):
+        shortest = c.ramp_time(slew)
+        assert max(0.26, shortest) <= high_value <= max(0.26, shortest) + 1.001 * resolution
+        assert max(0.30, shortest) <= low_value <= max(0.30, shortest) + 1.001 * resolution
+
+
+def test_phase_limited_by_its_own_edges_keeps_the_shortest_step():
+    high, _ = parse_phases(phase_log({key: 0.0 for key in product(("high", "low"), ("rise", "fall"))}))
+    for slew, value in zip(GRID, high.values):
+        assert c.ramp_time(slew) <= value <= c.ramp_time(slew) + 1.001 * c.PHASE_SPAN / 2 ** c.BISECTION_STEPS * 1e9
+
+
+def test_phase_whose_long_end_loses_the_value_fails():
+    with pytest.raises(c.CharacteriseError, match="does not hold its new value even after"):
+        parse_phases(phase_log({key: 2e-10 for key in product(("high", "low"), ("rise", "fall"))}, nominal_holds=False))
+
+
+def test_truncated_or_garbled_phase_log_fails():
+    log = phase_log({key: 2e-10 for key in product(("high", "low"), ("rise", "fall"))})
+    with pytest.raises(c.CharacteriseError, match="stopped before its end"):
+        parse_phases(log[:log.index("STEP 2 low rise 3")])
+    with pytest.raises(c.CharacteriseError, match="unexpected block STEP 1 middle rise 2"):
+        parse_phases(log.replace("STEP 1 low rise 2", "STEP 1 middle rise 2"))
+
+
+# PULSE WIDTHS AND JOINED ARCS
+
+@pytest.mark.parametrize("first, second", [([0.5, 0.6, 0.9], [0.7, 0.4, 0.9]), ([0.7, 0.4, 0.9], [0.5, 0.6, 0.9])])
+def test_widest_takes_the_longest_at_each_slew(first, second):
+    found = c.widest([liberty.Curve(GRID, first), liberty.Curve(GRID, second)])
+    assert found.index_1 == GRID and found.values == [0.7, 0.6, 0.9]
+
+
+def test_widest_of_unlike_slews_or_of_none_fails():
+    with pytest.raises(c.CharacteriseError, match="pulse widths at different slews"):
+        c.widest([liberty.Curve(GRID, [0.5, 0.6, 0.9]), liberty.Curve([0.01, 0.05, 0.3], [0.5, 0.6, 0.9])])
+    with pytest.raises(c.CharacteriseError, match="no pulse width"):
+        c.widest([])
+
+
+def edge_table(seed):
+    return liberty.Table([0.01, 0.5], [0.0005, 0.005], [[seed, seed + 0.1], [seed + 0.2, seed + 0.3]])
+
+
+def test_clock_arcs_of_either_output_edge_join():
+    rise = liberty.TimingArc("CLK", "non_unate", None, edge_table(0.3), edge_table(0.02), None, None, "rising_edge")
+    fall = liberty.TimingArc("CLK", "non_unate", None, None, None, edge_table(0.35), edge_table(0.03), "rising_edge")
+    clear = liberty.TimingArc("CLK", "positive_unate", None, None, None, edge_table(0.5), edge_table(0.04), "clear")
+    for order in ([rise, fall, clear], [fall, rise, clear]):
+        joined = c.joined(order)
+        assert len(joined) == 2 and joined[1] == clear
+        assert joined[0].cell_rise == edge_table(0.3) and joined[0].cell_fall == edge_table(0.35)
+    with pytest.raises(c.CharacteriseError, match="two rising_edge arcs from CLK both give cell_rise"):
+        c.joined([rise, rise])
+
+
+# REGISTER LEAKAGE
+
+def flop_leakage_log(levels):
+    return "\n".join(f"STATE {n}\ncurrent_supply = -8.0e-12\nkept_q = {q}\nkept_warn = {warn}"
+                     for n, (q, warn) in enumerate(levels)) + "\nDONE"
+
+
+def test_register_leakage_names_the_value_found():
+    leakage = job("leakage")
+    levels = [(1e-8, 1e-8)] * 3 + [(0.9 * VDD, 1e-8)] + [(1e-8, 0.1 * VDD)] + [(1.79, 1e-8)] * 3
+    found = c.parse_leakage(flop_leakage_log(levels), leakage, FLOP, TYPICAL)
+    assert [state.when for state in found][2:6] == ["!CLK&D&!WIN&!Q&!WARN", "!CLK&D&WIN&Q&!WARN",
+                                                    "CLK&!D&!WIN&!Q&!WARN", "CLK&!D&WIN&Q&!WARN"]
+    with pytest.raises(c.CharacteriseError, match=r"state !CLK&D&WIN at tt_025C_1v80: Q settles halfway, at 1.62 V"):
+        c.parse_leakage(flop_leakage_log(levels[:3] + [(0.9 * VDD * 0.999, 1e-8)] + levels[4:]), leakage, FLOP, TYPICAL)
+    with pytest.raises(c.CharacteriseError, match="state CLK&!D&!WIN at tt_025C_1v80: WARN settles at 0.18 V, not in its kept"):
+        c.parse_leakage(flop_leakage_log(levels[:4] + [(1e-8, 0.1 * VDD * 1.001)] + levels[5:]), leakage, FLOP, TYPICAL)
+
+
+# REGISTER DECKS
+
+def flop_jobs():
+    stub = ROOT / "tests" / "cases" / "characterise" / "flop.spice"
+    return c.jobs_for(FLOP, TYPICAL, {"ge_wdff_1": stub, "ge_wwgen_1": stub}, Path("/nonexistent"))
+
+
+def test_flop_runs_one_process_for_each_table():
+    made = flop_jobs()
+    assert [found.name for _, found in made] == [
+        "CLK_Q_rising_edge_rise", "CLK_Q_rising_edge_fall", "D_WARN_rising_edge", "D_WARN_falling_edge",
+        "CLK_WARN_clear", "setup_rising_D_rise", "setup_rising_D_fall", "hold_rising_D_rise", "hold_rising_D_fall",
+        "phases_CLK", "setup_falling_D_rise", "setup_falling_D_fall", "hold_falling_D_rise", "hold_falling_D_fall",
+        "pulse_CLK", "capacitance", "leakage"]
+    assert len({found.folder for _, found in made}) == len(made)
+    for key, found in made:
+        assert found.deck.count("set num_threads=1") == 1
+        if key[0] == "capture":
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 9
+        if key[0] == "phase":
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 12
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_register_check_judges_the_value_that_the_edge_stores(kind, edge):
+    capture = {SETUP_CLOCK.kind: SETUP_CLOCK, HOLD_CLOCK.kind: HOLD_CLOCK}[kind]
+    deck = c.capture_deck(FLOP, capture, edge, TYPICAL, ROOT / "tests" / "cases" / "characterise" / "flop.spice",
+                          GRID[:1], 0.0005)
+    stored = (edge == "rise") == (kind == "setup_rising")
+    assert f"max v(judged_{'rise' if stored else 'fall'})" in deck
+    assert f"v(judged_{'fall' if stored else 'rise'})" not in deck.split(".control")[1]
+    source = re.search(r"^vinput_d d 0 pwl\((.*)\)$", deck, re.MULTILINE)[1].split()
+    levels = [float(level) for level in source[1::2]]
+    assert levels[-1] == (VDD if edge == "rise" else 0.0)
+    target = 1 if edge == "rise" else 0
+    assert levels[0] == VDD * (1 - target if kind == "setup_rising" else target)
+
+
+# SECOND SIMULATION OF THE FLOP'S SETUP
+
+@pytest.fixture(scope="module")
+def flop_netlist(tmp_path_factory):
+    """The extracted netlist once the flop is drawn, its schematic until then."""
+    from gewatch.cells import GENERATORS
+    if "ge_wdff_1" in GENERATORS:
+        gds.write("ge_wdff_1", ROOT / "build" / "gds")
+        subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_wdff_1"], cwd=ROOT, check=True,
+                       capture_output=True)
+        return ROOT / "build" / "extracted" / "ge_wdff_1.spice"
+    return schematic_netlist(ROOT / "cells" / "ge_wdff_1.cdl", tmp_path_factory.mktemp("schematic") / "ge_wdff_1.spice")
+
+
+def flop_look(netlist, corner, folder, slew, cases):
+    """Q of a plain deck around one rising CLK at 3 ns, after a first CLK pulse has stored D's old level. A case
+    is (name, D edge, D midpoint); each gives Q's waveform."""
+    import numpy
+    vdd, ramp, clock = corner.vdd, c.ramp_time(slew) * 1e-9, 3e-9
+    nodes = {"CLK": "clk", "D": "d", "WIN": "0", "Q": "q", "WARN": "warn", "VPWR": "vdd", "VPB": "vdd",
+             "VGND": "0", "VNB": "0"}
+    order = c.ports(netlist, "ge_wdff_1")
+    lines = [f"* ge_wdff_1 second look at D against CLK at {corner.name}",
+             f'.lib "{kit.spice_models()}" {corner.process}', f'.include "{netlist}"', f".temp {corner.temp}",
+             ".options reltol=1e-4", f".param at=1 from=0 to={vdd}",
+             f"vsupply vdd 0 {vdd}",
+             f"vclock clk 0 pwl(0 0 2e-10 0 {2e-10 + ramp} {vdd} 1.2e-9 {vdd} {1.2e-9 + ramp} 0 "
+             f"{clock - ramp / 2} 0 {clock + ramp / 2} {vdd})",
+             f"vdata d 0 pwl(0 {{from}} {{at-{ramp / 2}}} {{from}} {{at+{ramp / 2}}} {{to}})",
+             f"xdut {' '.join(nodes[port] for port in order)} ge_wdff_1",
+             "cq q 0 0.5f", "cwarn warn 0 0.5f",
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    step = c.step_size(ramp)
+    for name, edge, at in cases:
+        lines += [f"alterparam at={at}", f"alterparam from={0 if edge == 'rise' else vdd}",
+                  f"alterparam to={vdd if edge == 'rise' else 0}", "reset", f"tran {step} {clock + 2e-9} 0 {step}",
+                  f"wrdata {folder / name}.txt v(q)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    c.run(c.Job("ge_wdff_1", corner.name, "second_look", folder, "\n".join(lines)))
+    return clock, {name: numpy.loadtxt(folder / f"{name}.txt") for name, *_ in cases}
+
+
+@pytest.mark.parametrize("corner", c.corners(ROOT / "signoff" / "gewatch.limits.toml"), ids=lambda corner: corner.name)
+def test_flop_stores_at_its_setup_and_not_inside_it(flop_netlist, tmp_path, corner):
+    import numpy
+    grid = c.index_values(corner, FLOP.kit_cell, FLOP.load_points, c.CONSTRAINT_POINTS)[0]
+    slew, load = grid[1], c.index_values(corner, FLOP.kit_cell)[1][0]
+    edges = ("rise", "fall")
+    jobs = [c.Job("ge_wdff_1", corner.name, f"setup_{edge}", tmp_path / f"setup_{edge}",
+                  c.capture_deck(FLOP, SETUP_CLOCK, edge, corner, flop_netlist, [slew], load)) for edge in edges]
+    logs = c.run_all(jobs, workers=2, report=lambda line, flush: print(line))
+    setups = {edge: c.parse_capture(log, found, SETUP_CLOCK, edge, corner, [slew], load).values[0][0] * 1e-9
+              for edge, found, log in zip(edges, jobs, logs)}
+    early_end, late_end = c.capture_ends(c.ramp_time(slew) * 1e-9, c.ramp_time(slew) * 1e-9)
+    bracket = (late_end - early_end) / 2 ** c.BISECTION_STEPS
+
+    # The bisection ends within one final bracket of the border, so the edge at the setup is taken
+    # one bracket further out
+    clock = 3e-9
+    cases = []
+    for edge in edges:
+        setup = setups[edge]
+        cases += [(f"nominal_{edge}", edge, clock - 1.4e-9), (f"setup_{edge}", edge, clock - setup - bracket),
+                  (f"inside_{edge}", edge, clock - setup + 0.3 * abs(setup))]
+    clock, waves = flop_look(flop_netlist, corner, tmp_path / "second", slew, cases)
+
+    vdd = corner.vdd
+    for edge in edges:
+        def stored(name):
+            time, q = waves[name][:, 0], waves[name][:, 1]
+            return q if edge == "rise" else vdd - q
+
+        time = waves[f"nominal_{edge}"][:, 0]
+        half = crossing(time, stored(f"nominal_{edge}"), vdd / 2, clock) - clock
+        high = crossing(time, stored(f"nominal_{edge}"), 0.9 * vdd, clock) - clock
+
+        def on_time(name):
+            time, value = waves[name][:, 0], stored(name)
+            late = crossing(time, value, vdd / 2, clock)
+            return late is not None and late - clock <= c.LATE * half and \
+                numpy.interp(clock + c.LATE * high, time, value) >= 0.9 * vdd
+
+        print(f"{corner.name} D {edge}: setup {setups[edge] * 1e12:.1f} ps, CLK to Q {half * 1e12:.1f} ps")
+        assert on_time(f"setup_{edge}")
+        assert not on_time(f"inside_{edge}")
+
+
+def test_register_lead_settles_only_after_the_step_that_it_names():
+    rise, fall = FLOP.arcs[:2]
+    for arc in (rise, fall):
+        points, judged = c.lead_points(FLOP, arc.leads[0], 0.1e-12)
+        clock = [time for time, _ in points["CLK"]]
+        assert clock[1:] == pytest.approx([c.LEAD_START, c.LEAD_START + c.LEAD_RAMP, c.LEAD_START + 2 * c.LEAD_GAP,
+                                           c.LEAD_START + 2 * c.LEAD_GAP + c.LEAD_RAMP])
+        assert judged == pytest.approx(c.LEAD_START + 2 * c.LEAD_GAP + c.REGISTER_SETTLE + c.SETTLE_PER_FARAD * 0.1e-12)
+    detector_lead = CLEAR.leads[0]
+    assert c.lead_points(DETECTOR, detector_lead, 0.0)[1] == pytest.approx(
+        c.LEAD_START + 3 * c.LEAD_GAP + c.LEAD_SETTLE)
