@@ -45,6 +45,24 @@ MODELS = {
                  "    if (CLK === 1'b0) warn <= 1'b0;",
                  "assign WARN = warn;"],
     },
+    # Q powers up unknown, as the flop does. The detector watches D itself, and its paths carry t_buf.
+    "ge_wdff_1": {
+        "about": "Warning flip-flop, Q = D at rising CLK, WARN set by a D edge while WIN and CLK are high, "
+                 "cleared while CLK is low.",
+        "inputs": ["CLK", "D", "WIN"],
+        "outputs": ["Q", "WARN"],
+        "state": True,
+        "body": ["reg q, warn;",
+                 "initial warn = 1'b0;",
+                 "always @(posedge CLK)",
+                 "    q <= D;",
+                 "always @(posedge D or negedge D)",
+                 "    if (CLK === 1'b1 && WIN === 1'b1) warn <= 1'b1;",
+                 "always @(CLK)",
+                 "    if (CLK === 1'b0) warn <= 1'b0;",
+                 "assign Q = q;",
+                 "assign WARN = warn;"],
+    },
 }
 
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
@@ -109,6 +127,7 @@ def pulse_delays(name, model, cell, source):
 # STATE PATHS AND TIMING CHECKS
 
 EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECK_EDGES = {"rising": "posedge", "falling": "negedge"}
 
 
 def middle_value(table, where):
@@ -120,17 +139,28 @@ def middle_value(table, where):
 def state_paths(name, model, cell, source):
     """Edge-sensitive path delays and timing checks, each from the middle point of its table.
 
-    An edge arc gives one output edge, so its path carries that one delay. A clear that follows
-    a falling clock is a path from that edge.
+    A detector's edge arc gives one output edge, so its path carries that one delay, and a register's
+    clock arc gives both, with the register's data as the path's source. A clear that follows a
+    falling clock is a path from that edge.
     """
     where = f"{source} cell {name}"
     check_pins(model, cell, where)
+    register = cell.register
     paths, checks = [], []
-    for output in cell.outputs:
+    for output in sorted(cell.outputs, key=lambda pin: model["outputs"].index(pin.name)):
         if not output.timing:
             raise VerilogError(f"{where} has no timing on {output.name}")
+        stored = register is not None and output.function == register.node
         for arc in output.timing:
             label = f"{where}: the {arc.kind} arc from {arc.related_pin} to {output.name}"
+            if arc.kind in EDGES and stored:
+                if arc.related_pin != register.clocked_on or register.next_state not in model["inputs"]:
+                    raise VerilogError(f"{label} is no edge of the register's clock {register.clocked_on} "
+                                       f"that loads a plain pin")
+                rise, fall = (middle_value(table, label) for table in (arc.cell_rise, arc.cell_fall))
+                paths.append(f"        ({EDGES[arc.kind]} {arc.related_pin} => ({output.name} +: {register.next_state})) "
+                             f"= ({rise:.10g}, {fall:.10g});")
+                continue
             if arc.kind in EDGES:
                 gives = [table for table in (arc.cell_rise, arc.cell_fall) if table is not None]
                 if len(gives) != 1:
@@ -144,26 +174,33 @@ def state_paths(name, model, cell, source):
                 raise VerilogError(f"{label} has no state path")
             paths.append(f"        ({edge} {arc.related_pin} => ({output.name} +: {arc.related_pin})) = {delay:.10g};")
     for pin in sorted(cell.inputs, key=lambda pin: model["inputs"].index(pin.name)):
-        found = {constraint.kind: constraint for constraint in pin.constraints}
-        unknown = sorted(set(found) - {"setup_falling", "hold_falling", "min_pulse_width"})
-        if unknown:
-            raise VerilogError(f"{where}: pin {pin.name} has {', '.join(unknown)}, which the model does not write")
-        if "min_pulse_width" in found:
-            curve = found["min_pulse_width"].rise_constraint
-            if curve is None:
+        found = {}
+        for constraint in pin.constraints:
+            kind = constraint.kind
+            if kind != "min_pulse_width" and kind.split("_", 1) not in [[check, edge] for check in ("setup", "hold")
+                                                                        for edge in CHECK_EDGES]:
+                raise VerilogError(f"{where}: pin {pin.name} has {kind}, which the model does not write")
+            if (kind, constraint.related_pin) in found:
+                raise VerilogError(f"{where}: pin {pin.name} has two {kind} groups against {constraint.related_pin}")
+            found[kind, constraint.related_pin] = constraint
+        if ("min_pulse_width", pin.name) in found:
+            width = found["min_pulse_width", pin.name]
+            if width.rise_constraint is None:
                 raise VerilogError(f"{where}: pin {pin.name} has no high pulse width")
-            checks.append(f"        $width(posedge {pin.name}, {middle(curve.values):.10g}, 0);")
-        if ("setup_falling" in found) != ("hold_falling" in found):
-            raise VerilogError(f"{where}: pin {pin.name} has a setup or a hold alone")
-        if "setup_falling" in found:
-            setup, hold = found["setup_falling"], found["hold_falling"]
-            if setup.related_pin != hold.related_pin:
-                raise VerilogError(f"{where}: pin {pin.name} has its setup and hold against different pins")
-            for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            for edge, curve in (("posedge", width.rise_constraint), ("negedge", width.fall_constraint)):
+                if curve is not None:
+                    checks.append(f"        $width({edge} {pin.name}, {middle(curve.values):.10g}, 0);")
+        pairs = sorted({(kind.split("_", 1)[1], related) for kind, related in found if kind != "min_pulse_width"},
+                       key=lambda pair: (model["inputs"].index(pair[1]), pair[0]))
+        for edge, related in pairs:
+            setup, hold = found.get((f"setup_{edge}", related)), found.get((f"hold_{edge}", related))
+            if setup is None or hold is None:
+                raise VerilogError(f"{where}: pin {pin.name} has a setup or a hold alone against {edge} {related}")
+            for data, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
                 label = f"{where}: pin {pin.name} {table}"
                 early = middle_value(getattr(setup, table), label)
                 late = middle_value(getattr(hold, table), label)
-                checks.append(f"        $setuphold(negedge {setup.related_pin}, {edge} {pin.name}, "
+                checks.append(f"        $setuphold({CHECK_EDGES[edge]} {related}, {data} {pin.name}, "
                               f"{early:.10g}, {late:.10g});")
     return paths + checks
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from gewatch import liberty, verilog
-from gewatch.liberty import (Cell, Constraint, Corner, Curve, InputPin, Leakage, OutputPin, PowerArc, StateTable,
-                             Table, TimingArc)
+from gewatch.liberty import (Cell, Constraint, Corner, Curve, InputPin, Leakage, OutputPin, PowerArc, Register,
+                             StateTable, Table, TimingArc)
 
 TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 SLEWS = [0.01, 0.0531329, 0.1224745, 0.2823108, 1.5]
@@ -280,8 +280,8 @@ def test_edge_arc_with_both_output_edges_fails():
 
 def test_unwritten_constraint_fails():
     cell = detector_cell()
-    cell.inputs[1].constraints.append(Constraint("WIN", "setup_rising", square(0.1), square(0.2)))
-    with pytest.raises(verilog.VerilogError, match="setup_rising, which the model does not write"):
+    cell.inputs[1].constraints.append(Constraint("WIN", "recovery_rising", square(0.1), square(0.2)))
+    with pytest.raises(verilog.VerilogError, match="recovery_rising, which the model does not write"):
         verilog.render("ge_wdet_1", cell, "probe.lib")
 
 
@@ -332,6 +332,96 @@ endmodule
 def test_yosys_reads_the_detector_model(tmp_path):
     model = tmp_path / "ge_wdet_1.v"
     model.write_text(verilog.render("ge_wdet_1", detector_cell(), "probe.lib"))
+    result = subprocess.run([tool("yosys"), "-p", f'read_verilog "{model}"'], capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"(?i)\b(warning|error)\b", output), output
+
+
+# WARNING FLIP-FLOP
+
+def flop_cell(clock_from="CLK"):
+    detector = detector_cell()
+    warn = detector.outputs[0]
+    for arc in warn.timing:
+        arc.related_pin = "D" if arc.related_pin == "DD" else arc.related_pin
+    data = detector.inputs[1]
+    data.name = "D"
+    data.constraints += [Constraint("CLK", "setup_rising", square(0.15), square(0.25)),
+                         Constraint("CLK", "hold_rising", square(-0.05), square(-0.09))]
+    detector.inputs[0].constraints[0].fall_constraint = Curve(list(CONSTRAINT_SLEWS), [0.14, 0.15, 0.16])
+    clock = TimingArc(clock_from, "non_unate", None, table(0.41), table(0.42), table(0.43), table(0.44), "rising_edge")
+    return Cell("ge_wdff_1", 40.0384, detector.inputs,
+                [OutputPin("Q", "IQ", 0.162, [clock], []),
+                 OutputPin("WARN", None, 0.0095, warn.timing, [], state_function="IW")],
+                [Leakage("!CLK&!D&!WIN&!Q&!WARN", 0.02)],
+                statetable=StateTable(("CLK", "WIN", "D"), "IW", detector.statetable.rows),
+                register=Register("IQ", "IQ_N", "CLK", "D"))
+
+
+def test_flop_paths_and_checks_are_the_table_middles():
+    text = verilog.render("ge_wdff_1", flop_cell(), "probe.lib")
+    middle, square_middle = 0.1 * 2 + 0.01 * 2, 0.1 + 0.01
+    assert f"(posedge CLK => (Q +: D)) = ({0.41 + middle:.10g}, {0.43 + middle:.10g});" in text
+    assert f"(posedge D => (WARN +: D)) = {0.11 + middle:.10g};" in text
+    assert f"(negedge D => (WARN +: D)) = {0.21 + middle:.10g};" in text
+    assert f"(negedge CLK => (WARN +: CLK)) = {0.31 + middle:.10g};" in text
+    assert "$width(posedge CLK, 0.92, 0);" in text and "$width(negedge CLK, 0.15, 0);" in text
+    assert f"$setuphold(posedge CLK, posedge D, {0.15 + square_middle:.10g}, {-0.05 + square_middle:.10g});" in text
+    assert f"$setuphold(posedge CLK, negedge D, {0.25 + square_middle:.10g}, {-0.09 + square_middle:.10g});" in text
+    assert f"$setuphold(negedge WIN, posedge D, {0.5 + square_middle:.10g}, {-0.7 + square_middle:.10g});" in text
+    assert text.index("$setuphold(posedge CLK") < text.index("$setuphold(negedge WIN")
+
+
+def test_flop_clock_arc_from_another_pin_fails():
+    with pytest.raises(verilog.VerilogError, match="no edge of the register's clock CLK"):
+        verilog.render("ge_wdff_1", flop_cell("WIN"), "probe.lib")
+
+
+def test_flop_hold_without_its_setup_fails():
+    cell = flop_cell()
+    cell.inputs[1].constraints = [item for item in cell.inputs[1].constraints if item.kind != "setup_rising"]
+    with pytest.raises(verilog.VerilogError, match="a setup or a hold alone against rising CLK"):
+        verilog.render("ge_wdff_1", cell, "probe.lib")
+
+
+def test_flop_in_simulation(tmp_path):
+    model = tmp_path / "ge_wdff_1.v"
+    model.write_text(verilog.render("ge_wdff_1", flop_cell(), "probe.lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module bench;
+    reg clk = 1'b0, win = 1'b0, d = 1'b0;
+    wire q, warn;
+    ge_wdff_1 dut (.Q(q), .WARN(warn), .CLK(clk), .D(d), .WIN(win));
+    always @(q) $display("Q %0d AT %0.3f", q, $realtime);
+    always @(warn) $display("WARN %0d AT %0.3f", warn, $realtime);
+    initial begin
+        #1 d = 1'b1;
+        #1 clk = 1'b1;
+        #1 win = 1'b1;
+        #1 d = 1'b0;
+        #1 win = 1'b0;
+        #1 clk = 1'b0;
+        #2 clk = 1'b1;
+        #2 $finish;
+    end
+endmodule
+""")
+    subprocess.run([tool("iverilog"), "-gspecify", "-o", str(tmp_path / "sim"), str(bench), str(model)], check=True)
+    output = subprocess.run([tool("vvp"), str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+    q = [(value, float(time)) for value, time in re.findall(r"^Q (\w) AT ([\d.]+)$", output, re.MULTILINE)]
+    warn = [(int(value), float(time)) for value, time in re.findall(r"^WARN (\d) AT ([\d.]+)$", output, re.MULTILINE)]
+    middle = 0.1 * 2 + 0.01 * 2
+    # D is stored at each rising CLK, and its fall inside the window warns until CLK falls
+    assert q == [("1", pytest.approx(2 + 0.41 + middle)), ("0", pytest.approx(8 + 0.43 + middle))]
+    assert warn[1:] == [(1, pytest.approx(4 + 0.21 + middle)), (0, pytest.approx(6 + 0.31 + middle))]
+
+
+def test_yosys_reads_the_flop_model(tmp_path):
+    model = tmp_path / "ge_wdff_1.v"
+    model.write_text(verilog.render("ge_wdff_1", flop_cell(), "probe.lib"))
     result = subprocess.run([tool("yosys"), "-p", f'read_verilog "{model}"'], capture_output=True, text=True,
                             timeout=120)
     output = result.stdout + result.stderr
