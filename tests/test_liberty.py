@@ -124,10 +124,10 @@ def tool(name):
     return path
 
 
-def opensta(path):
+def opensta(path, script="read.tcl", **settings):
     """OpenSTA's complaints and report for one Liberty. OpenSTA 3.x prints its warnings to stdout."""
-    result = subprocess.run([tool("sta"), "-no_init", "-exit", str(CASES / "read.tcl")],
-                            env={**os.environ, "GEWATCH_LIBERTY": str(path)},
+    result = subprocess.run([tool("sta"), "-no_init", "-exit", str(CASES / script)],
+                            env={**os.environ, "GEWATCH_LIBERTY": str(path), **settings},
                             capture_output=True, text=True, timeout=120)
     output = result.stdout + result.stderr
     return result.returncode, [match.group() for match in COMPLAINT.finditer(output)], output
@@ -431,6 +431,28 @@ def test_opensta_and_yosys_read_flop_without_warning(tmp_path):
     code, complaints, output = yosys(path)
     assert code == 0 and complaints == [], output
     assert "Imported 3 cell types" in output
+
+
+def flop_report(tmp_path, period):
+    code, complaints, output = opensta(write_probe(tmp_path, probe_cells() + [flop_cell()]), "flop.tcl",
+                                       PERIOD=f"{period:.3f}")
+    assert code == 0 and complaints == [] and "== END" in output, output
+    parts = re.split(r"^== (\w+)$", output, flags=re.MULTILINE)
+    return dict(zip(parts[1::2], parts[2::2]))
+
+
+def test_opensta_times_the_flop_as_a_register(tmp_path):
+    report = flop_report(tmp_path, 2.0)
+    assert "Endpoint: flop (rising edge-triggered flip-flop clocked by clk)" in report["SETUP"]
+    assert re.search(r"^\s*-0\.\d+\s+\d+\.\d+\s+library setup time$", report["SETUP"], re.MULTILINE)
+    assert "Startpoint: flop (rising edge-triggered flip-flop clocked by clk)" in report["CLOCK"]
+    assert "VIOLATED" not in report["PULSE"]
+
+
+def test_opensta_reports_a_high_phase_shorter_than_the_flop_pulse_width(tmp_path):
+    # The probe's high pulse width is 0.64 ns at the sharpest clock, so a 1 ns period falls short
+    pulse = flop_report(tmp_path, 1.0)["PULSE"]
+    assert "Pin: flop/CLK" in pulse and "required pulse width (high)" in pulse and "VIOLATED" in pulse
 
 
 def test_register_that_clashes_or_names_no_input_is_refused():
