@@ -73,6 +73,7 @@ class Pulse:
     generator: str
     flag_cell: str
     flag_pin: str
+    clock_at: float | None = None   # when the clock rises, in seconds, where data come before it
 
 
 @dataclass(frozen=True)
@@ -186,7 +187,9 @@ CELLS = {
         pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
         checks=tuple(Check("D", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
                      for kind in ("setup_falling", "hold_falling")),
-        pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK"),),
+        # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
+        # nanosecond before the clock rises
+        pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),
         captures=tuple(Capture("D", "CLK", kind, "Q", {"WIN": 0}) for kind in ("setup_rising", "hold_rising")),
         phases=tuple(Phase("CLK", level, "D", "Q", {"WIN": 0}) for level in (1, 0)),
         statetable=StateTable(("CLK", "WIN", "D"), "IW", (

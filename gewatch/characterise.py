@@ -38,7 +38,8 @@ LEAD_GAP = 1e-10
 LEAD_SETTLE = 1.5e-9
 MARGIN = 1e-11
 WINDOW_SPAN = 3e-9
-MARKERS = ("POINT", "WINDOW", "NOMINAL", "END", "STEP", "PIN")
+MARKERS = ("POINT", "WINDOW", "NOMINAL", "TRY", "END", "STEP", "PIN")
+NOMINAL_TRIES = 6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -528,7 +529,7 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     lines.append(f"let flag = {flag:.6e}")
     works = {"setup": f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}",
              "width": f"lowest >= {vdd * HIGH_SHARE}"}
-    start = LEAD_START
+    start = pulse_start(pulse)
     for i, slew in enumerate(slews):
         clock_ramp = ramp_time(slew) * 1e-9
         step = step_size(clock_ramp, data_ramp)
@@ -557,24 +558,43 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
             lines += [
                 f"alterparam data_from={vdd * (1 - target)}",
                 f"alterparam data_to={vdd * target}",
-                f"let edge = at_open + {data_ramp / 2 + MARGIN:.6e}",
-                f"let stop = edge + {window(data_slew, load * 1e-12):.6e}",
-                f"let before = edge - {data_ramp / 2:.6e}",
                 "alterparam width=1",
+                "let lead = 0",
+                "let found = 0",
+                # A cell whose data reach the detector through a delay warns only for a data edge
+                # that much earlier, so earlier edges are tried, half a window apart, until one
+                # warns fully before the window shuts
+                f"while found < 1 & lead <= {NOMINAL_TRIES}",
+                f"let edge = at_open + {data_ramp / 2 + MARGIN:.6e} - lead * (at_shut - at_open) / 2",
+                f"if edge < {LEAD_START + data_ramp:.6e}",
+                "break",
+                "end",
+                f"let stop = edge + {window(data_slew, load * 1e-12):.6e} + lead * (at_shut - at_open) / 2",
                 "alterparam pin = $&edge",
                 "reset",
                 "tran $&step $&stop 0 $&step",
+                f"meas tran early find {out} at=$&at_shut",
+                f"if early >= {vdd * HIGH_SHARE}",
+                "let found = 1",
+                "else",
+                "print early",
+                f"echo TRY {i} {e} $&lead",
+                "destroy all",
+                "let lead = lead + 1",
+                "end",
+                "end",
+                f"let before = edge - {data_ramp / 2:.6e}",
                 f"meas tran delay_half trig {data} val={vdd / 2} td=$&before {edge}=1 "
                 f"targ {out} val={vdd / 2} td=$&before rise=1",
                 f"meas tran delay_high trig {data} val={vdd / 2} td=$&before {edge}=1 "
                 f"targ {out} val={vdd * HIGH_SHARE} td=$&before rise=1",
                 f"meas tran level find {out} at=$&before",
-                "print delay_half delay_high level",
+                "print delay_half delay_high level lead",
                 f"echo NOMINAL {i} {e}",
                 f"let late50 = {LATE} * delay_half",
                 f"let late90 = {LATE} * delay_high",
                 "destroy all",
-                f"let good = at_open + {data_ramp / 2 + MARGIN:.6e} - at_shut",
+                "let good = edge - at_shut",
                 f"let bad = at_closed - at_shut + {data_ramp / 2 + MARGIN:.6e}",
                 "let x = bad",
                 *pulse_run(f"END {i} {e} setup", pulse.output, vdd, start, "setup"),
@@ -617,14 +637,19 @@ def judged(rises):
 def capture_lead(capture, target):
     """The lead before a setup or hold: for a setup the output holds the old value, 1 - target, and the pin
     moves to target around the clock edge; for a hold the output holds target, the pin stands at 1 - target
-    through the clock edge and moves back to target after it."""
+    through the clock edge and moves back to target after it.
+
+    Only the lead's rising clock moves the output. The master takes the pin's level in the span
+    before the judged edge, which is far longer than the register's setup.
+    """
     start = {capture.clock: 0, **capture.quiet}
+    settles = ((capture.clock, 1),)
     if capture.kind == "setup_rising":
-        return Lead({**start, capture.pin: 1 - target}, ((capture.clock, 1), (capture.clock, 0)), (capture.clock,),
+        return Lead({**start, capture.pin: 1 - target}, ((capture.clock, 1), (capture.clock, 0)), settles,
                     REGISTER_SETTLE)
     if capture.kind == "hold_rising":
         return Lead({**start, capture.pin: target}, ((capture.clock, 1), (capture.pin, 1 - target), (capture.clock, 0)),
-                    (capture.clock,), REGISTER_SETTLE)
+                    settles, REGISTER_SETTLE)
     raise CharacteriseError(f"{capture.pin} against {capture.clock}: {capture.kind} is no register check")
 
 
@@ -716,7 +741,7 @@ def phase_timing(phase):
     if phase.level == 1:
         # The register holds the old value and its master takes the new one while the clock is low
         second = first + REGISTER_SETTLE
-        data = second + REGISTER_SETTLE
+        data = second + LEAD_GAP
         return {"levels": (0, 1, 0, 1, 0), "first": first, "second": second, "data": data,
                 "judged": data + REGISTER_SETTLE}
     if phase.level == 0:
@@ -1157,22 +1182,28 @@ def pulse_measures(marker, key):
     if marker == "WINDOW" and len(key) == 1:
         return ("opened", "shut", "closed", "quiet")
     if marker == "NOMINAL" and len(key) == 2:
-        return ("delay_half", "delay_high", "level")
+        return ("delay_half", "delay_high", "level", "lead")
+    if marker == "TRY" and len(key) == 3:
+        return ("early",)
     if marker in ("END", "STEP") and len(key) == (3 if marker == "END" else 4) and key[2] in ("setup", "width"):
         return ("x", "reached", "settled") if key[2] == "setup" else ("x", "lowest")
     return None
 
 
-def parse_pulse(log, job, corner, slews, data_slew, flag):
+def pulse_start(pulse):
+    return LEAD_START if pulse.clock_at is None else pulse.clock_at
+
+
+def parse_pulse(log, job, corner, slews, data_slew, flag, start=LEAD_START):
     """The shortest high phase in ns at each clock slew, the longer of the two data edges'."""
     vdd = corner.vdd
     where = f"{job.cell} {job.name} at {job.corner}"
     found = gather(log, job, where, pulse_measures)
     data_ramp = ramp_time(data_slew) * 1e-9
-    widths = []
+    widths, tries = [], 0
     for i, slew in enumerate(slews):
         clock_ramp = ramp_time(slew) * 1e-9
-        clock = LEAD_START + clock_ramp / 2
+        clock = start + clock_ramp / 2
         window = block(found, "WINDOW", (i,), where)
         if window["quiet"] > LOW_SHARE * vdd:
             raise CharacteriseError(f"{where}, slew {i}: the output rises to {window['quiet']:.3g} V with no data edge")
@@ -1183,7 +1214,14 @@ def parse_pulse(log, job, corner, slews, data_slew, flag):
         for e, edge in enumerate(("rise", "fall")):
             here = f"{where}, slew {i}, data {edge}"
             _, late90 = nominal(found, (i, e), here, vdd)
-            early = window["opened"] + data_ramp / 2 + MARGIN
+            lead = block(found, "NOMINAL", (i, e), here)["lead"]
+            if lead != int(lead) or not 0 <= lead <= NOMINAL_TRIES:
+                raise CharacteriseError(f"{here}: the nominal data edge is try {lead:g}, not one of 0 to {NOMINAL_TRIES}")
+            for k in range(int(lead)):
+                if block(found, "TRY", (i, e, k), here)["early"] >= HIGH_SHARE * vdd:
+                    raise CharacteriseError(f"{here}: try {k} warned but was passed over")
+            tries += int(lead)
+            early = window["opened"] + data_ramp / 2 + MARGIN - lead * (window["shut"] - window["opened"]) / 2
             if early + late90 / LATE > window["shut"]:
                 raise CharacteriseError(f"{here}: the window shuts before a warning from its start has settled")
             good, bad = early - window["shut"], window["closed"] - window["shut"] + data_ramp / 2 + MARGIN
@@ -1206,7 +1244,7 @@ def parse_pulse(log, job, corner, slews, data_slew, flag):
             width = replay(good, bad, steps, lambda found: width_works(found, vdd), here)
             longest = width if longest is None else max(longest, width)
         widths.append(longest * 1e9)
-    expected = len(slews) * (1 + 2 * (3 + 2 * BISECTION_STEPS))
+    expected = len(slews) * (1 + 2 * (3 + 2 * BISECTION_STEPS)) + tries
     if len(found) != expected:
         raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
     return liberty.Curve(list(slews), widths)
@@ -1236,6 +1274,9 @@ def parse_capture(log, job, capture, edge, corner, slews, load):
                                     f"{capture.clock} rises")
         steps = [block(found, "STEP", (i, j, k), here) for k in range(BISECTION_STEPS)]
         border = replay(good, bad, steps, works, here)
+        if border == good:
+            raise CharacteriseError(f"{here}: no bisection step works, so the border lies at the near end's "
+                                    f"{good * 1e9:.3f} ns or beyond it")
         rows[i][j] = (-border if setup else border) * 1e9
     expected = len(slews) ** 2 * (2 + BISECTION_STEPS)
     if len(found) != expected:
@@ -1275,6 +1316,9 @@ def parse_phases(log, job, corner, slews):
                                             f"{(clock_ramp + PHASE_SPAN) * 1e9:.3f} ns phase")
                 steps = [block(found, "STEP", (i, phase, value, k), here) for k in range(BISECTION_STEPS)]
                 width = replay(clock_ramp + PHASE_SPAN, clock_ramp, steps, lambda found: phase_works(found, vdd), here)
+                if width == clock_ramp + PHASE_SPAN:
+                    raise CharacteriseError(f"{here}: no bisection step works, so the phase lies near the long "
+                                            f"end's {width * 1e9:.3f} ns")
                 longest = width if longest is None else max(longest, width)
             widths.append(longest * 1e9)
         curves[phase] = liberty.Curve(list(slews), widths)
@@ -1335,7 +1379,7 @@ def jobs_for(cell_spec, corner, netlists, root):
         if pulse.generator not in netlists:
             raise CharacteriseError(f"{cell_spec.name}: the pulse width of {pulse.pin} needs a netlist of {pulse.generator}")
         flag = flag_time(corner, pulse)
-        add(("pulse", pulse, grid, (grid[0], flag)), f"pulse_{pulse.pin}",
+        add(("pulse", pulse, grid, (grid[0], flag, pulse_start(pulse))), f"pulse_{pulse.pin}",
             pulse_deck(cell_spec, pulse, corner, netlist, netlists[pulse.generator], grid, grid[0], loads[0], flag))
     add(("capacitance", None, slews, loads), "capacitance", capacitance_deck(cell_spec, corner, netlist, slews[2], loads[0]))
     add(("leakage", None, slews, loads), "leakage", leakage_deck(cell_spec, corner, netlist))

@@ -560,17 +560,21 @@ FLAG = 1.544055e-10
 WINDOW = {"opened": 1.6e-10, "shut": 4.72e-10, "closed": 4.87e-10, "quiet": 0.03}
 
 
-def pulse_log(setups, widths, window=WINDOW, long_clock_works=True):
-    """A planted pulse-width run with a setup border and a width border for each clock slew and data edge."""
+def pulse_log(setups, widths, window=WINDOW, long_clock_works=True, lead=0, passed_over=False):
+    """A planted pulse-width run with a setup border and a width border for each clock slew and data edge. Its
+    nominal data edge is the try numbered lead, after as many earlier tries that did not warn."""
     data_ramp = c.ramp_time(GRID[0]) * 1e-9
     blocks = ["Circuit: planted"]
     for i, slew in enumerate(GRID):
         clock = c.LEAD_START + c.ramp_time(slew) * 1e-9 / 2
         blocks.append(printed(f"WINDOW {i}", window))
         for e in range(2):
+            for k in range(lead):
+                blocks.append(printed(f"TRY {i} {e} {k}", {"early": 1.75 if passed_over and k == 0 else 0.4}))
             blocks.append(printed(f"NOMINAL {i} {e}", {"delay_half": NOMINAL_HALF, "delay_high": NOMINAL_HIGH,
-                                                       "level": 0.001}))
-            good = window["opened"] + data_ramp / 2 + c.MARGIN - window["shut"]
+                                                       "level": 0.001, "lead": lead}))
+            good = window["opened"] + data_ramp / 2 + c.MARGIN - lead * (window["shut"] - window["opened"]) / 2 \
+                - window["shut"]
             bad = window["closed"] - window["shut"] + data_ramp / 2 + c.MARGIN
             blocks.append(printed(f"END {i} {e} setup", {"x": bad, "reached": 0.01, "settled": 0.01}))
             for k in range(c.BISECTION_STEPS):
@@ -600,6 +604,26 @@ def test_pulse_width_is_the_longer_edge(widths):
     assert curve.index_1 == GRID
     for value in curve.values:
         assert 0.55 <= value <= 0.55 + 1e-3
+
+
+def test_pulse_from_an_earlier_nominal_edge():
+    setups, widths = (-3.5e-10, -4.0e-10), (2.5e-10, 3.0e-10)
+    log = pulse_log(setups, widths, lead=2)
+    assert c.transients(log) == c.transients(pulse_log(setups, widths)) + 3 * 2 * 2
+    for value in parse_pulse(log).values:
+        assert 0.30 <= value <= 0.30 + 1e-3
+
+
+def test_pulse_whose_passed_over_try_warned_fails():
+    with pytest.raises(c.CharacteriseError, match="data rise: try 0 warned but was passed over"):
+        parse_pulse(pulse_log((-3.5e-10, -4.0e-10), (5.0e-10, 5.5e-10), lead=2, passed_over=True))
+
+
+def test_pulse_with_no_warned_try_fails():
+    log = pulse_log((-9e-11, -1.5e-10), (5.0e-10, 5.5e-10)).replace("tran1.lead = 0.000000e+00\nNOMINAL 1 0",
+                                                                   f"tran1.lead = {c.NOMINAL_TRIES + 1}\nNOMINAL 1 0")
+    with pytest.raises(c.CharacteriseError, match=f"the nominal data edge is try {c.NOMINAL_TRIES + 1}"):
+        parse_pulse(log)
 
 
 def test_pulse_width_that_no_clock_meets_fails():
@@ -1190,3 +1214,15 @@ def test_register_lead_settles_only_after_the_step_that_it_names():
     detector_lead = CLEAR.leads[0]
     assert c.lead_points(DETECTOR, detector_lead, 0.0)[1] == pytest.approx(
         c.LEAD_START + 3 * c.LEAD_GAP + c.LEAD_SETTLE)
+
+
+@pytest.mark.parametrize("capture, border", [(SETUP_CLOCK, -1.0), (HOLD_CLOCK, 1.0)])
+def test_register_check_that_no_step_meets_fails(capture, border):
+    # The border lies a second beyond the working end, so every step fails
+    with pytest.raises(c.CharacteriseError, match="no bisection step works"):
+        parse_capture(capture_log(capture, lambda i, j: border), capture)
+
+
+def test_phase_that_no_step_meets_fails():
+    with pytest.raises(c.CharacteriseError, match="no bisection step works"):
+        parse_phases(phase_log({key: 5e-9 for key in product(("high", "low"), ("rise", "fall"))}))
