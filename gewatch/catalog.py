@@ -93,6 +93,7 @@ class CellSpec:
     statetable: StateTable | None = None
     register: Register | None = None
     capacitance_sides: dict = field(default_factory=dict)   # levels of the other inputs while a pin swings
+    delay_line: float = 0.0    # seconds that an output may lag an input edge through a delay line, beyond a gate's
 
 
 # OUR CELLS
@@ -202,6 +203,8 @@ CELLS = {
         )),
         register=Register("IQ", "IQ_N", "CLK", "D"),
         capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
+        # t_buf on the schematic is 0.96 ns for a rising D at ss
+        delay_line=2e-9,
     ),
 }
 

@@ -313,7 +313,7 @@ def sequential_transient(cell_spec, arc, lead, slew, load):
     if points[arc.pin][-1][1] == level:
         raise CharacteriseError(f"{cell_spec.name}: {arc.pin} is already at {level} when its {arc.kind} edge is due")
     points[arc.pin] += [(judged, 1 - level), (judged + ramp_time(slew) * 1e-9, level)]
-    return points, judged, judged + window(slew, load * 1e-12)
+    return points, judged, judged + window(slew, load * 1e-12) + cell_spec.delay_line
 
 
 def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
@@ -437,7 +437,7 @@ def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
             "alterparam related=1",
             f"alterparam pin={nominal_edge:.6e}",
             "reset",
-            f"tran {step:.3e} {nominal_edge + window(pin_slew, load * 1e-12):.6e} 0 {step:.3e}",
+            f"tran {step:.3e} {nominal_edge + window(pin_slew, load * 1e-12) + cell_spec.delay_line:.6e} 0 {step:.3e}",
             f"meas tran delay_half trig {pin} val={vdd / 2} td={judged_start:.6e} {edge}=1 "
             f"targ {out} val={vdd / 2} td={judged_start:.6e} rise=1",
             f"meas tran delay_high trig {pin} val={vdd / 2} td={judged_start:.6e} {edge}=1 "
@@ -569,7 +569,8 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
                 f"if edge < {LEAD_START + data_ramp:.6e}",
                 "break",
                 "end",
-                f"let stop = edge + {window(data_slew, load * 1e-12):.6e} + lead * (at_shut - at_open) / 2",
+                f"let stop = edge + {window(data_slew, load * 1e-12) + cell_spec.delay_line:.6e} "
+                "+ lead * (at_shut - at_open) / 2",
                 "alterparam pin = $&edge",
                 "reset",
                 "tran $&step $&stop 0 $&step",
