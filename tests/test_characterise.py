@@ -1172,6 +1172,15 @@ def test_flop_stores_at_its_setup_and_not_inside_it(flop_netlist, tmp_path, corn
     early_end, late_end = c.capture_ends(c.ramp_time(slew) * 1e-9, c.ramp_time(slew) * 1e-9)
     bracket = (late_end - early_end) / 2 ** c.BISECTION_STEPS
 
+    # Once the flop is drawn, the committed Liberty comes from the same netlist and holds the same setup
+    _, cells = liberty.read_library(ROOT / "lib" / f"gewatch__{corner.name}.lib")
+    for cell in cells:
+        if cell.name == "ge_wdff_1" and flop_netlist.parent == ROOT / "build" / "extracted":
+            [table] = [item for pin in cell.inputs if pin.name == "D" for item in pin.constraints
+                       if item.kind == "setup_rising"]
+            for edge, name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+                assert getattr(table, name).values[1][1] * 1e-9 == pytest.approx(setups[edge], abs=bracket)
+
     # The bisection ends within one final bracket of the border, so the edge at the setup is taken
     # one bracket further out
     clock = 3e-9
