@@ -94,6 +94,7 @@ class CellSpec:
     register: Register | None = None
     capacitance_sides: dict = field(default_factory=dict)   # levels of the other inputs while a pin swings
     delay_line: float = 0.0    # seconds that an output may lag an input edge through a delay line, beyond a gate's
+    largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
 
 
 # OUR CELLS
@@ -205,6 +206,9 @@ CELLS = {
         capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
         # t_buf on the schematic is 0.96 ns for a rising D at ss
         delay_line=2e-9,
+        # Its transients run two to three times as long as the detector's. A 5 ps step moved the
+        # clock arcs by under 1 ps and a setup table by under one bisection step at ss.
+        largest_step=5e-12,
     ),
 }
 

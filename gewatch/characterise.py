@@ -290,9 +290,9 @@ def lead_points(cell_spec, lead, load):
     return points, time
 
 
-def step_size(*ramps):
+def step_size(*ramps, largest=2e-12):
     """The largest time step, from the judged edges' ramps. Lead edges are breakpoints and need no more."""
-    return min(min(ramps) / 10, 2e-12)
+    return min(min(ramps) / 10, largest)
 
 
 def judged_edge(arc):
@@ -335,7 +335,7 @@ def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     lines += [".control", "set num_threads=1"]
     for (i, slew), (j, load), (k, lead) in product(enumerate(slews), enumerate(loads), enumerate(arc.leads)):
         points, judged, stop = sequential_transient(cell_spec, arc, lead, slew, load)
-        step = step_size(ramp_time(slew) * 1e-9)
+        step = step_size(ramp_time(slew) * 1e-9, largest=cell_spec.largest_step)
         lines += [f"alter @{source(name)}[pwl] = [ {pwl_text(points[name], vdd)} ]" for name in cell_spec.inputs]
         lines += [f"alter cload{output.lower()} = {load * 1e-12:.6e}" for output in cell_spec.outputs]
         lines += [
@@ -430,7 +430,7 @@ def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
         related_ramp = ramp_time(related_slew) * 1e-9
         pin_ramp = ramp_time(pin_slew) * 1e-9
         nominal_edge = judged_start + pin_ramp / 2
-        step = step_size(related_ramp, pin_ramp)
+        step = step_size(related_ramp, pin_ramp, largest=cell_spec.largest_step)
         lines += [
             f"alterparam related_ramp={related_ramp:.6e}",
             f"alterparam pin_ramp={pin_ramp:.6e}",
@@ -532,7 +532,7 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     start = pulse_start(pulse)
     for i, slew in enumerate(slews):
         clock_ramp = ramp_time(slew) * 1e-9
-        step = step_size(clock_ramp, data_ramp)
+        step = step_size(clock_ramp, data_ramp, largest=cell_spec.largest_step)
         lines += [
             f"let step = {step:.3e}",
             f"let clock = {start + clock_ramp / 2:.6e}",
@@ -703,7 +703,7 @@ def capture_deck(cell_spec, capture, edge, corner, netlist, slews, load):
         early_end, late_end = capture_ends(related_ramp, pin_ramp)
         good, bad = (early_end, late_end) if setup else (late_end, early_end)
         base = judged_start + pin_ramp / 2 - early_end
-        step = step_size(related_ramp, pin_ramp)
+        step = step_size(related_ramp, pin_ramp, largest=cell_spec.largest_step)
         lines += [
             f"alterparam related_ramp={related_ramp:.6e}",
             f"alterparam pin_ramp={pin_ramp:.6e}",
@@ -789,7 +789,7 @@ def phase_deck(cell_spec, phases, corner, netlist, slews, load):
         timing = phase_timing(phase)
         start = timing["judged"] + clock_ramp / 2
         node = judged(target == 1)
-        step = step_size(clock_ramp)
+        step = step_size(clock_ramp, largest=cell_spec.largest_step)
         good, bad = clock_ramp + PHASE_SPAN, clock_ramp
         name = f"{i} {'high' if phase.level else 'low'} {'rise' if target else 'fall'}"
         # The capturing edge is the phase's first edge when high and its second when low
