@@ -1235,3 +1235,9 @@ def test_register_check_that_no_step_meets_fails(capture, border):
 def test_phase_that_no_step_meets_fails():
     with pytest.raises(c.CharacteriseError, match="no bisection step works"):
         parse_phases(phase_log({key: 5e-9 for key in product(("high", "low"), ("rise", "fall"))}))
+
+
+def test_phase_judge_limits():
+    assert c.phase_works({"reached": 0.5 * VDD, "lowest": 0.9 * VDD}, VDD)
+    assert not c.phase_works({"reached": 0.5 * VDD * (1 - 1e-6), "lowest": 0.9 * VDD}, VDD)
+    assert not c.phase_works({"reached": 0.5 * VDD, "lowest": 0.9 * VDD * (1 - 1e-6)}, VDD)
