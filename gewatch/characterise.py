@@ -621,8 +621,8 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
 # the judged edge raises it and the output's complement where it lowers it, so that every judge
 # looks for a rise.
 
-# The brackets reach past the widest setup, hold and phase on the schematic at ss, 0.68 ns and
-# 0.29 ns beyond the edges' own ramps, and a bisection that never meets fails
+# The brackets reach past the widest setup and phase on the schematic at ss, 0.68 ns with the
+# data's slowest slew and 0.29 ns beyond the clock's ramp. A bisection that never meets fails.
 CAPTURE_SPAN = 6e-10
 PHASE_SPAN = 8e-10
 
