@@ -93,6 +93,7 @@ class CellSpec:
     statetable: StateTable | None = None
     register: Register | None = None
     capacitance_sides: dict = field(default_factory=dict)   # levels of the other inputs while a pin swings
+    kept_nodes: dict = field(default_factory=dict)   # inner nodes of a register's loops while every output is low
     delay_line: float = 0.0    # seconds that an output may lag an input edge through a delay line, beyond a gate's
     largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
 
@@ -162,10 +163,13 @@ CELLS = {
     ),
     # Q is a plain register beside the detector's statetable, so that static timing and synthesis
     # see a flip-flop clocked by CLK. The detector watches D through t_buf, and its arcs and
-    # checks are taken at D. D passes through the flop's input inverter and t_buf before the edge
-    # detector, which restore a slow edge, so D takes the full slew index. Before a clock arc the
-    # first clock pulse stores the old value and D moves while the clock is high, so the cell
-    # settles once, after the clock falls, however heavy the load.
+    # checks are taken at D. t_buf's pre-driver slows with D's slew, and past 0.2 ns at tt a
+    # rising D at the clock edge no longer warns with three sigma of the window to spare, so D
+    # stops at the fourth slew point, 0.12 ns. Before a clock arc the first clock pulse stores the
+    # old value and D moves while the clock is high, so the cell settles once, after the clock
+    # falls, however heavy the load. Of the checks against WIN only the hold is kept: it is the
+    # short-path rule, while a setup against WIN falling would flag late data that the cell
+    # exists to warn of.
     "ge_wdff_1": CellSpec(
         name="ge_wdff_1",
         inputs=("CLK", "D", "WIN"),
@@ -177,9 +181,9 @@ CELLS = {
                   gives=edge)
               for level, edge in ((1, "rise"), (0, "fall"))),
             Arc("D", "WARN", "non_unate", None, {"CLK": 1, "WIN": 1}, "rising_edge",
-                (Lead({"CLK": 0, "WIN": 0, "D": 0}, (("CLK", 1), ("WIN", 1))),), (), "rise", (0, 1, 2, 2.5, 3)),
+                (Lead({"CLK": 0, "WIN": 0, "D": 0}, (("CLK", 1), ("WIN", 1))),), (0, 1, 2, 3), "rise", (0, 1, 2, 2.5, 3)),
             Arc("D", "WARN", "non_unate", None, {"CLK": 1, "WIN": 1}, "falling_edge",
-                (Lead({"CLK": 0, "WIN": 0, "D": 1}, (("CLK", 1), ("WIN", 1))),), (), "rise", (0, 1, 2, 2.5, 3)),
+                (Lead({"CLK": 0, "WIN": 0, "D": 1}, (("CLK", 1), ("WIN", 1))),), (0, 1, 2, 3), "rise", (0, 1, 2, 2.5, 3)),
             Arc("CLK", "WARN", "positive_unate", None, {"D": 0, "WIN": 0}, "clear",
                 tuple(Lead({"CLK": 0, "WIN": 0, "D": 1 - level}, (("CLK", 1), ("WIN", 1), ("D", level), ("WIN", win)),
                            ("D",))
@@ -187,8 +191,7 @@ CELLS = {
         ),
         kit_cell="sky130_fd_sc_hd__dfxtp_1",
         pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
-        checks=tuple(Check("D", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
-                     for kind in ("setup_falling", "hold_falling")),
+        checks=(Check("D", "WIN", "hold_falling", "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1)))),),
         # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
         # nanosecond before the clock rises
         pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),
@@ -204,8 +207,9 @@ CELLS = {
         )),
         register=Register("IQ", "IQ_N", "CLK", "D"),
         capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
-        # t_buf on the schematic is 0.96 ns for a rising D at ss
-        delay_line=2e-9,
+        kept_nodes={"master": 1, "master_n": 0, "slave": 0, "slave_n": 1},
+        # t_buf on the extracted netlist is 0.36 ns for a rising D at ss at the largest slew
+        delay_line=1e-9,
         # Its transients run two to three times as long as the detector's. A 5 ps step moved the
         # clock arcs by under 1 ps and a setup table by under one bisection step at ss.
         largest_step=5e-12,

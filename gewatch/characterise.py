@@ -249,10 +249,14 @@ def leakage_deck(cell_spec, corner, netlist, gmin=LEAKAGE_GMIN):
     # node that the operating point leaves floating halfway, where the output stage then draws
     # microamperes. The operating point therefore starts from every output low, the kept state.
     # A register keeps either value in every input state, and the condition names the one found.
+    # Its inner loops start from the same kept state, since a guess on the outputs alone can leave
+    # a closed latch balanced halfway, drawing microamperes.
     stored = cell_spec.statetable or cell_spec.register
     if stored:
         at = lines.index(".control")
-        lines.insert(at, ".nodeset " + " ".join(f"v({output.lower()})=0" for output in cell_spec.outputs))
+        guesses = [f"v({output.lower()})=0" for output in cell_spec.outputs]
+        guesses += [f"v(xdut.{node})={vdd * level}" for node, level in cell_spec.kept_nodes.items()]
+        lines.insert(at, ".nodeset " + " ".join(guesses))
     for number, state in enumerate(states(cell_spec.inputs)):
         for pin, level in state.items():
             lines.append(f"alter {source(pin)} dc={vdd * level}")

@@ -835,20 +835,22 @@ def window_netlist():
     return ROOT / "build" / "extracted" / "ge_wwgen_1.spice"
 
 
-def clocked_look(netlist, window, folder, cases, stop=1.0e-9):
-    """WARN of the detector behind the window generator. A case is (name, DD edge, DD midpoint, CLK high
-    time), with CLK rising at 100 ps; each gives WARN's waveform."""
+def clocked_look(netlist, window, folder, cases, stop=1.0e-9, cell="ge_wdet_1", clock=1e-10):
+    """WARN of a warning cell behind the window generator. A case is (name, data edge, data midpoint, CLK
+    high time), with CLK rising at clock; each gives WARN's waveform."""
     import numpy
     vdd, ramp = TYPICAL.vdd, c.ramp_time(0.01) * 1e-9
-    lines = ["* ge_wdet_1 behind ge_wwgen_1, second look at the clock's high phase",
+    nodes = {"CLK": "clk", "DD": "dd", "D": "dd", "WIN": "win", "WARN": "warn", "Q": "q", "VPWR": "vdd",
+             "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    lines = [f"* {cell} behind ge_wwgen_1, second look at the clock's high phase",
              f'.lib "{kit.spice_models()}" tt', f'.include "{netlist}"', f'.include "{window}"', ".temp 25",
              ".options reltol=1e-4", ".param high=1 at=1 from=0 to=1.8",
              f"vsupply vdd 0 {vdd}",
-             f"vclock clk 0 pwl(0 0 {1e-10 - ramp / 2} 0 {1e-10 + ramp / 2} {vdd} {{1e-10+high-{ramp / 2}}} {vdd} "
-             f"{{1e-10+high+{ramp / 2}}} 0)",
+             f"vclock clk 0 pwl(0 0 {clock - ramp / 2} 0 {clock + ramp / 2} {vdd} {{{clock}+high-{ramp / 2}}} {vdd} "
+             f"{{{clock}+high+{ramp / 2}}} 0)",
              f"vdata dd 0 pwl(0 {{from}} {{at-{ramp / 2}}} {{from}} {{at+{ramp / 2}}} {{to}})",
              "xwindow clk 0 0 vdd vdd win ge_wwgen_1",
-             "xdut clk dd 0 0 vdd vdd warn win ge_wdet_1",
+             f"xdut {' '.join(nodes[port] for port in c.ports(netlist, cell))} {cell}",
              "cwarn warn 0 0.5f",
              ".control", "set num_threads=1", "set wr_singlescale"]
     for name, edge, at, high in cases:
@@ -856,7 +858,7 @@ def clocked_look(netlist, window, folder, cases, stop=1.0e-9):
                   f"alterparam to={vdd if edge == 'rise' else 0}", "reset", f"tran 1e-12 {stop} 0 1e-12",
                   f"wrdata {folder / name}.txt v(warn)", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
-    c.run(c.Job("ge_wdet_1", TYPICAL.name, folder.name, folder, "\n".join(lines)))
+    c.run(c.Job(cell, TYPICAL.name, folder.name, folder, "\n".join(lines)))
     return {name: numpy.loadtxt(folder / f"{name}.txt") for name, *_ in cases}
 
 
@@ -897,6 +899,47 @@ def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlis
             held = warn[(time >= fall - flag) & (time <= fall)]
             assert (held.min() >= 0.9 * vdd) == lasts, f"DD {edge}, CLK high for {share} of the phase"
 
+
+
+def test_flop_clock_high_phase_keeps_a_late_warning_for_the_flag_time(flop_netlist, window_netlist, tmp_path):
+    import numpy
+    vdd, clock = TYPICAL.vdd, 5e-10
+    pulse = FLOP.pulses[0]
+    flag = c.flag_time(TYPICAL, pulse)
+    load = c.index_values(TYPICAL, FLOP.kit_cell, FLOP.load_points)[1][0]
+    width_job = c.Job("ge_wdff_1", TYPICAL.name, "pulse_CLK", tmp_path / "pulse",
+                      c.pulse_deck(FLOP, pulse, TYPICAL, flop_netlist, window_netlist, [0.01], 0.01, load, flag))
+    width = c.parse_pulse(c.run(width_job), width_job, TYPICAL, [0.01], 0.01, flag,
+                          c.pulse_start(pulse)).values[0] * 1e-9
+
+    # D reaches the detector t_buf after it changes, so the scan of the D edge runs from 400 ps
+    # before the clock edge to 250 ps after it, in 10 ps steps, with a long clock
+    times = [clock + 1e-11 * step for step in range(-40, 26)]
+    stop = clock + 1.2e-9
+    scan = clocked_look(flop_netlist, window_netlist, tmp_path / "scan",
+                        [(f"{edge}_{k}", edge, at, 1.0e-9) for edge in ("rise", "fall") for k, at in enumerate(times)],
+                        stop, "ge_wdff_1", clock)
+    latest = {}
+    for edge in ("rise", "fall"):
+        delays = [crossing(scan[f"{edge}_{k}"][:, 0], scan[f"{edge}_{k}"][:, 1], 0.9 * vdd, at)
+                  for k, at in enumerate(times)]
+        quickest = min(delay - at for delay, at in zip(delays, times) if delay is not None)
+        warned = [(at, delay) for delay, at in zip(delays, times) if delay is not None and delay - at <= c.LATE * quickest]
+        latest[edge] = max(warned)
+        at, delay = latest[edge]
+        print(f"D {edge}: latest warned edge {(at - clock) * 1e12:.0f} ps after CLK, WARN at 90 % "
+              f"{(delay - clock) * 1e12:.0f} ps; characterised high phase {width * 1e12:.1f} ps")
+        assert width >= delay - clock + flag
+
+    checks = clocked_look(flop_netlist, window_netlist, tmp_path / "checks",
+                          [(f"{edge}_{share}", edge, latest[edge][0], share * width)
+                           for edge in ("rise", "fall") for share in (1.0, 0.7)], stop, "ge_wdff_1", clock)
+    for edge in ("rise", "fall"):
+        for share, lasts in ((1.0, True), (0.7, False)):
+            time, warn = checks[f"{edge}_{share}"][:, 0], checks[f"{edge}_{share}"][:, 1]
+            fall = clock + share * width
+            held = warn[(time >= fall - flag) & (time <= fall)]
+            assert (held.min() >= 0.9 * vdd) == lasts, f"D {edge}, CLK high for {share} of the phase"
 
 # REGISTER CHECKS
 
@@ -1089,7 +1132,7 @@ def test_flop_runs_one_process_for_each_table():
     assert [found.name for _, found in made] == [
         "CLK_Q_rising_edge_rise", "CLK_Q_rising_edge_fall", "D_WARN_rising_edge", "D_WARN_falling_edge",
         "CLK_WARN_clear", "setup_rising_D_rise", "setup_rising_D_fall", "hold_rising_D_rise", "hold_rising_D_fall",
-        "phases_CLK", "setup_falling_D_rise", "setup_falling_D_fall", "hold_falling_D_rise", "hold_falling_D_fall",
+        "phases_CLK", "hold_falling_D_rise", "hold_falling_D_fall",
         "pulse_CLK", "capacitance", "leakage"]
     assert len({found.folder for _, found in made}) == len(made)
     for key, found in made:
