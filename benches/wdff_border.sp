@@ -6,6 +6,8 @@
 .param edge=50p
 .param clock_at=1n data_at=1n high=2n
 .param d_from=0 d_to=1 old=0
+* D's own ramp, centred where the 50 ps ramp is, set with --at dedge=...
+.param dedge=50p
 * Delay of the generator's CLK behind the flop's, set with --at skew=...
 .param skew=0
 
@@ -17,7 +19,7 @@ vclk clk 0 pwl(0 0 {clock_at} 0 {clock_at + edge} {vdd}
 + {clock_at + high} {vdd} {clock_at + high + edge} 0)
 vclkgen clkgen 0 pwl(0 0 {clock_at + skew} 0 {clock_at + skew + edge} {vdd}
 + {clock_at + skew + high} {vdd} {clock_at + skew + high + edge} 0)
-vdata d 0 pwl(0 {d_from} {data_at} {d_from} {data_at + edge} {d_to})
+vdata d 0 pwl(0 {d_from} {data_at + edge/2 - dedge/2} {d_from} {data_at + edge/2 + dedge/2} {d_to})
 bcelsius celsius 0 v=temper
 
 * The slave holds the old Q while CLK is low, so the operating point is bistable. It is
@@ -42,7 +44,8 @@ let rail = @vpwr[dc]
 let half = rail / 2
 let set_level = 0.9 * rail
 let edge = 50p
-let settle = 20p
+* Room before the data edge for a D ramp of up to 0.8 ns
+let settle = 400p
 let period = 4n
 if rail < 1.4
   let period = 20n

@@ -192,7 +192,10 @@ The window generator and the flip-flop it serves take their clock from the same 
 permitted CLK-to-WIN skew is budgeted in relation 1 and applied in the sweep, and the Liberty of the
 detector cells carries a limit on WIN rising after CLK rising.
 
-Not built yet. The sweep rows and the routed block's timing will cover it.
+doc/cells/ge_wdff_1.rst gives the permitted skew, 160 ps, which keeps a lead of 43.7 ps at tt in
+``signoff sim signoff/study.toml wdff_border --corner tt_025C_1v80 --at skew=160p``, 10 ps and three
+sigma of the lead's mismatch spread (R22). The sweep rows and the routed block's timing, which will
+apply and report it, are not built yet.
 
 Lead measured to gross failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -245,7 +248,7 @@ Review of the revised plan
 --------------------------
 
 One fresh reviewer read the revised plan and found five faults, R16 to R20. Two concern ge_wdet_1
-and enter here. The other three belong to ge_wdff_1 and the sweep and enter with them.
+and one ge_wdff_1, and they enter here. The other two belong to the sweep and enter with it.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +259,17 @@ and enter here. The other three belong to ge_wdff_1 and the sweep and enter with
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R16. Relation 1 left out the window's opening delay
+     - WIN rises about 120 ps after CLK at tt. A t_buf sized as setup plus 10 ps would put the
+       first warned arrival near −28 ps while capture fails from −120 ps, a lead of −92 ps.
+     - critical
+     - Relation 1 carries t_open and t_skew and relation 2 carries t_open. t_buf of ge_wdff_1 is
+       sized on the extracted netlists at four points, and the first warned arrival and the setup
+       border are bisected on flop, detector and generator together.
+     - The relation table of doc/cells/ge_wdff_1.rst, from ``signoff sim signoff/study.toml
+       wdff_border`` at tt, at ss 1.60 V 100 °C and at ss 1.20 V at 100 °C and −40 °C. The
+       smallest lead is 197.4 ps, for falling D at tt. The sweep rows will judge it in CI once
+       the sweep bench exists.
    * - R17. Static timing never checked the short-path hold
      - The CLK to WIN arc is a rising_edge arc, so OpenSTA carries no clock onto WIN, and a hold
        of D against WIN falling reports "No paths found".
@@ -275,6 +289,76 @@ and enter here. The other three belong to ge_wdff_1 and the sweep and enter with
        bench.
      - signoff's logic, liberty and arcs checks of ge_wdet_1 at both corners, which simulate
        the setup and hold against WIN falling. The keeper by tests/test_detector.py.
+
+Review of the change to t_buf
+-----------------------------
+
+The plan builds t_buf of ge_wdff_1 like the window generator's long-channel inverter. On the
+extracted netlist a t_buf with a long PMOS stage took 274 to 293 ps at tt and broke relation 2 for a
+falling D by 136 ps, because the schematic carries no junction capacitance and had shown 188 ps. We
+therefore built t_buf as two short stages, with a stacked pull-down in the pre-driver on the rising
+path (doc/cells/ge_wdff_1.rst, Circuit and Sizing). One fresh reviewer read the requirements, the
+plan and that change and found six faults, R21 to R26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21. t_buf slows with D's slew
+     - At tt a D ramp of 833 ps (500 ps slew) moves the last warned rising arrival to 27 ps
+       before the edge, past the setup border of 138 ps, so arrivals between them corrupt Q with
+       no warning. The sizing had used 50 ps edges only, and D's Liberty allowed 1.5 ns.
+     - critical
+     - D's max_transition is the kit's fourth slew point, 0.12 ns at tt and 0.22 ns at ss, and
+       the D to WARN tables stop there. At those slews the last warned arrival keeps more than
+       3σ of the window after the edge at tt and at ss 1.60 V.
+     - ``signoff sim signoff/study.toml wdff_border`` with ``--at dedge=204p`` at tt and
+       ``--at dedge=373p`` at ss_100C_1v60 (Permitted skew in the cell's note), and signoff's
+       liberty check, which reads the max_transition.
+   * - R22. The permitted skew left nothing for mismatch
+     - At 194 ps of skew the lead at tt is 10.5 ps, while over 30 mismatch samples the lead
+       spreads with σ of 10.3 ps.
+     - major
+     - The permitted skew is 160 ps, which leaves 43.7 ps of lead at tt, 10 ps and 3σ of the
+       lead's spread.
+     - ``signoff sim signoff/study.toml wdff_border --corner tt_025C_1v80 --samples 30`` and
+       the runs at ``--at skew=160p`` with and without the largest D slew.
+   * - R23. The stacked t_buf tracks the setup less closely than the plan says
+     - From tt to ss 1.20 V −40 °C t_buf grows 5.4 times for rising D and 8.3 times for falling
+       D, while the setup grows 13.9 and 34 times. The lead holds because tt has surplus, not
+       by tracking.
+     - major
+     - The cell's note says so and no longer claims that the rising path grows with the setup.
+       The plan's sentence on a long-channel t_buf stays as written, and this table records
+       the departure.
+     - The relation table at the four points. An intermediate point and the sweep's low-VDDL
+       rows are not run yet.
+   * - R24. The cold falling-D figures are search bounds
+     - At ss 1.20 V −40 °C a falling D warns from the start of the bisection, half a period
+       before the edge, so its first warned arrival, lead and t_tail are bounds.
+     - major
+     - The note marks them as bounds and names the detector's falling-DD pulse of 12.2 ns there
+       as the cause, a known shortfall of ge_wdet_1.
+     - The sweep's stretch lead row at low VDDL, not built yet.
+   * - R25. The area goal fails
+     - The cell is 35 sites against 32.
+     - major
+     - Open. The driver that DD's 15.1 fF needs and the break in t_buf's n-row take most of the
+       excess.
+     - signoff's goals check, open in signoff/pending with the site count.
+   * - R26. Relation 2 as written does not match the bisection
+     - At tt the formula leaves 22.7 ps, while the bisected last warned arrival lies 155 ps after
+       the edge, since t_WD runs to WARN at 50 % and the node needs only the overlap.
+     - minor
+     - The note gives both. The last warned arrival over 30 mismatch samples at tt is at least
+       113.4 ps after the edge.
+     - ``signoff sim signoff/study.toml wdff_border`` at the four points and the mismatch run
+       at tt.
 
 Keeping the rows
 ----------------

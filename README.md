@@ -45,10 +45,12 @@ SIGNOFF PASS is signed off. While `signoff/pending` holds rows, `make` ends with
 | ge_wwgen_1 | window generator, a pulse on WIN after each rising CLK | 10 | drawn |
 | ge_wwgen_2 | window generator with a wider window | | not drawn yet |
 | ge_wdet_1 | warning detector, WARN set by a DD edge while WIN is high, cleared while CLK is low | 12 | drawn |
-| ge_wdff_1 | warning flip-flop: Q = D at the rising CLK, with the detector of ge_wdet_1 on D delayed by t_buf | 36 | drawn |
+| ge_wdff_1 | warning flip-flop: Q = D at the rising CLK, with the detector of ge_wdet_1 on D delayed by t_buf | 35 | drawn |
 | ge_dlysel_4 | four-tap delay select | | not drawn yet |
 | ge_lsup_1, ge_lsup_2, ge_lsiso_1 | level shifters, double height | | not drawn yet |
 
-Notes on each drawn cell are in `doc/cells/`; that of ge_wdet_1 gives the SDC line that static
-timing needs to see WIN as a clock. What is not met yet is listed in `signoff/pending`.
+Notes on each drawn cell are in `doc/cells/`. Those of ge_wdet_1 and ge_wdff_1 give the SDC line
+that static timing needs to see WIN as a clock, and that of ge_wdff_1 the largest skew of the
+generator's CLK behind the flop's. The sizing study of ge_wdff_1 runs from `signoff/study.toml`
+with `signoff sim`. What is not met yet is listed in `signoff/pending`.
 The design review table is in `doc/design_review.rst`.
