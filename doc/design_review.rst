@@ -20,7 +20,8 @@ original checks pass for each. Our own tests of the layout are these.
   generator emits, at tt and ss.
 - tests/test_lef.py covers the LEF writer.
 - tests/test_access.py finds, for every signal pin, room for an mcon and its met1 landing clear of
-  the cell's own met1. ge_wwgen_1's CLK has none, a listed miss.
+  the cell's own met1, and room for a via1 whose met1 landing joins the mcon's over free met1 inside
+  the cell. ge_wwgen_1's CLK has no mcon room and ge_wdet_1's CLK no via room, both listed misses.
 
 Each cell's area is judged by signoff's goals check on its LEF outline, against the binding areas
 of the specification, which are exactly the site counts of the plan.

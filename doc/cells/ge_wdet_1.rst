@@ -205,6 +205,9 @@ Known shortfalls
 - WARN has no internal_power group in the Liberty, so power analysis sees only the cell's
   leakage. The characteriser measures the energy of combinational arcs and of the window
   generator's arc, but not yet of the DD and CLK arcs of a state table.
+- CLK takes an mcon but no via1. The free met1 beside the precharge pad is 230 nm wide, 30 nm
+  short of the via's 260 nm landing, and it is closed on every other side, so a router cannot take
+  CLK up to met2 inside the cell.
 
 Timing views
 ------------
@@ -295,4 +298,5 @@ Verification
   that the characterised CLK high phase keeps WARN for t_flag while one 30 % shorter does not.
 - tests/test_detector.py runs the detector bench at the four points and at tt and 100 °C and holds
   the node levels, WARN's hold to the falling clock and the keeper to their bounds.
-- tests/test_access.py finds room for a router's via on DD, WIN, CLK and WARN.
+- tests/test_access.py finds room for a router's mcon on DD, WIN, CLK and WARN, and for its via1
+  on DD, WIN and WARN. CLK's via is a listed miss.
