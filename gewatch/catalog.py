@@ -14,6 +14,7 @@ class Lead:
     steps: tuple = ()          # (pin, level) pairs
     sets: tuple = ()           # pins, or (pin, level) steps, after which the cell needs time to settle
     settle: float | None = None   # seconds after a setting step, where it differs from the detector's
+    stored: int | None = None  # a register's value at the start, set on its loops rather than by clock edges
 
 
 @dataclass(frozen=True)
@@ -94,7 +95,9 @@ class CellSpec:
     register: Register | None = None
     capacitance_sides: dict = field(default_factory=dict)   # levels of the other inputs while a pin swings
     kept_nodes: dict = field(default_factory=dict)   # inner nodes of a register's loops while every output is low
+    master_nodes: tuple = ()   # those of kept_nodes that the master holds, the rest being the slave's
     delay_line: float = 0.0    # seconds that an output may lag an input edge through a delay line, beyond a gate's
+    delayed: tuple = ()        # the inputs behind the delay line
     largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
 
 
@@ -165,20 +168,18 @@ CELLS = {
     # see a flip-flop clocked by CLK. The detector watches D through t_buf, and its arcs and
     # checks are taken at D. t_buf's pre-driver slows with D's slew, and past 0.2 ns at tt a
     # rising D at the clock edge no longer warns with three sigma of the window to spare, so D
-    # stops at the fourth slew point, 0.12 ns. Before a clock arc the first clock pulse stores the
-    # old value and D moves while the clock is high, so the cell settles once, after the clock
-    # falls, however heavy the load. Of the checks against WIN only the hold is kept: it is the
-    # short-path rule, while a setup against WIN falling would flag late data that the cell
-    # exists to warn of.
+    # stops at the fourth slew point, 0.12 ns. A clock arc starts from the operating point with
+    # the old value in the slave and D's new level in the master, so that no lead pulse and
+    # settling, however long for a heavy load, come before the judged edge. Of the checks against
+    # WIN only the hold is kept: it is the short-path rule, while a setup against WIN falling
+    # would flag late data that the cell exists to warn of.
     "ge_wdff_1": CellSpec(
         name="ge_wdff_1",
         inputs=("CLK", "D", "WIN"),
         outputs={"Q": "IQ", "WARN": None},
         arcs=(
             *(Arc("CLK", "Q", "non_unate", None, {"D": level, "WIN": 0}, "rising_edge",
-                  (Lead({"CLK": 0, "WIN": 0, "D": 1 - level}, (("CLK", 1), ("D", level), ("CLK", 0)), (("CLK", 0),),
-                        REGISTER_SETTLE),),
-                  gives=edge)
+                  (Lead({"CLK": 0, "WIN": 0, "D": level}, stored=1 - level),), gives=edge)
               for level, edge in ((1, "rise"), (0, "fall"))),
             Arc("D", "WARN", "non_unate", None, {"CLK": 1, "WIN": 1}, "rising_edge",
                 (Lead({"CLK": 0, "WIN": 0, "D": 0}, (("CLK", 1), ("WIN", 1))),), (0, 1, 2, 3), "rise", (0, 1, 2, 2.5, 3)),
@@ -208,8 +209,10 @@ CELLS = {
         register=Register("IQ", "IQ_N", "CLK", "D"),
         capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
         kept_nodes={"master": 1, "master_n": 0, "slave": 0, "slave_n": 1},
+        master_nodes=("master", "master_n"),
         # t_buf on the extracted netlist is 0.36 ns for a rising D at ss at the largest slew
         delay_line=1e-9,
+        delayed=("D",),
         # Its transients run two to three times as long as the detector's. A 5 ps step moved the
         # clock arcs by under 1 ps and a setup table by under one bisection step at ss.
         largest_step=5e-12,

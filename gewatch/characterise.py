@@ -38,6 +38,8 @@ LEAD_GAP = 1e-10
 LEAD_SETTLE = 1.5e-9
 MARGIN = 1e-11
 WINDOW_SPAN = 3e-9
+# A microsecond stands for never, as an edge that no transient reaches
+FAR = 1e-6
 MARKERS = ("POINT", "WINDOW", "NOMINAL", "TRY", "END", "STEP", "PIN")
 NOMINAL_TRIES = 6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -138,8 +140,7 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     vdd = corner.vdd
     lines = [header(corner, netlist, f"{cell_spec.name} {arc.pin} to {arc.output} at {corner.name}"),
              f"Vdd vdd 0 {vdd}",
-             ".param ramp=1e-10 load=1e-15 start=1e-10 half=2e-9",
-             f"Vin {arc.pin.lower()} 0 pwl(0 0 {{start}} 0 {{start+ramp}} {vdd} {{start+half}} {vdd} {{start+half+ramp}} 0)"]
+             f"Vin {arc.pin.lower()} 0 pwl(0 0)"]
     for pin in cell_spec.inputs:
         if pin == arc.pin:
             continue
@@ -148,7 +149,7 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
         lines.append(f"V{pin.lower()} {pin.lower()} 0 {vdd * arc.side[pin]}")
     lines.append(instance(cell_spec.name, order, nodes))
     for output in cell_spec.outputs:
-        lines.append(f"Cload{output.lower()} {output.lower()} 0 {{load}}")
+        lines.append(f"Cload{output.lower()} {output.lower()} 0 {loads[0] * 1e-12:.6e}")
 
     out = f"v({arc.output.lower()})"
     source = f"v({arc.pin.lower()})"
@@ -165,10 +166,8 @@ def arc_deck(cell_spec, arc, corner, netlist, slews, loads):
         stop = start + 2 * half
         step = min(ramp / 50, 2e-12)
         lines += [
-            f"alterparam ramp={ramp:.6e}",
-            f"alterparam load={load * 1e-12:.6e}",
-            f"alterparam half={half:.6e}",
-            "reset",
+            f"alter @vin[pwl] = [ {pwl_text([(0.0, 0), (start, 0), (start + ramp, 1), (start + half, 1), (start + half + ramp, 0)], vdd)} ]",
+            *(f"alter cload{output.lower()} = {load * 1e-12:.6e}" for output in cell_spec.outputs),
             f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             f"meas tran delay_first trig {source} val={vdd / 2} {edges[0]}=1 targ {out} val={vdd / 2} {first}=1",
             f"meas tran delay_second trig {source} val={vdd / 2} {edges[1]}=1 targ {out} val={vdd / 2} {second}=1",
@@ -281,6 +280,12 @@ def pwl_text(points, vdd):
                     for time, level in points)
 
 
+def alter_lines(points, vdd):
+    """Commands that give each input's source new points, whose times may be control variables such as
+    $&edge. Unlike alterparam they need no reset, which parses the whole deck and the kit's models again."""
+    return [f"alter @{source(name)}[pwl] = [ {pwl_text(found, vdd)} ]" for name, found in points.items()]
+
+
 def lead_points(cell_spec, lead, load):
     """Each input's (time, level) points for a lead, and the time at which the judged edge may begin."""
     points = {pin: [(0.0, lead.start.get(pin, 0))] for pin in cell_spec.inputs}
@@ -310,14 +315,45 @@ def judged_edge(arc):
     raise CharacteriseError(f"{arc.pin} to {arc.output}: {arc.kind} is no sequential arc")
 
 
+def register_nodeset(cell_spec, stored, held, vdd):
+    """A nodeset that starts a register's slave at the value stored and its master at held, each 0 or 1."""
+    if not set(cell_spec.master_nodes) < set(cell_spec.kept_nodes):
+        raise CharacteriseError(f"{cell_spec.name}: no master and slave nodes to start the register from")
+    if {stored, held} - {0, 1}:
+        raise CharacteriseError(f"{cell_spec.name}: a register holds 0 or 1, not {stored!r} and {held!r}")
+    guesses = [f"v(xdut.{node})={vdd * (kept ^ (held if node in cell_spec.master_nodes else stored)):.6g}"
+               for node, kept in cell_spec.kept_nodes.items()]
+    return ".nodeset " + " ".join(guesses)
+
+
+def lead_nodeset(cell_spec, leads, vdd):
+    """The nodeset of leads that start from a stored value, which must all start alike, or None."""
+    if all(lead.stored is None for lead in leads):
+        return None
+    if len({(lead.stored, tuple(sorted(lead.start.items()))) for lead in leads}) > 1:
+        raise CharacteriseError(f"{cell_spec.name}: the leads of one deck start from different states")
+    lead, register = leads[0], cell_spec.register
+    if register is None or lead.start.get(register.clocked_on) != 0 or register.next_state not in lead.start:
+        raise CharacteriseError(f"{cell_spec.name}: a stored value needs a register whose clock starts low")
+
+    # The master is open while the clock is low, so it starts at the data pin's level
+    return register_nodeset(cell_spec, lead.stored, lead.start[register.next_state], vdd)
+
+
 def sequential_transient(cell_spec, arc, lead, slew, load):
     """Each input's points, the judged edge's start and the transient's end, for one point of a sequential arc."""
     points, judged = lead_points(cell_spec, lead, load * 1e-12)
     level = judged_edge(arc)
     if points[arc.pin][-1][1] == level:
         raise CharacteriseError(f"{cell_spec.name}: {arc.pin} is already at {level} when its {arc.kind} edge is due")
-    points[arc.pin] += [(judged, 1 - level), (judged + ramp_time(slew) * 1e-9, level)]
-    return points, judged, judged + window(slew, load * 1e-12) + cell_spec.delay_line
+    ramp = ramp_time(slew) * 1e-9
+    points[arc.pin] += [(judged, 1 - level), (judged + ramp, level)]
+
+    # The output has as long after the judged edge as a combinational arc's output has after its
+    # first edge, and the delay line's lag when the edge passes through it. A later end would only
+    # idle, and the measure at the end shows that the output has settled.
+    lag = cell_spec.delay_line if arc.pin in cell_spec.delayed else 0.0
+    return points, judged, judged + window(slew, load * 1e-12) - ramp + lag
 
 
 def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
@@ -336,6 +372,9 @@ def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
     lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(first[name], vdd)})" for name in cell_spec.inputs]
     lines.append(instance(cell_spec.name, order, nodes))
     lines += [f"Cload{output.lower()} {output.lower()} 0 {loads[0] * 1e-12:.6e}" for output in cell_spec.outputs]
+    started = lead_nodeset(cell_spec, arc.leads, vdd)
+    if started:
+        lines.append(started)
     lines += [".control", "set num_threads=1"]
     for (i, slew), (j, load), (k, lead) in product(enumerate(slews), enumerate(loads), enumerate(arc.leads)):
         points, judged, stop = sequential_transient(cell_spec, arc, lead, slew, load)
@@ -363,29 +402,34 @@ def sequential_arc_deck(cell_spec, arc, corner, netlist, slews, loads):
 # parser replays them from the printed measures and fails on any step that it would have taken
 # otherwise.
 
-def check_sources(cell_spec, check, target, load):
-    """Each input's PWL text for a setup or hold, with the judged edges as parameters."""
+def check_sources(cell_spec, check, target, load, related=("$&related_from", "$&related_to"),
+                  pin=("$&pin_from", "$&pin_to")):
+    """Each input's points for a setup or hold, with the ends of the judged edges, by default as control
+    variables."""
     points, _ = lead_points(cell_spec, check.lead, load * 1e-12)
     if not check.kind.endswith("_falling"):
         raise CharacteriseError(f"{cell_spec.name} {check.pin}: only checks against a falling {check.related} are made")
     if points[check.related][-1][1] != 1:
         raise CharacteriseError(f"{cell_spec.name}: {check.related} is not high when its falling edge is due")
-    points[check.related] += [("{related-related_ramp/2}", 1), ("{related+related_ramp/2}", 0)]
-    points[check.pin] = [(0.0, 1 - target), ("{pin-pin_ramp/2}", 1 - target), ("{pin+pin_ramp/2}", target)]
+    points[check.related] += [(related[0], 1), (related[1], 0)]
+    points[check.pin] = [(0.0, 1 - target), (pin[0], 1 - target), (pin[1], target)]
     return points
 
 
-def run_lines(name, output, vdd, judged_start):
-    """One transient with the pin's edge at position x against the related edge, and its three measures."""
+def run_lines(name, output, vdd, judged_start, moved):
+    """One transient with the pin's edge at position x against the related edge, and its three measures;
+    moved gives the sources their points."""
     out = f"v({output.lower()})"
     return [
         "let edge = base + x",
         "let early = edge + late50",
         "let final = edge + late90",
         "let stop = final + 2e-12",
-        "alterparam related = $&base",
-        "alterparam pin = $&edge",
-        "reset",
+        "let related_from = base - related_half",
+        "let related_to = base + related_half",
+        "let pin_from = edge - pin_half",
+        "let pin_to = edge + pin_half",
+        *moved,
         "tran $&step $&stop 0 $&step",
         f"meas tran reached max {out} from={judged_start:.6e} to=$&early",
         f"meas tran settled find {out} at=$&final",
@@ -417,30 +461,32 @@ def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
     nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
     vdd = corner.vdd
     target = 1 if edge == "rise" else 0
-    judged_start = lead_points(cell_spec, check.lead, load * 1e-12)[1]
+    lead, judged_start = lead_points(cell_spec, check.lead, load * 1e-12)
     points = check_sources(cell_spec, check, target, load)
+    moved = alter_lines({name: points[name] for name in (check.related, check.pin)}, vdd)
     setup = check.kind.startswith("setup")
     works = f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}" if setup else f"peak < {vdd * LOW_SHARE}"
     out, pin = f"v({check.output.lower()})", f"v({check.pin.lower()})"
     lines = [header(corner, netlist, f"{cell_spec.name} {check.kind} of {check.pin} {edge} at {corner.name}"),
-             f"Vdd vdd 0 {vdd}",
-             ".param related=1 related_ramp=1e-11 pin=1e-10 pin_ramp=1e-11"]
-    lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(points[name], vdd)})" for name in cell_spec.inputs]
+             f"Vdd vdd 0 {vdd}"]
+    lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(lead[name], vdd)})" for name in cell_spec.inputs]
     lines.append(instance(cell_spec.name, order, nodes))
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += [".control", "set num_threads=1"]
-    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step")]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step",
+                                              "related_from", "related_to", "pin_from", "pin_to")]
     for (i, related_slew), (j, pin_slew) in product(enumerate(slews), enumerate(slews)):
         related_ramp = ramp_time(related_slew) * 1e-9
         pin_ramp = ramp_time(pin_slew) * 1e-9
         nominal_edge = judged_start + pin_ramp / 2
         step = step_size(related_ramp, pin_ramp, largest=cell_spec.largest_step)
+        # The nominal run keeps the related edge far away
+        found = check_sources(cell_spec, check, target, load, (FAR - related_ramp / 2, FAR + related_ramp / 2),
+                              (nominal_edge - pin_ramp / 2, nominal_edge + pin_ramp / 2))
         lines += [
-            f"alterparam related_ramp={related_ramp:.6e}",
-            f"alterparam pin_ramp={pin_ramp:.6e}",
-            "alterparam related=1",
-            f"alterparam pin={nominal_edge:.6e}",
-            "reset",
+            f"let related_half = {related_ramp / 2:.6e}",
+            f"let pin_half = {pin_ramp / 2:.6e}",
+            *alter_lines({name: found[name] for name in (check.related, check.pin)}, vdd),
             f"tran {step:.3e} {nominal_edge + window(pin_slew, load * 1e-12) + cell_spec.delay_line:.6e} 0 {step:.3e}",
             f"meas tran delay_half trig {pin} val={vdd / 2} td={judged_start:.6e} {edge}=1 "
             f"targ {out} val={vdd / 2} td={judged_start:.6e} rise=1",
@@ -461,39 +507,45 @@ def check_deck(cell_spec, check, edge, corner, netlist, slews, load):
             f"let good = {'early_end' if setup else 'late_end'}",
             f"let bad = {'late_end' if setup else 'early_end'}",
             "let x = late_end",
-            *run_lines(f"END {i} {j}", check.output, vdd, judged_start),
+            *run_lines(f"END {i} {j}", check.output, vdd, judged_start, moved),
             "destroy all",
-            *bisection_lines(run_lines(f"STEP {i} {j} $&k", check.output, vdd, judged_start), works),
+            *bisection_lines(run_lines(f"STEP {i} {j} $&k", check.output, vdd, judged_start, moved), works),
         ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def pulse_run(name, output, vdd, start, judge):
-    """One transient of the pulse-width deck; judge is "setup" or "width"."""
+def pulse_run(name, output, vdd, start, judge, moved):
+    """One transient of the pulse-width deck; judge is "setup" or "width", and moved gives the sources the
+    clock's width and the data edge, earlier by shift."""
     out = f"v({output.lower()})"
     if judge == "setup":
         return [
             "let edge = at_shut + x",
-            "let early = edge + late50",
-            "let final = edge + late90",
+            f"let width = {FAR:.6e}",
+            "let pin = edge",
+            *moved,
+            f"let begin = {start:.6e} - shift",
+            "let early = edge + late50 - shift",
+            "let final = edge + late90 - shift",
             "let stop = final + 2e-12",
-            "alterparam width=1",
-            "alterparam pin = $&edge",
-            "reset",
             "tran $&step $&stop 0 $&step",
-            f"meas tran reached max {out} from={start:.6e} to=$&early",
+            f"meas tran reached max {out} from=$&begin to=$&early",
             f"meas tran settled find {out} at=$&final",
             "print x reached settled",
             f"echo {name}",
         ]
+    # A look back past the start sees the output low before the data edge, as a longer one would
     return [
-        "let fall = clock + x",
+        "let width = x",
+        "let pin = border",
+        *moved,
+        "let fall = clock + x - shift",
         "let since = fall - flag",
+        "if since < 0",
+        "let since = 0",
+        "end",
         "let stop = fall + 2e-12",
-        "alterparam width = $&x",
-        "alterparam pin = $&border",
-        "reset",
         "tran $&step $&stop 0 $&step",
         f"meas tran lowest min {out} from=$&since to=$&fall",
         "print x lowest",
@@ -519,32 +571,54 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     lines = [header(corner, netlist, f"{cell_spec.name} {pulse.pin} high pulse width at {corner.name}"),
              f'.include "{Path(generator_netlist).resolve()}"',
              f"Vdd vdd 0 {vdd}",
-             f".param clock=1e-10 clock_ramp=1e-11 width=1 pin=1 data_from=0 data_to={vdd}",
-             f"{source(pulse.pin)} {pulse.pin.lower()} 0 pwl(0 0 {{clock-clock_ramp/2}} 0 {{clock+clock_ramp/2}} {vdd} "
-             f"{{clock+width-clock_ramp/2}} {vdd} {{clock+width+clock_ramp/2}} 0)",
-             f"{source(pulse.data)} {pulse.data.lower()} 0 pwl(0 {{data_from}} {{pin-{data_ramp / 2:.6e}}} {{data_from}} "
-             f"{{pin+{data_ramp / 2:.6e}}} {{data_to}})",
+             f"{source(pulse.pin)} {pulse.pin.lower()} 0 pwl(0 0)",
+             f"{source(pulse.data)} {pulse.data.lower()} 0 pwl(0 0)",
              instance(cell_spec.name, order, nodes),
              instance(generator.name, generator_order, generator_nodes).replace("Xdut", "Xgenerator", 1)]
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += [".control", "set num_threads=1"]
     lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "at_closed", "late50", "late90", "x", "good",
-                                              "bad", "k", "step", "clock", "border")]
+                                              "bad", "k", "step", "clock", "border", "width", "pin", "fall_from",
+                                              "fall_to", "pin_from", "pin_to", "shift", "clock_from", "clock_to",
+                                              "begin", "look")]
     lines.append(f"let flag = {flag:.6e}")
     works = {"setup": f"reached >= {vdd * HALF_SHARE} & settled >= {vdd * HIGH_SHARE}",
              "width": f"lowest >= {vdd * HIGH_SHARE}"}
     start = pulse_start(pulse)
+
+    def sources(clock_ramp, target, shifted=True):
+        """The clock's pulse of the control variable width and the data's edge at pin, all earlier by shift.
+
+        Nothing moves before the first of the two edges, so a shifted run begins that edge at
+        LEAD_START rather than idling through the span that data edges before the clock need.
+        """
+        lines = [f"let shift = clock - {clock_ramp / 2 + LEAD_START:.6e}",
+                 f"if pin - {data_ramp / 2 + LEAD_START:.6e} < shift",
+                 f"let shift = pin - {data_ramp / 2 + LEAD_START:.6e}",
+                 "end",
+                 "if shift < 0",
+                 "let shift = 0",
+                 "end"] if shifted else ["let shift = 0"]
+        return [*lines,
+                f"let clock_from = clock - {clock_ramp / 2:.6e} - shift",
+                f"let clock_to = clock + {clock_ramp / 2:.6e} - shift",
+                f"let fall_from = clock + width - {clock_ramp / 2:.6e} - shift",
+                f"let fall_to = clock + width + {clock_ramp / 2:.6e} - shift",
+                f"let pin_from = pin - {data_ramp / 2:.6e} - shift",
+                f"let pin_to = pin + {data_ramp / 2:.6e} - shift",
+                *alter_lines({pulse.pin: [(0.0, 0), ("$&clock_from", 0), ("$&clock_to", 1), ("$&fall_from", 1),
+                                          ("$&fall_to", 0)],
+                              pulse.data: [(0.0, 1 - target), ("$&pin_from", 1 - target), ("$&pin_to", target)]}, vdd)]
+
     for i, slew in enumerate(slews):
         clock_ramp = ramp_time(slew) * 1e-9
         step = step_size(clock_ramp, data_ramp, largest=cell_spec.largest_step)
         lines += [
             f"let step = {step:.3e}",
             f"let clock = {start + clock_ramp / 2:.6e}",
-            f"alterparam clock_ramp={clock_ramp:.6e}",
-            f"alterparam clock={start + clock_ramp / 2:.6e}",
-            "alterparam width=1",
-            "alterparam pin=1",
-            "reset",
+            f"let width = {FAR:.6e}",
+            f"let pin = {FAR:.6e}",
+            *sources(clock_ramp, 0, shifted=False),
             f"tran {step:.3e} {start + clock_ramp + WINDOW_SPAN:.6e} 0 {step:.3e}",
             f"meas tran opened when {window_pin}={vdd * HIGH_SHARE} rise=1",
             f"meas tran shut when {window_pin}={vdd / 2} fall=1",
@@ -559,10 +633,9 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
         ]
         for e, edge in enumerate(("rise", "fall")):
             target = 1 if edge == "rise" else 0
+            moved = sources(clock_ramp, target)
             lines += [
-                f"alterparam data_from={vdd * (1 - target)}",
-                f"alterparam data_to={vdd * target}",
-                "alterparam width=1",
+                f"let width = {FAR:.6e}",
                 "let lead = 0",
                 "let found = 0",
                 # A cell whose data reach the detector through a delay warns only for a data edge
@@ -573,12 +646,13 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
                 f"if edge < {LEAD_START + data_ramp:.6e}",
                 "break",
                 "end",
+                "let pin = edge",
+                *moved,
                 f"let stop = edge + {window(data_slew, load * 1e-12) + cell_spec.delay_line:.6e} "
-                "+ lead * (at_shut - at_open) / 2",
-                "alterparam pin = $&edge",
-                "reset",
+                "+ lead * (at_shut - at_open) / 2 - shift",
+                "let look = at_shut - shift",
                 "tran $&step $&stop 0 $&step",
-                f"meas tran early find {out} at=$&at_shut",
+                f"meas tran early find {out} at=$&look",
                 f"if early >= {vdd * HIGH_SHARE}",
                 "let found = 1",
                 "else",
@@ -588,7 +662,7 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
                 "let lead = lead + 1",
                 "end",
                 "end",
-                f"let before = edge - {data_ramp / 2:.6e}",
+                f"let before = edge - {data_ramp / 2:.6e} - shift",
                 f"meas tran delay_half trig {data} val={vdd / 2} td=$&before {edge}=1 "
                 f"targ {out} val={vdd / 2} td=$&before rise=1",
                 f"meas tran delay_high trig {data} val={vdd / 2} td=$&before {edge}=1 "
@@ -602,17 +676,17 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
                 "let good = edge - at_shut",
                 f"let bad = at_closed - at_shut + {data_ramp / 2 + MARGIN:.6e}",
                 "let x = bad",
-                *pulse_run(f"END {i} {e} setup", pulse.output, vdd, start, "setup"),
+                *pulse_run(f"END {i} {e} setup", pulse.output, vdd, start, "setup", moved),
                 "destroy all",
-                *bisection_lines(pulse_run(f"STEP {i} {e} setup $&k", pulse.output, vdd, start, "setup"),
+                *bisection_lines(pulse_run(f"STEP {i} {e} setup $&k", pulse.output, vdd, start, "setup", moved),
                                  works["setup"]),
                 "let border = at_shut + good",
                 f"let good = border + late90 + flag + {clock_ramp + MARGIN:.6e} - clock",
                 "let bad = border - clock",
                 "let x = good",
-                *pulse_run(f"END {i} {e} width", pulse.output, vdd, start, "width"),
+                *pulse_run(f"END {i} {e} width", pulse.output, vdd, start, "width", moved),
                 "destroy all",
-                *bisection_lines(pulse_run(f"STEP {i} {e} width $&k", pulse.output, vdd, start, "width"),
+                *bisection_lines(pulse_run(f"STEP {i} {e} width $&k", pulse.output, vdd, start, "width", moved),
                                  works["width"]),
             ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
@@ -678,44 +752,44 @@ def capture_deck(cell_spec, capture, edge, corner, netlist, slews, load):
     points, judged_start = lead_points(cell_spec, lead, load * 1e-12)
     if points[capture.clock][-1][1] != 0:
         raise CharacteriseError(f"{cell_spec.name}: {capture.clock} is not low when its rising edge is due")
-    points[capture.clock] += [("{related-related_ramp/2}", 0), ("{related+related_ramp/2}", 1)]
-    points[capture.pin] += [("{pin-pin_ramp/2}", 1 - target), ("{pin+pin_ramp/2}", target)]
     # A setup stores the pin's new value, a hold its old one
     node = judged(target == 1 if setup else target == 0)
     clock = f"v({capture.clock.lower()})"
     lines = [header(corner, netlist, f"{cell_spec.name} {capture.kind} of {capture.pin} {edge} at {corner.name}"),
-             f"Vdd vdd 0 {vdd}",
-             ".param related=1 related_ramp=1e-11 pin=1 pin_ramp=1e-11"]
+             f"Vdd vdd 0 {vdd}"]
     lines += [f"{source(name)} {name.lower()} 0 pwl({pwl_text(points[name], vdd)})" for name in cell_spec.inputs]
     lines.append(instance(cell_spec.name, order, nodes))
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += judged_lines(capture.output, vdd)
     lines += [".control", "set num_threads=1"]
-    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step")]
-    run = [
-        "let edge = base + x",
-        "let early = base + late50",
-        "let final = base + late90",
-        "let stop = final + 2e-12",
-        "alterparam pin = $&edge",
-        "reset",
-        "tran $&step $&stop 0 $&step",
-        f"meas tran reached max {node} from={judged_start:.6e} to=$&early",
-        f"meas tran settled find {node} at=$&final",
-        "print x reached settled",
-    ]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "base", "x", "good", "bad", "k", "step",
+                                              "pin_from", "pin_to")]
+    moved = {capture.pin: points[capture.pin] + [("$&pin_from", 1 - target), ("$&pin_to", target)]}
     for (i, related_slew), (j, pin_slew) in product(enumerate(slews), enumerate(slews)):
         related_ramp, pin_ramp = ramp_time(related_slew) * 1e-9, ramp_time(pin_slew) * 1e-9
         early_end, late_end = capture_ends(related_ramp, pin_ramp)
         good, bad = (early_end, late_end) if setup else (late_end, early_end)
         base = judged_start + pin_ramp / 2 - early_end
         step = step_size(related_ramp, pin_ramp, largest=cell_spec.largest_step)
+        clocked = {capture.clock: points[capture.clock] + [(base - related_ramp / 2, 0), (base + related_ramp / 2, 1)]}
+        run = [
+            "let edge = base + x",
+            f"let pin_from = edge - {pin_ramp / 2:.6e}",
+            f"let pin_to = edge + {pin_ramp / 2:.6e}",
+            "let early = base + late50",
+            "let final = base + late90",
+            "let stop = final + 2e-12",
+            *alter_lines(moved, vdd),
+            "tran $&step $&stop 0 $&step",
+            f"meas tran reached max {node} from={judged_start:.6e} to=$&early",
+            f"meas tran settled find {node} at=$&final",
+            "print x reached settled",
+        ]
         lines += [
-            f"alterparam related_ramp={related_ramp:.6e}",
-            f"alterparam pin_ramp={pin_ramp:.6e}",
-            f"alterparam related={base:.6e}",
-            f"alterparam pin={base + good:.6e}",
-            "reset",
+            f"let base = {base:.6e}",
+            f"let x = {good:.6e}",
+            *alter_lines(clocked, vdd),
+            *run[:3], *run[6:7],
             f"tran {step:.3e} {base + window(related_slew, load * 1e-12):.6e} 0 {step:.3e}",
             f"meas tran delay_half trig {clock} val={vdd / 2} td={judged_start:.6e} rise=1 "
             f"targ {node} val={vdd / 2} td={judged_start:.6e} rise=1",
@@ -728,7 +802,6 @@ def capture_deck(cell_spec, capture, edge, corner, netlist, slews, load):
             f"let late90 = {LATE} * delay_high",
             "destroy all",
             f"let step = {step:.3e}",
-            f"let base = {base:.6e}",
             f"let good = {good:.6e}",
             f"let bad = {bad:.6e}",
             "let x = bad",
@@ -772,24 +845,29 @@ def phase_deck(cell_spec, phases, corner, netlist, slews, load):
     order = ports(netlist, cell_spec.name)
     nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
     vdd = corner.vdd
-    levels = " ".join(f"c{k}=0" for k in range(5))
+
+    def clock_points(timing, start, clock_ramp, end_from, end_to):
+        levels, lead = timing["levels"], LEAD_RAMP / 2
+        return [(0.0, levels[0]), (timing["first"] - lead, levels[0]), (timing["first"] + lead, levels[1]),
+                (timing["second"] - lead, levels[1]), (timing["second"] + lead, levels[2]),
+                (start - clock_ramp / 2, levels[2]), (start + clock_ramp / 2, levels[3]),
+                (end_from, levels[3]), (end_to, levels[4])]
+
+    def pin_points(timing, target):
+        return [(0.0, 1 - target), (timing["data"] - LEAD_RAMP / 2, 1 - target), (timing["data"] + LEAD_RAMP / 2, target)]
+
     lines = [header(corner, netlist, f"{cell_spec.name} {clock} phases at {corner.name}"),
-             f"Vdd vdd 0 {vdd}",
-             f".param first=1 second=1 start=1 width=1 clock_ramp=1e-11 lead_ramp={LEAD_RAMP:.6e} data=1 "
-             f"data_from=0 data_to=0 {levels}"]
-    # Each clock level appears twice in a row, at the end of one edge and the start of the next
-    pairs = [f"{{{t}}} {{c{k}*{vdd}}}" for k, t in zip((0, 1, 1, 2, 2, 3, 3, 4), (
-        "first-lead_ramp/2", "first+lead_ramp/2", "second-lead_ramp/2", "second+lead_ramp/2",
-        "start-clock_ramp/2", "start+clock_ramp/2", "start+width-clock_ramp/2", "start+width+clock_ramp/2"))]
-    lines.append(f"{source(clock)} {clock.lower()} 0 pwl(0 {{c0*{vdd}}} {' '.join(pairs)})")
-    lines.append(f"{source(pin)} {pin.lower()} 0 pwl(0 {{data_from*{vdd}}} {{data-lead_ramp/2}} {{data_from*{vdd}}} "
-                 f"{{data+lead_ramp/2}} {{data_to*{vdd}}})")
+             f"Vdd vdd 0 {vdd}"]
+    first = phase_timing(phases[0])
+    lines.append(f"{source(clock)} {clock.lower()} 0 pwl({pwl_text(clock_points(first, 1e-9, 1e-11, 2e-9, 3e-9), vdd)})")
+    lines.append(f"{source(pin)} {pin.lower()} 0 pwl({pwl_text(pin_points(first, 1), vdd)})")
     lines += [f"{source(name)} {name.lower()} 0 {vdd * level}" for name, level in quiet.items()]
     lines.append(instance(cell_spec.name, order, nodes))
     lines += [f"Cload{name.lower()} {name.lower()} 0 {load * 1e-12:.6e}" for name in cell_spec.outputs]
     lines += judged_lines(output, vdd)
     lines += [".control", "set num_threads=1"]
-    lines += [f"let {name} = 0" for name in ("late50", "late90", "x", "good", "bad", "k", "step", "start")]
+    lines += [f"let {name} = 0" for name in ("late50", "late90", "x", "good", "bad", "k", "step", "start",
+                                              "end_from", "end_to")]
     for (i, slew), phase, target in product(enumerate(slews), sorted(phases, key=lambda phase: -phase.level), (1, 0)):
         clock_ramp = ramp_time(slew) * 1e-9
         timing = phase_timing(phase)
@@ -807,27 +885,22 @@ def phase_deck(cell_spec, phases, corner, netlist, slews, load):
             "let look = capture + late90",
             f"let until = {until}",
         ]
+        ended = alter_lines({clock: clock_points(timing, start, clock_ramp, "$&end_from", "$&end_to")}, vdd)
         run = [
             *measure,
             "let stop = until + 2e-12",
-            "alterparam width = $&x",
-            "reset",
+            f"let end_from = start + x - {clock_ramp / 2:.6e}",
+            f"let end_to = start + x + {clock_ramp / 2:.6e}",
+            *ended,
             "tran $&step $&stop 0 $&step",
             f"meas tran reached max {node} from={timing['judged']:.6e} to=$&early",
             f"meas tran lowest min {node} from=$&look to=$&until",
             "print x reached lowest",
         ]
         lines += [
-            *(f"alterparam c{k}={level}" for k, level in enumerate(timing["levels"])),
-            f"alterparam first={timing['first']:.6e}",
-            f"alterparam second={timing['second']:.6e}",
-            f"alterparam data={timing['data']:.6e}",
-            f"alterparam data_from={1 - target}",
-            f"alterparam data_to={target}",
-            f"alterparam start={start:.6e}",
-            f"alterparam clock_ramp={clock_ramp:.6e}",
-            f"alterparam width={good:.6e}",
-            "reset",
+            *alter_lines({clock: clock_points(timing, start, clock_ramp, start + good - clock_ramp / 2,
+                                              start + good + clock_ramp / 2),
+                          pin: pin_points(timing, target)}, vdd),
             f"let start = {start:.6e}",
             f"let x = {good:.6e}",
             f"let capture = {capture}",

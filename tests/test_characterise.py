@@ -9,7 +9,7 @@ import pytest
 
 from gewatch import characterise as c
 from gewatch import area, gds, kit, liberty
-from gewatch.catalog import spec
+from gewatch.catalog import Lead, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = liberty.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
@@ -1152,7 +1152,7 @@ def test_register_check_judges_the_value_that_the_edge_stores(kind, edge):
     stored = (edge == "rise") == (kind == "setup_rising")
     assert f"max v(judged_{'rise' if stored else 'fall'})" in deck
     assert f"v(judged_{'fall' if stored else 'rise'})" not in deck.split(".control")[1]
-    source = re.search(r"^vinput_d d 0 pwl\((.*)\)$", deck, re.MULTILINE)[1].split()
+    source = re.search(r"^alter @vinput_d\[pwl\] = \[ (.*) \]$", deck, re.MULTILINE)[1].split()
     levels = [float(level) for level in source[1::2]]
     assert levels[-1] == (VDD if edge == "rise" else 0.0)
     target = 1 if edge == "rise" else 0
@@ -1255,17 +1255,61 @@ def test_flop_stores_at_its_setup_and_not_inside_it(flop_netlist, tmp_path, corn
         assert not on_time(f"inside_{edge}")
 
 
-def test_register_lead_settles_only_after_the_step_that_it_names():
-    rise, fall = FLOP.arcs[:2]
-    for arc in (rise, fall):
-        points, judged = c.lead_points(FLOP, arc.leads[0], 0.1e-12)
-        clock = [time for time, _ in points["CLK"]]
-        assert clock[1:] == pytest.approx([c.LEAD_START, c.LEAD_START + c.LEAD_RAMP, c.LEAD_START + 2 * c.LEAD_GAP,
-                                           c.LEAD_START + 2 * c.LEAD_GAP + c.LEAD_RAMP])
-        assert judged == pytest.approx(c.LEAD_START + 2 * c.LEAD_GAP + c.REGISTER_SETTLE + c.SETTLE_PER_FARAD * 0.1e-12)
+def test_clock_arc_starts_from_the_stored_value():
+    for arc, stored in zip(FLOP.arcs[:2], (0, 1)):
+        [lead] = arc.leads
+        points, judged = c.lead_points(FLOP, lead, 0.1e-12)
+        assert points["CLK"] == [(0.0, 0)] and judged == c.LEAD_START
+        deck = c.sequential_arc_deck(FLOP, arc, TYPICAL, ROOT / "tests" / "cases" / "characterise" / "flop.spice",
+                                     GRID[:1], [0.0005])
+        # The master holds D's new level and the slave the old value, and the master's node is D's
+        # complement, so that both nodes sit at the old value
+        master = slave = VDD * stored
+        assert f".nodeset v(xdut.master)={master:g} v(xdut.master_n)={VDD - master:g} " \
+               f"v(xdut.slave)={slave:g} v(xdut.slave_n)={VDD - slave:g}" in deck.split(".control")[0]
     detector_lead = CLEAR.leads[0]
     assert c.lead_points(DETECTOR, detector_lead, 0.0)[1] == pytest.approx(
         c.LEAD_START + 3 * c.LEAD_GAP + c.LEAD_SETTLE)
+    assert c.lead_nodeset(DETECTOR, CLEAR.leads, VDD) is None
+
+
+def test_register_start_of_a_value_that_no_register_holds_fails():
+    with pytest.raises(c.CharacteriseError, match="holds 0 or 1"):
+        c.register_nodeset(FLOP, 2, 0, VDD)
+    with pytest.raises(c.CharacteriseError, match="no master and slave nodes"):
+        c.register_nodeset(DETECTOR, 0, 0, VDD)
+
+
+def test_leads_of_one_deck_from_different_stored_values_fail():
+    first, second = (arc.leads[0] for arc in FLOP.arcs[:2])
+    with pytest.raises(c.CharacteriseError, match="start from different states"):
+        c.lead_nodeset(FLOP, (first, second), VDD)
+    with pytest.raises(c.CharacteriseError, match="start from different states"):
+        c.lead_nodeset(FLOP, (first, Lead(first.start)), VDD)
+    with pytest.raises(c.CharacteriseError, match="clock starts low"):
+        c.lead_nodeset(FLOP, (Lead({**first.start, "CLK": 1}, stored=0),), VDD)
+
+
+def test_sources_take_new_points_without_a_reset():
+    points = {"CLK": [(0.0, 0), (1e-10, 0), ("$&clock_to", 1)], "D": [(0.0, 1)]}
+    assert c.alter_lines(points, 1.8) == ["alter @vinput_clk[pwl] = [ 0.000000e+00 0 1.000000e-10 0 $&clock_to 1.8 ]",
+                                         "alter @vinput_d[pwl] = [ 0.000000e+00 1.8 ]"]
+    decks = [found.deck for _, found in flop_jobs()]
+    assert all("reset" not in deck.split() and "alterparam" not in deck for deck in decks)
+
+
+def test_sequential_arc_ends_a_gate_settling_after_its_judged_edge():
+    lead = RISING.leads[0]
+    for slew, load in ((0.01, 0.0005), (1.5, 0.1)):
+        points, judged, stop = c.sequential_transient(DETECTOR, RISING, lead, slew, load)
+        assert points["DD"][-1][0] == pytest.approx(judged + c.ramp_time(slew) * 1e-9)
+        assert stop == pytest.approx(points["DD"][-1][0] + 1e-9 + c.SETTLE_PER_FARAD * load * 1e-12)
+
+    # Only an edge through the flop's delay line waits for it
+    clock_arc, _, data_arc, _, clear = FLOP.arcs
+    for arc, lag in ((clock_arc, 0.0), (clear, 0.0), (data_arc, FLOP.delay_line)):
+        points, judged, stop = c.sequential_transient(FLOP, arc, arc.leads[0], 0.01, 0.0005)
+        assert stop == pytest.approx(points[arc.pin][-1][0] + 1e-9 + c.SETTLE_PER_FARAD * 0.0005e-12 + lag)
 
 
 @pytest.mark.parametrize("capture, border", [(SETUP_CLOCK, -1.0), (HOLD_CLOCK, 1.0)])
