@@ -18,7 +18,7 @@ module ge_isolo_1 (X, A, ISO);
     assign X = A & ~ISO;
 
     specify
-        (A => X) = (0.1849474, 0.1989124);
+        (A => X) = (0.1849474, 0.1989123);
         (ISO => X) = (0.278085, 0.2230766);
     endspecify
 endmodule

@@ -28,7 +28,7 @@ module ge_wdet_1 (WARN, CLK, DD, WIN);
         (posedge DD => (WARN +: DD)) = 0.1407707;
         (negedge DD => (WARN +: DD)) = 0.2165086;
         (negedge CLK => (WARN +: CLK)) = 0.2815119;
-        $width(posedge CLK, 0.662550646, 0);
+        $width(posedge CLK, 0.6625508331, 0);
         $setuphold(negedge WIN, posedge DD, 0.09910184792, -0.07301362135);
         $setuphold(negedge WIN, negedge DD, 0.172185512, -0.1473255664);
     endspecify
