@@ -170,9 +170,7 @@ CELLS = {
     # rising D at the clock edge no longer warns with three sigma of the window to spare, so D
     # stops at the fourth slew point, 0.12 ns. A clock arc starts from the operating point with
     # the old value in the slave and D's new level in the master, so that no lead pulse and
-    # settling, however long for a heavy load, come before the judged edge. Of the checks against
-    # WIN only the hold is kept: it is the short-path rule, while a setup against WIN falling
-    # would flag late data that the cell exists to warn of.
+    # settling, however long for a heavy load, come before the judged edge.
     "ge_wdff_1": CellSpec(
         name="ge_wdff_1",
         inputs=("CLK", "D", "WIN"),
@@ -192,7 +190,8 @@ CELLS = {
         ),
         kit_cell="sky130_fd_sc_hd__dfxtp_1",
         pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
-        checks=(Check("D", "WIN", "hold_falling", "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1)))),),
+        checks=tuple(Check("D", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
+                     for kind in ("setup_falling", "hold_falling")),
         # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
         # nanosecond before the clock rises
         pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),

@@ -1132,7 +1132,7 @@ def test_flop_runs_one_process_for_each_table():
     assert [found.name for _, found in made] == [
         "CLK_Q_rising_edge_rise", "CLK_Q_rising_edge_fall", "D_WARN_rising_edge", "D_WARN_falling_edge",
         "CLK_WARN_clear", "setup_rising_D_rise", "setup_rising_D_fall", "hold_rising_D_rise", "hold_rising_D_fall",
-        "phases_CLK", "hold_falling_D_rise", "hold_falling_D_fall",
+        "phases_CLK", "setup_falling_D_rise", "setup_falling_D_fall", "hold_falling_D_rise", "hold_falling_D_fall",
         "pulse_CLK", "capacitance", "leakage"]
     assert len({found.folder for _, found in made}) == len(made)
     for key, found in made:

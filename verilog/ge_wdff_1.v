@@ -29,16 +29,16 @@ module ge_wdff_1 (Q, WARN, CLK, D, WIN);
     assign WARN = warn;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.4008726, 0.3894653);
-        (posedge D => (WARN +: D)) = 0.3701849;
-        (negedge D => (WARN +: D)) = 0.3405709;
+        (posedge CLK => (Q +: D)) = (0.400543, 0.3894827);
+        (posedge D => (WARN +: D)) = 0.3323497;
+        (negedge D => (WARN +: D)) = 0.2949103;
         (negedge CLK => (WARN +: CLK)) = 0.2827342;
-        $width(posedge CLK, 0.6785352162, 0);
+        $width(posedge CLK, 0.6762512343, 0);
         $width(negedge CLK, 0.2268360833, 0);
         $setuphold(posedge CLK, posedge D, 0.0613964209, -0.02592293327);
         $setuphold(posedge CLK, negedge D, 0.03956658236, 0.01091491927);
         $setuphold(negedge WIN, posedge D, 0.2956871344, -0.2730839283);
-        $setuphold(negedge WIN, negedge D, 0.2631521153, -0.2406676293);
+        $setuphold(negedge WIN, negedge D, 0.2631520358, -0.2406675548);
     endspecify
 endmodule
 `endcelldefine

@@ -423,12 +423,12 @@ extracted netlist (``make lib``).
      - ss_100C_1v60
    * - CLK rising to Q rising
      - rising_edge, cell_rise
-     - 400.9 ps
-     - 722.8 ps
+     - 400.5 ps
+     - 721.0 ps
    * - CLK rising to Q falling
      - rising_edge, cell_fall
      - 389.5 ps
-     - 677.3 ps
+     - 677.2 ps
    * - Setup of D rising against CLK rising
      - setup_rising, rise_constraint
      - 61.4 ps
@@ -457,6 +457,14 @@ extracted netlist (``make lib``).
      - clear, positive_unate, cell_fall
      - 282.7 ps
      - 589.4 ps
+   * - Setup of D rising against WIN falling
+     - setup_falling, rise_constraint
+     - 295.7 ps
+     - 514.3 ps
+   * - Setup of D falling against WIN falling
+     - setup_falling, fall_constraint
+     - 263.2 ps
+     - 402.6 ps
    * - Hold of D rising against WIN falling
      - hold_falling, rise_constraint
      - −273.1 ps
@@ -467,7 +475,7 @@ extracted netlist (``make lib``).
      - −367.1 ps
    * - Minimum CLK high pulse (the warning's)
      - min_pulse_width, rise_constraint
-     - 678.5 ps
+     - 676.3 ps
      - 1196 ps
    * - Minimum CLK low pulse (the flop's)
      - min_pulse_width, fall_constraint
@@ -481,12 +489,13 @@ middle of their 3 × 3 grids, 53 ps at tt and 79 ps at ss.
 
 - The setup and hold against CLK are judged on Q, which must reach its value within 110 % of its
   nominal delay. The hold of D against WIN falling is the earliest D edge after WIN falls that sets
-  no warning, the short-path rule of the warning.
+  no warning, the short-path rule of the warning (relation 4).
 - The CLK high pulse is the larger of the flop's and the warning's, and the warning's always wins:
   the shortest high phase for which a warning raised at the setup border of the window still lasts
   t_flag before CLK falls. The low pulse is the flop's.
-- Only the hold of D against WIN falling is given, not a setup. A setup against WIN falling would
-  make static timing flag the late data that the cell exists to warn of.
+- The setup of D against WIN falling is the latest D edge that still gives a full warning within
+  110 % of its nominal delay, as in ge_wdet_1. It lies after the clock edge, so static timing
+  meets it wherever it meets the flop's own setup.
 
 D's input capacitance is 6.1 fF at tt, about three times the kit's dfxtp_1, because D drives t_buf's
 pre-driver beside the input inverter. CLK's is 3.6 fF and WIN's 1.2 fF. Leakage is 29 to 34 pW at tt
@@ -521,8 +530,8 @@ Verification
   limited to ``CLK | !WIN`` (signoff/gewatch.toml): WIN comes from a generator on the same clock
   and is high only while CLK is high. Held high through a rising CLK instead, it lets D's delayed
   copy set WARN after the edge, which the statetable does not describe. The arcs check simulates
-  the delays, slews, capacitances, leakage, the setup and hold of D against CLK and the hold
-  against WIN falling, each at its value and 30 % inside it.
+  the delays, slews, capacitances, leakage, the setup and hold of D against CLK and against WIN
+  falling, each at its value and 30 % inside it.
 - The arcs check judges the CLK high pulse on Q and finds the flop still working 30 % short of it,
   since its input sequences never make a window. That item stands in signoff/pending as a 'tool:'
   row, and tests/test_characterise.py stands in: a scan of the D edge behind ge_wwgen_1 at tt finds
