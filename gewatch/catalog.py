@@ -101,6 +101,26 @@ class CellSpec:
     largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
 
 
+# WARNING CELLS
+# WARN is set by either edge of the watched data while CLK and WIN are high and cleared while CLK
+# is low, in ge_wdet_1 and ge_wdff_1 alike.
+
+WARNING_ROWS = (
+    "L - - : - : L",
+    "H L - : - : N",
+    "H H R : - : H",
+    "H H F : - : H",
+    "H H L : - : N",
+    "H H H : - : N",
+)
+
+
+def window_checks(pin):
+    """The setup and hold of the watched data against WIN falling, judged at WARN."""
+    return tuple(Check(pin, "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
+                 for kind in ("setup_falling", "hold_falling"))
+
+
 # OUR CELLS
 
 CELLS = {
@@ -151,17 +171,9 @@ CELLS = {
         kit_cell="sky130_fd_sc_hd__inv_1",
         pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
         load_points=(0, 1, 2, 2.5, 3),
-        checks=tuple(Check("DD", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
-                     for kind in ("setup_falling", "hold_falling")),
+        checks=window_checks("DD"),
         pulses=(Pulse("CLK", "WARN", "DD", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK"),),
-        statetable=StateTable(("CLK", "WIN", "DD"), "IQ", (
-            "L - - : - : L",
-            "H L - : - : N",
-            "H H R : - : H",
-            "H H F : - : H",
-            "H H L : - : N",
-            "H H H : - : N",
-        )),
+        statetable=StateTable(("CLK", "WIN", "DD"), "IQ", WARNING_ROWS),
         capacitance_sides={"CLK": {"DD": 0, "WIN": 0}, "DD": {"CLK": 1, "WIN": 1}, "WIN": {"CLK": 1, "DD": 0}},
     ),
     # Q is a plain register beside the detector's statetable, so that static timing and synthesis
@@ -190,21 +202,13 @@ CELLS = {
         ),
         kit_cell="sky130_fd_sc_hd__dfxtp_1",
         pin_attributes={"CLK": {"clock": "true"}, "WIN": {"clock": "true"}},
-        checks=tuple(Check("D", "WIN", kind, "WARN", Lead({"CLK": 0, "WIN": 0}, (("CLK", 1), ("WIN", 1))))
-                     for kind in ("setup_falling", "hold_falling")),
+        checks=window_checks("D"),
         # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
         # nanosecond before the clock rises
         pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),
         captures=tuple(Capture("D", "CLK", kind, "Q", {"WIN": 0}) for kind in ("setup_rising", "hold_rising")),
         phases=tuple(Phase("CLK", level, "D", "Q", {"WIN": 0}) for level in (1, 0)),
-        statetable=StateTable(("CLK", "WIN", "D"), "IW", (
-            "L - - : - : L",
-            "H L - : - : N",
-            "H H R : - : H",
-            "H H F : - : H",
-            "H H L : - : N",
-            "H H H : - : N",
-        )),
+        statetable=StateTable(("CLK", "WIN", "D"), "IW", WARNING_ROWS),
         register=Register("IQ", "IQ_N", "CLK", "D"),
         capacitance_sides={"CLK": {"D": 0, "WIN": 0}, "D": {"CLK": 0, "WIN": 0}, "WIN": {"CLK": 1, "D": 0}},
         kept_nodes={"master": 1, "master_n": 0, "slave": 0, "slave_n": 1},

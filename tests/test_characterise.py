@@ -862,20 +862,24 @@ def clocked_look(netlist, window, folder, cases, stop=1.0e-9, cell="ge_wdet_1", 
     return {name: numpy.loadtxt(folder / f"{name}.txt") for name, *_ in cases}
 
 
-def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlist, window_netlist, tmp_path):
-    import numpy
-    vdd, clock = TYPICAL.vdd, 1e-10
-    flag = c.flag_time(TYPICAL, PULSE)
-    load = c.index_values(TYPICAL, DETECTOR.kit_cell, DETECTOR.load_points)[1][0]
-    width_job = c.Job("ge_wdet_1", TYPICAL.name, "pulse_CLK", tmp_path / "pulse",
-                      c.pulse_deck(DETECTOR, PULSE, TYPICAL, detector_netlist, window_netlist, [0.01], 0.01, load, flag))
-    width = c.parse_pulse(c.run(width_job), width_job, TYPICAL, [0.01], 0.01, flag).values[0] * 1e-9
+def high_phase_keeps_the_warning(netlist, window_netlist, cell_spec, folder, times, clock, stop):
+    """Characterise the warning's CLK high phase at the fastest clock, then scan the data edge across the
+    window with a long clock and check that the phase keeps the latest full warning for t_flag, and that
+    a phase 30 % shorter does not."""
+    vdd = TYPICAL.vdd
+    pulse = cell_spec.pulses[0]
+    flag = c.flag_time(TYPICAL, pulse)
+    load = c.index_values(TYPICAL, cell_spec.kit_cell, cell_spec.load_points)[1][0]
+    width_job = c.Job(cell_spec.name, TYPICAL.name, "pulse_CLK", folder / "pulse",
+                      c.pulse_deck(cell_spec, pulse, TYPICAL, netlist, window_netlist, [0.01], 0.01, load, flag))
+    width = c.parse_pulse(c.run(width_job), width_job, TYPICAL, [0.01], 0.01, flag,
+                          c.pulse_start(pulse)).values[0] * 1e-9
 
-    # A scan of the data edge in 10 ps steps across the window, with a long clock, finds the latest
-    # edge of each kind that still warns no more than 10 % later than the quickest warning of the scan
-    times = [clock + 1e-11 * step for step in range(15, 46)]
-    scan = clocked_look(detector_netlist, window_netlist, tmp_path / "scan",
-                        [(f"{edge}_{k}", edge, at, 1.0) for edge in ("rise", "fall") for k, at in enumerate(times)])
+    # The latest data edge of each kind that still warns no more than 10 % later than the quickest
+    # warning of the scan
+    scan = clocked_look(netlist, window_netlist, folder / "scan",
+                        [(f"{edge}_{k}", edge, at, 1.0e-9) for edge in ("rise", "fall") for k, at in enumerate(times)],
+                        stop, cell_spec.name, clock)
     latest = {}
     for edge in ("rise", "fall"):
         delays = [crossing(scan[f"{edge}_{k}"][:, 0], scan[f"{edge}_{k}"][:, 1], 0.9 * vdd, at)
@@ -884,62 +888,35 @@ def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlis
         warned = [(at, delay) for delay, at in zip(delays, times) if delay is not None and delay - at <= c.LATE * quickest]
         latest[edge] = max(warned)
         at, delay = latest[edge]
-        print(f"DD {edge}: latest warned edge {(at - clock) * 1e12:.0f} ps after CLK, WARN at 90 % "
+        print(f"{pulse.data} {edge}: latest warned edge {(at - clock) * 1e12:.0f} ps after CLK, WARN at 90 % "
               f"{(delay - clock) * 1e12:.0f} ps; characterised high phase {width * 1e12:.1f} ps")
         # The characterised phase covers the scan's latest warning and the flag time
         assert width >= delay - clock + flag
 
-    checks = clocked_look(detector_netlist, window_netlist, tmp_path / "checks",
+    checks = clocked_look(netlist, window_netlist, folder / "checks",
                           [(f"{edge}_{share}", edge, latest[edge][0], share * width)
-                           for edge in ("rise", "fall") for share in (1.0, 0.7)])
+                           for edge in ("rise", "fall") for share in (1.0, 0.7)], stop, cell_spec.name, clock)
     for edge in ("rise", "fall"):
         for share, lasts in ((1.0, True), (0.7, False)):
             time, warn = checks[f"{edge}_{share}"][:, 0], checks[f"{edge}_{share}"][:, 1]
             fall = clock + share * width
             held = warn[(time >= fall - flag) & (time <= fall)]
-            assert (held.min() >= 0.9 * vdd) == lasts, f"DD {edge}, CLK high for {share} of the phase"
+            assert (held.min() >= 0.9 * vdd) == lasts, f"{pulse.data} {edge}, CLK high for {share} of the phase"
 
+
+def test_clock_high_phase_keeps_a_late_warning_for_the_flag_time(detector_netlist, window_netlist, tmp_path):
+    # DD edges in 10 ps steps across the window
+    clock = 1e-10
+    times = [clock + 1e-11 * step for step in range(15, 46)]
+    high_phase_keeps_the_warning(detector_netlist, window_netlist, DETECTOR, tmp_path, times, clock, 1.0e-9)
 
 
 def test_flop_clock_high_phase_keeps_a_late_warning_for_the_flag_time(flop_netlist, window_netlist, tmp_path):
-    import numpy
-    vdd, clock = TYPICAL.vdd, 5e-10
-    pulse = FLOP.pulses[0]
-    flag = c.flag_time(TYPICAL, pulse)
-    load = c.index_values(TYPICAL, FLOP.kit_cell, FLOP.load_points)[1][0]
-    width_job = c.Job("ge_wdff_1", TYPICAL.name, "pulse_CLK", tmp_path / "pulse",
-                      c.pulse_deck(FLOP, pulse, TYPICAL, flop_netlist, window_netlist, [0.01], 0.01, load, flag))
-    width = c.parse_pulse(c.run(width_job), width_job, TYPICAL, [0.01], 0.01, flag,
-                          c.pulse_start(pulse)).values[0] * 1e-9
-
-    # D reaches the detector t_buf after it changes, so the scan of the D edge runs from 400 ps
-    # before the clock edge to 250 ps after it, in 10 ps steps, with a long clock
+    # D reaches the detector t_buf after it changes, so its edges run from 400 ps before the clock
+    # edge to 250 ps after it
+    clock = 5e-10
     times = [clock + 1e-11 * step for step in range(-40, 26)]
-    stop = clock + 1.2e-9
-    scan = clocked_look(flop_netlist, window_netlist, tmp_path / "scan",
-                        [(f"{edge}_{k}", edge, at, 1.0e-9) for edge in ("rise", "fall") for k, at in enumerate(times)],
-                        stop, "ge_wdff_1", clock)
-    latest = {}
-    for edge in ("rise", "fall"):
-        delays = [crossing(scan[f"{edge}_{k}"][:, 0], scan[f"{edge}_{k}"][:, 1], 0.9 * vdd, at)
-                  for k, at in enumerate(times)]
-        quickest = min(delay - at for delay, at in zip(delays, times) if delay is not None)
-        warned = [(at, delay) for delay, at in zip(delays, times) if delay is not None and delay - at <= c.LATE * quickest]
-        latest[edge] = max(warned)
-        at, delay = latest[edge]
-        print(f"D {edge}: latest warned edge {(at - clock) * 1e12:.0f} ps after CLK, WARN at 90 % "
-              f"{(delay - clock) * 1e12:.0f} ps; characterised high phase {width * 1e12:.1f} ps")
-        assert width >= delay - clock + flag
-
-    checks = clocked_look(flop_netlist, window_netlist, tmp_path / "checks",
-                          [(f"{edge}_{share}", edge, latest[edge][0], share * width)
-                           for edge in ("rise", "fall") for share in (1.0, 0.7)], stop, "ge_wdff_1", clock)
-    for edge in ("rise", "fall"):
-        for share, lasts in ((1.0, True), (0.7, False)):
-            time, warn = checks[f"{edge}_{share}"][:, 0], checks[f"{edge}_{share}"][:, 1]
-            fall = clock + share * width
-            held = warn[(time >= fall - flag) & (time <= fall)]
-            assert (held.min() >= 0.9 * vdd) == lasts, f"D {edge}, CLK high for {share} of the phase"
+    high_phase_keeps_the_warning(flop_netlist, window_netlist, FLOP, tmp_path, times, clock, clock + 1.2e-9)
 
 # REGISTER CHECKS
 

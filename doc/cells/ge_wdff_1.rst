@@ -52,8 +52,8 @@ NMOS, the shortest path that the cell has, since the detector answers a falling 
 the window at tt leaves it little room. A rising D passes the stack, which slows the rising path
 at low supply enough to keep the lead of a rising D at ss, 1.20 V and −40 °C.
 
-The plan builds t_buf like the window generator's long-channel inverter, so that it grows with
-the flop's setup. On the extracted netlist a t_buf with a long PMOS stage took 274 to 293 ps at tt,
+A t_buf built like the window generator's long-channel inverter would grow with the flop's
+setup. On the extracted netlist such a t_buf, with a long PMOS stage, took 274 to 293 ps at tt,
 too long for relation 2 by 136 ps, so we took the two short stages instead. They do not track the
 setup. From tt to ss, 1.20 V and −40 °C t_buf grows 5.4 times for a rising D and 8.3 times for a
 falling D, while the setup grows 13.9 and 34 times, and the lead at the cold point rests on what
