@@ -209,8 +209,11 @@ static timing does not allow.
 In both sweeps a capture counts as correct only if Q reaches its value and settles within 110 % of
 its nominal clock-to-Q delay, the same criterion as the Liberty setup.
 
-Covered by the sweep_lead rows, open in signoff/pending, and by a test that compares the bisected
-capture border with the Liberty setup of ge_wdff_1, which is not built yet.
+The Liberty setup of ge_wdff_1 and the study bench of its sizing (benches/wdff_border.sp) both
+use this criterion. At tt the bench bisects the border of a rising D at 55.8 ps with 30 ps slews, and
+the Liberty gives 61.4 ps at 53 ps slews. Covered by the sweep_lead rows, open in signoff/pending, and
+by a test that compares the sweep's bisected capture border with the Liberty setup, which comes with
+the sweep.
 
 Minimum clock high time
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -228,7 +231,12 @@ that it allows shows it. tests/test_characterise.py stands in: a scan of the DD 
 generator shows that the characterised high phase keeps WARN high for t_flag and that a phase 30 %
 shorter does not. OpenSTA 3.1 does not check the pulse width on the detector's CLK, so a probe with a
 short high phase is a listed miss in tests/test_static_timing.py. The pulse lost in the shifter is
-not in t_flag yet, since the shifter does not exist. ge_wdff_1 is not built yet.
+not in t_flag yet, since the shifter does not exist.
+
+ge_wdff_1 carries the same high pulse, the larger of the warning's and the flop's, and the flop's
+low pulse. Signoff's arcs check judges the high pulse on Q and finds the flop still working 30 %
+short of it, so that item stands in signoff/pending as a 'tool:' row, and the same scan in
+tests/test_characterise.py stands in for it.
 
 Sweep and constraint run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,9 +249,11 @@ Each CI stage is budgeted by its count of transients. Each transient starts from
 just before the clock edge and stops once its outputs are judged. The time is proven on ge_wdff_1
 before the other cells follow.
 
-Covered by the CI stage times in each closing note. CI has no sweep yet. The constraint and pulse
-tables of ge_wdet_1 take 1146 transients at both corners, and a clean clone's run held to two cores
-took 759 s.
+Covered by the CI stage times in each closing note. CI has no sweep yet. The characterisation of
+every drawn cell at both corners takes 68 ngspice processes and 4277 transients, 2669 of them for
+ge_wdff_1, and each deck moves its sources without reparsing the models. In a clean clone's run held
+to two cores it took about 1060 s of a 1130 s views stage, over the 15 minutes that the budget gives
+it, and the whole run took 1668 s.
 
 Review of the revised plan
 --------------------------

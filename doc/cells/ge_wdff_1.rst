@@ -560,5 +560,7 @@ Known shortfalls
 - The mismatch spread was run at tt only. The sizing at 1.20 V rests on the window's spread and on
   nominal t_buf and setup.
 - WARN and Q have no internal_power group, so power analysis sees the cell's leakage only.
-- The characterisation of both corners exceeds its CI budget of 15 minutes on two cores
-  (BUDGET_FIGURES).
+- The characterisation of both corners exceeds its CI budget of 15 minutes on two cores. In a
+  clean clone's ``.ci/run`` held to two cores (``taskset -c 0,1``) the views stage took 1130 s, of
+  which about 1060 s were the 68 ngspice processes, 4277 transients and 2174 CPU s of
+  characterisation. ge_wdff_1 alone takes 34 processes, 2669 transients and 1580 CPU s.
