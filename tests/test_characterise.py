@@ -721,16 +721,20 @@ def schematic_netlist(cdl, path):
     return path
 
 
+def drawn_netlist(name, tmp_path_factory):
+    """The extracted netlist once the cell is drawn, its schematic until then."""
+    from gewatch.cells import GENERATORS
+    if name in GENERATORS:
+        gds.write(name, ROOT / "build" / "gds")
+        subprocess.run(["signoff", "extract", "signoff/gewatch.toml", name], cwd=ROOT, check=True,
+                       capture_output=True)
+        return ROOT / "build" / "extracted" / f"{name}.spice"
+    return schematic_netlist(ROOT / "cells" / f"{name}.cdl", tmp_path_factory.mktemp("schematic") / f"{name}.spice")
+
+
 @pytest.fixture(scope="module")
 def detector_netlist(tmp_path_factory):
-    """The extracted netlist once the detector is drawn, its schematic until then."""
-    from gewatch.cells import GENERATORS
-    if "ge_wdet_1" in GENERATORS:
-        gds.write("ge_wdet_1", ROOT / "build" / "gds")
-        subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_wdet_1"], cwd=ROOT, check=True,
-                       capture_output=True)
-        return ROOT / "build" / "extracted" / "ge_wdet_1.spice"
-    return schematic_netlist(ROOT / "cells" / "ge_wdet_1.cdl", tmp_path_factory.mktemp("schematic") / "ge_wdet_1.spice")
+    return drawn_netlist("ge_wdet_1", tmp_path_factory)
 
 
 def crossing(time, wave, level, after):
@@ -1140,14 +1144,7 @@ def test_register_check_judges_the_value_that_the_edge_stores(kind, edge):
 
 @pytest.fixture(scope="module")
 def flop_netlist(tmp_path_factory):
-    """The extracted netlist once the flop is drawn, its schematic until then."""
-    from gewatch.cells import GENERATORS
-    if "ge_wdff_1" in GENERATORS:
-        gds.write("ge_wdff_1", ROOT / "build" / "gds")
-        subprocess.run(["signoff", "extract", "signoff/gewatch.toml", "ge_wdff_1"], cwd=ROOT, check=True,
-                       capture_output=True)
-        return ROOT / "build" / "extracted" / "ge_wdff_1.spice"
-    return schematic_netlist(ROOT / "cells" / "ge_wdff_1.cdl", tmp_path_factory.mktemp("schematic") / "ge_wdff_1.spice")
+    return drawn_netlist("ge_wdff_1", tmp_path_factory)
 
 
 def flop_look(netlist, corner, folder, slew, cases):
