@@ -193,10 +193,10 @@ The window generator and the flip-flop it serves take their clock from the same 
 permitted CLK-to-WIN skew is budgeted in relation 1 and applied in the sweep, and the Liberty of the
 detector cells carries a limit on WIN rising after CLK rising.
 
-doc/cells/ge_wdff_1.rst gives the permitted skew, 160 ps, which keeps a lead of 43.7 ps at tt in
-``signoff sim signoff/study.toml wdff_border --corner tt_025C_1v80 --at skew=160p``, 10 ps and three
-sigma of the lead's mismatch spread (R22). The sweep rows and the routed block's timing, which will
-apply and report it, are not built yet.
+doc/cells/ge_wdff_1.rst gives the permitted skew, 50 ps at the CLK pins, with WIN at the 3.0 fF
+max_capacitance of ge_wwgen_1 (R22). signoff's rows skew_lead, skew_lead_mismatch and
+skew_lead_low_vddl hold the lead there among kit drivers and loads. The sweep rows and the routed
+block's timing, which will apply and report the skew, are not built yet.
 
 Lead measured to gross failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -335,10 +335,12 @@ plan and that change and found six faults, R21 to R26.
      - At 194 ps of skew the lead at tt is 10.5 ps, while over 30 mismatch samples the lead
        spreads with σ of 10.3 ps.
      - major
-     - The permitted skew is 160 ps, which leaves 43.7 ps of lead at tt, 10 ps and 3σ of the
-       lead's spread.
-     - ``signoff sim signoff/study.toml wdff_border --corner tt_025C_1v80 --samples 30`` and
-       the runs at ``--at skew=160p`` with and without the largest D slew.
+     - The generator's CLK pin may trail the flop's by 50 ps, and WIN may carry 3.0 fF. Among kit
+       drivers and loads the lead is then at least 38.1 ps at the specification's points, and at
+       tt it keeps 10 ps and 3σ of its spread over mismatch.
+     - signoff's rows skew_lead, skew_lead_mismatch and skew_lead_low_vddl, and ``signoff sim
+       signoff/study.toml wdff_skew`` over tt, ss and ff at 1.20 to 1.80 V and −40 to 100 °C
+       (Permitted skew and slew in the cell's note).
    * - R23. The stacked t_buf tracks the setup less closely than the plan says
      - From tt to ss 1.20 V −40 °C t_buf grows 5.4 times for rising D and 8.3 times for falling
        D, while the setup grows 13.9 and 34 times. The lead holds because tt has surplus, not
@@ -370,6 +372,25 @@ plan and that change and found six faults, R21 to R26.
        113.4 ps after the edge.
      - ``signoff sim signoff/study.toml wdff_border`` at the four points and the mismatch run
        at tt.
+
+Faults reported later
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R27. The 160 ps permit ignored WIN's load
+     - At tt, kit-driven clocks, 160 ps skew and 9.5 fF on WIN left arrivals 11.7 to 52.3 ps
+       after the edge corrupting the capture unwarned.
+     - critical
+     - See R22.
+     - Study row study_skew_lead_former_permit.
 
 Keeping the rows
 ----------------

@@ -99,6 +99,7 @@ class CellSpec:
     delay_line: float = 0.0    # seconds that an output may lag an input edge through a delay line, beyond a gate's
     delayed: tuple = ()        # the inputs behind the delay line
     largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
+    max_capacitance: dict = field(default_factory=dict)   # pF at every corner, where an output's load ends before its tables do
 
 
 # WARNING CELLS
@@ -139,7 +140,9 @@ CELLS = {
     ),
     # No kit cell makes a window, so the inverter's index values serve. A pulse of a few
     # hundred picoseconds no longer swings fully into the kit's larger loads, so the loads stop
-    # at the inverter's fourth point, with one more point halfway to the third.
+    # at the inverter's fourth point, with one more point halfway to the third. WIN may carry
+    # far less than the tables reach. Each femtofarad on it opens the window later and costs a
+    # warning flop about 160 ps of its lead at ss, 1.20 V and -40 C.
     "ge_wwgen_1": CellSpec(
         name="ge_wwgen_1",
         inputs=("CLK",),
@@ -148,6 +151,7 @@ CELLS = {
         kit_cell="sky130_fd_sc_hd__inv_1",
         pin_attributes={"CLK": {"clock": "true"}},
         load_points=(0, 1, 2, 2.5, 3),
+        max_capacitance={"WIN": 0.003},
     ),
     # WARN is set by either edge of DD while CLK and WIN are high and cleared while CLK is low.
     # A slow rising DD makes too short an edge pulse to discharge the warning node, so DD stops

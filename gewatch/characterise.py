@@ -1509,6 +1509,12 @@ def assemble(cell_spec, corner, results, area):
                                        dict(cell_spec.pin_attributes.get(pin, {})), held,
                                        min(slowest.get(pin, liberty.INPUT_MAX_TRANSITION), liberty.INPUT_MAX_TRANSITION)))
     node = cell_spec.statetable.node if cell_spec.statetable else None
+    for output, limit in cell_spec.max_capacitance.items():
+        tables_end = loads.get(output)
+        if tables_end is None or not 0 < limit <= tables_end:
+            raise CharacteriseError(f"{cell_spec.name}: the largest load of {output}, {limit} pF, lies outside its "
+                                    f"tables, which end at {tables_end} pF")
+        loads[output] = limit
     outputs = [liberty.OutputPin(output, function, loads[output], joined(timing.get(output, [])), power.get(output, []),
                                  state_function=node if function is None else None)
                for output, function in cell_spec.outputs.items()]

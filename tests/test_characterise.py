@@ -336,6 +336,35 @@ def test_each_output_keeps_its_own_arcs():
     assert [state.value for state in cell.leakage] == pytest.approx([0.018, 0.036])
 
 
+def limited(limits):
+    from gewatch.catalog import Arc, CellSpec
+    one = CellSpec("ge_probe_1", ("A",), {"Y": "(!A)"}, (Arc("A", "Y", "negative_unate", None, {}),),
+                   "sky130_fd_sc_hd__inv_1", max_capacitance=limits)
+    slews, loads = [0.01, 0.1], [0.001, 0.01]
+    points = [(0, 0), (0, 1), (1, 0), (1, 1)]
+    results = [(("arc", one.arcs[0], slews, loads), job("A_Y"), arc_log(points)),
+               (("capacitance", None, slews, loads), job("capacitance"),
+                "PIN A\ncharge_rise = -3.0e-15\ncharge_fall = 3.0e-15\nDONE"),
+               (("leakage", None, slews, loads), job("leakage"),
+                "STATE 0\ncurrent_supply = -1.0e-11\nSTATE 1\ncurrent_supply = -2.0e-11\nDONE")]
+    return c.assemble(one, TYPICAL, results, 1.0)
+
+
+def test_max_capacitance_ends_at_the_tables_by_default():
+    assert limited({}).outputs[0].max_capacitance == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("limit", [0.003, 0.01])
+def test_max_capacitance_inside_the_tables(limit):
+    assert limited({"Y": limit}).outputs[0].max_capacitance == pytest.approx(limit)
+
+
+@pytest.mark.parametrize("limits", [{"Y": 0.0101}, {"Y": 0.0}, {"Z": 0.003}])
+def test_max_capacitance_outside_the_tables_fails(limits):
+    with pytest.raises(c.CharacteriseError, match="lies outside its tables"):
+        limited(limits)
+
+
 # SEQUENTIAL PARSING
 
 DETECTOR = spec("ge_wdet_1")

@@ -301,22 +301,68 @@ of the architecture, the kit's dfxtp_1 with 0.42 µm pass gates, needed 120 and 
 Permitted skew and slew
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The generator's CLK may arrive up to 160 ps after the flop's CLK. A later WIN moves the first warned
-arrival later by nearly as much, and tt has the smallest lead.
+The generator's CLK pin may arrive up to 50 ps after the flop's CLK pin, and WIN may carry 3.0 fF
+in all, the max_capacitance of ge_wwgen_1. The flop's WIN pin takes 1.2 fF of that, which leaves
+1.8 fF for the wire. Both a later CLK at the generator and a heavier WIN open the window later and
+move the first warned arrival with it, while the setup border stays. A femtofarad on WIN costs about
+10 ps of lead at tt and about 160 ps at ss, 1.20 V and −40 °C, where the detector's rising-DD
+discharge only just wins against its keeper. That point sets the load, and tt with mismatch sets the
+skew.
 
-- With ``--corner tt_025C_1v80 --at skew=194p`` the lead is 10.5 ps for falling D, and 195 ps gives
-  9.5 ps, so 194 ps is the largest skew for a nominal cell.
-- Over 30 mismatch samples at tt (``signoff sim signoff/study.toml wdff_border --corner
-  tt_025C_1v80 --samples 30``) the lead of a falling D spreads with σ of 10.3 ps, from 179.0 to
-  222.1 ps, and the last warned arrival lies at least 113.4 ps after the edge.
-- At 160 ps (``--at skew=160p``) the lead is 43.7 ps at tt and 138.9 ps at ss, 1.60 V, 100 °C,
-  which keeps 10 ps and 3σ of the spread.
+These figures come from ``signoff sim signoff/study.toml wdff_skew`` (benches/wdff_skew.sp) on the
+extracted cells among kit cells. Each CLK comes from a sky130_fd_sc_hd__clkbuf_1 with 10 fF of wire
+beside its pin, the generator's source 50 ps after the flop's. D comes from a buf_1, Q drives an
+inv_1, WARN drives an or2_1, and WIN carries 1.83 fF beside the flop's pin (``--at skew=50p --at
+cwin=1.83f``), the larger of what 3.0 fF leaves at tt and at ss. An arrival is D's pin at 50 %
+against the flop's CLK pin at 50 %. A capture is correct when Q crosses 50 % within 110 % of its
+nominal clock-to-Q and is still on the new side when CLK falls, and a warning is judged as in the
+border bench. The skew between the two pins comes out at 51.8 ps at tt and up to 72.7 ps at ss,
+1.20 V and −40 °C.
+
+The cost of the load comes from the same bench. At tt with no skew, ``--at cwin=1a,4.6f`` gives a
+falling D's lead of 200.0 and 151.5 ps. At ss, 1.20 V and −40 °C with a 40 ns clock and 50 ps of
+skew, ``--at cwin=1.3f,1.8f,2.1f`` gives a rising D's lead of 139.8, 58.7 and 9.8 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Options besides skew and load
+     - Lead, rising / falling D
+   * - tt, 1.80 V, 25 °C
+     - ``--corner tt_025C_1v80``
+     - 249.0 / 130.8 ps
+   * - tt, 30 mismatch samples
+     - ``--corner tt_025C_1v80 --samples 30``
+     - mean 248.2 / 128.1 ps, σ 25.3 / 19.1 ps, smallest 202.6 / 86.4 ps
+   * - ss, 1.60 V, 100 °C
+     - ``--corner ss_100C_1v60``
+     - 464.2 / 219.4 ps
+   * - ss, 1.20 V, 100 °C
+     - ``--corner ss_100C_1v60 --at vdd=1.2 --at temp=100 --at period=24n``
+     - 793.3 / 1026 ps
+   * - ss, 1.20 V, −40 °C
+     - ``--corner ss_100C_1v60 --at vdd=1.2 --at temp=-40 --at period=24n``
+     - 38.1 / 9924 ps
+
+The lead keeps 10 ps at every point of the specification, and at tt it keeps 10 ps and 3σ of its
+mismatch spread, since the mean less 3σ is 70.6 ps for a falling D. At ss, 1.20 V and −40 °C
+a falling D warns from the start of the search, so its lead there is a bound. At 1.20 V the clock
+period is 24 ns, because at −40 °C the window outlasts the high phase of a 20 ns clock at the
+flop's pin once CLK comes through a kit buffer.
+
+The same bench ran over tt, ss and the study's own fast corner (``--corner ff_025C_1v80``), at VDDL
+of 1.20, 1.50 and 1.80 V and at −40, 25 and 100 °C, 27 points with the skew and load above and a
+period of 24 ns at 1.20 V and 8 ns at 1.50 V. No arrival corrupts the capture unwarned at any of
+them. The smallest lead is the rising D's 38.1 ps at ss, 1.20 V and −40 °C, and the next smallest
+the falling D's 89.7 ps at ff, 1.80 V and 100 °C.
 
 t_buf slows with D's slew, so D's max_transition is the fourth slew point of the kit's index, 0.12 ns
 at tt and 0.22 ns at ss. With D ramps of 204 ps at tt and 373 ps at ss 1.60 V 100 °C, which give those
-slews (``--at dedge=204p`` and ``--at dedge=373p``), the figures are these. The last warned arrival
-stays beyond 3σ of the window (41.8 and 85.5 ps) after the edge, and the lead beyond 10 ps and 3σ of its
-spread.
+slews (``signoff sim signoff/study.toml wdff_border`` with ``--at dedge=204p`` and
+``--at dedge=373p``), the figures are these. The border bench drives CLK and D by ideal ramps and
+leaves WIN at the flop's pin. The last warned arrival stays beyond 3σ of the window (41.8 and
+85.5 ps) after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -330,12 +376,12 @@ spread.
    * - ss, 1.60 V, 100 °C, largest slew
      - 558.0 / 300.7 ps
      - 150.5 / 262.5 ps
-   * - tt, largest slew, 160 ps skew
-     - 163.2 / 44.4 ps
-     - 279.8 / 309.2 ps
-   * - ss, 1.60 V, 100 °C, largest slew, 160 ps skew
-     - 401.7 / 141.6 ps
-     - 309.5 / 421.0 ps
+   * - tt, largest slew, 50 ps skew
+     - 273.4 / 148.4 ps
+     - 169.2 / 199.5 ps
+   * - ss, 1.60 V, 100 °C, largest slew, 50 ps skew
+     - 510.6 / 250.9 ps
+     - 199.8 / 312.1 ps
 
 A generator whose CLK arrives early eats the margin of relation 2 instead, so the monitor block
 keeps generator and flop on one clock leaf.
@@ -518,8 +564,9 @@ Every design that uses ge_wdff_1 needs one line for each generator, here an inst
    create_generated_clock -name win -source [get_pins generator/CLK] -edges {1 1 3} [get_pins generator/WIN]
 
 With it, static timing reports the short-path hold of D against WIN falling. The generator's CLK pin
-may arrive at most 160 ps after the flop's CLK pin (Permitted skew and slew), which a clock report of the two
-pins shows.
+may arrive at most 50 ps after the flop's CLK pin, which a clock report of the two pins shows, and
+WIN may carry at most 3.0 fF, the max_capacitance of ge_wwgen_1 that static timing checks (Permitted
+skew and slew). A buffer on WIN delays the window as skew does, so WIN is left unbuffered.
 
 Verification
 ------------
@@ -540,7 +587,10 @@ Verification
 - tests/test_characterise.py puts D at the Liberty setup against CLK and 30 % inside it at the middle
   grid point at each corner, in a deck of its own, and finds Q on time and Q late or wrong. The
   Liberty table and the deck's own bisection agree within one bisection step.
-- tests/test_study_benches.py runs the two study benches with stand-in cells whose borders are
+- signoff's rows skew_lead (tt and ss, 1.60 V, 100 °C), skew_lead_mismatch (tt, 30 samples) and
+  skew_lead_low_vddl (ss, 1.20 V, −40 °C) run benches/wdff_skew.sp at the permitted skew and WIN
+  load and hold the lead to 10 ps, at tt less 3σ of its mismatch spread.
+- tests/test_study_benches.py runs the three study benches with stand-in cells whose borders are
   known, just inside and past each limit, with either edge the worse, and with a broken input.
 - tests/test_access.py finds room for a router's via on D, CLK, WIN, Q and WARN.
 
@@ -549,9 +599,10 @@ Known shortfalls
 
 - The cell is 35 sites, three over its bound of 32. The driver that DD's 15.1 fF needs, the
   pre-driver and the break in t_buf's n-row take most of the excess.
-- t_buf does not track the flop's setup (design review R23). The lead is at least 197 ps at every
-  point, far over the stretch target of 60 ps, and the short-path hold is 155 to 192 ps at tt, over
-  the stretch target of 100 ps.
+- t_buf does not track the flop's setup (design review R23). With the generator's CLK on the
+  flop's and WIN at the flop's pin the lead is at least 197 ps at every point of the sizing study,
+  far over the stretch target of 60 ps, and the short-path hold is 155 to 192 ps at tt, over the
+  stretch target of 100 ps.
 - At ss, 1.20 V and −40 °C a falling D warns from half a period before the edge, because the
   detector's falling-DD pulse lasts 12.2 ns there. The lead, first warned arrival and t_tail of a
   falling D at that point are bounds of the search.
@@ -559,6 +610,8 @@ Known shortfalls
   lost in a level shifter.
 - The mismatch spread was run at tt only. The sizing at 1.20 V rests on the window's spread and on
   nominal t_buf and setup.
+- With CLK through a kit clkbuf_1 at ss, 1.20 V and −40 °C, WIN is still high when the flop's CLK
+  falls at a 20 ns period, the period of the specification's low-VDDL sweep rows.
 - WARN and Q have no internal_power group, so power analysis sees the cell's leakage only.
 - The characterisation of both corners exceeds its CI budget of 15 minutes on two cores. In a
   clean clone's ``.ci/run`` held to two cores (``taskset -c 0,1``) the views stage took 1130 s, of

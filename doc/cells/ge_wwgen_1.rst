@@ -66,8 +66,13 @@ Loads
 -----
 
 A window of a few hundred picoseconds no longer swings fully into large loads. The Liberty tables
-stop at the fourth load of the kit's inverter tables (9.5 fF at tt, 14.3 fF at ss), which is the
-cell's max_capacitance. WIN drives the detector of one warning flip-flop.
+stop at the fourth load of the kit's inverter tables (9.5 fF at tt, 14.3 fF at ss).
+
+WIN drives the detector of one warning flip-flop, and its max_capacitance is 3.0 fF at both corners,
+far inside the tables. Each femtofarad on WIN opens the window later and takes lead from the flop.
+The cost is about 10 ps for each femtofarad at tt and about 160 ps at ss, 1.20 V and −40 °C, the
+point that sets the limit. The flop's WIN pin takes 1.2 fF, which leaves 1.8 fF for the wire. The
+ge_wdff_1 note (Permitted skew and slew) gives the runs.
 
 Area
 ----

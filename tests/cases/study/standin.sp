@@ -17,7 +17,12 @@
 .param setup = {rising ? setup_rise : setup_fall}
 .param caught_at = {arrival + setup <= 0 ? clock_mid + clock_q
 + : arrival + setup_late <= 0 ? clock_mid + clock_q * late_factor : never}
-vq Q 0 pwl(0 {d_from} {caught_at - 10p} {d_from} {caught_at + 10p} {d_from + (d_to - d_from) * q_swing})
+.param caught_level = {d_from + (d_to - d_from) * q_swing}
+* A late capture swings back through 50 % late_return after the CLK edge
+.param late = {arrival + setup > 0 && arrival + setup_late <= 0 ? 1 : 0}
+.param returned_at = {late ? clock_mid + late_return : 2 * never}
+vq Q 0 pwl(0 {d_from} {caught_at - 10p} {d_from} {caught_at + 10p} {caught_level}
++ {returned_at - 10p} {caught_level} {returned_at + 10p} {d_from})
 * The bench pins the slave's old state, which is Q's at the start
 rslave Q slave 1k
 cslave slave 0 1f
@@ -29,13 +34,16 @@ vdd dd 0 pwl(0 {d_from} {dd_mid - edge / 2} {d_from} {dd_mid + edge / 2} {d_to})
 
 * WARNING
 * A DD edge warns while its tail overlaps the window. The bench judges WARN only until CLK
-* falls, so WARN here stays at warn_swing of the rail.
+* falls, so WARN here stays at warn_swing of the rail until it swings back through 50 %
+* warn_drop after the CLK edge.
 .param tail = {rising ? tail_rise : tail_fall}
 .param window_mid_open = {clock_mid + skew + window_open}
 .param window_mid_shut = {window_mid_open + window_width}
 .param warned = {dd_mid + tail > window_mid_open && dd_mid < window_mid_shut ? 1 : 0}
 .param set_at = {warned ? max(dd_mid, window_mid_open) + warn_delay : never}
-vwarn WARN 0 pwl(0 0 {set_at - 10p} 0 {set_at + 10p} {vdd * warn_swing})
+.param dropped_at = {warned ? clock_mid + warn_drop : 2 * never}
+vwarn WARN 0 pwl(0 0 {set_at - 10p} 0 {set_at + 10p} {vdd * warn_swing}
++ {dropped_at - 10p} {vdd * warn_swing} {dropped_at + 10p} 0)
 .ends
 
 .subckt ge_wwgen_1 CLK VGND VNB VPB VPWR WIN

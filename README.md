@@ -51,6 +51,6 @@ SIGNOFF PASS is signed off. While `signoff/pending` holds rows, `make` ends with
 
 Notes on each drawn cell are in `doc/cells/`. Those of ge_wdet_1 and ge_wdff_1 give the SDC line
 that static timing needs to see WIN as a clock, and that of ge_wdff_1 the largest skew of the
-generator's CLK behind the flop's. The sizing study of ge_wdff_1 runs from `signoff/study.toml`
-with `signoff sim`. What is not met yet is listed in `signoff/pending`.
+generator's CLK behind the flop's and the largest load on WIN. The sizing study of ge_wdff_1 and
+its skew and load runs come from `signoff/study.toml` with `signoff sim`. What is not met yet is listed in `signoff/pending`.
 The design review table is in `doc/design_review.rst`.
