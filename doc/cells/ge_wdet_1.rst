@@ -83,7 +83,9 @@ sky130_fd_sc_hd__inv_1, and the edge detector that feeds it must be sized for th
 
 I1's pull-down is long enough that E1 falls after P has risen through MPT on a rising DD, even at
 ss, 1.20 V and −40 °C, where MPT's hvt threshold leaves it least drive. The pulse then lifts MNEDGE's
-gate in time to discharge the node.
+gate in time to discharge the node. At ss, 1.20 V and −40 °C this holds for the nominal cell only: the
+pull-down pair barely overcomes the keeper, and with mismatch a rising DD inside the window leaves
+some instances without a warning.
 
 Layout
 ------
@@ -202,6 +204,7 @@ Known shortfalls
   rest.
 - At ss, 1.20 V and −40 °C the falling-DD pulse lasts 12.2 ns, because E1 rises slowly through I1's
   long PMOS. A falling DD up to that long before the window still warns there.
+- At ss, 1.20 V and −40 °C a rising DD inside the window fails to set WARN in some mismatch samples.
 - WARN has no internal_power group in the Liberty, so power analysis sees only the cell's
   leakage. The characteriser measures the energy of combinational arcs and of the window
   generator's arc, but not yet of the DD and CLK arcs of a state table.

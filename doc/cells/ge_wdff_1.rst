@@ -291,9 +291,9 @@ from the flop's rising CLK. The lead is the span from the first warned arrival t
      - 3898 / 4554
 
 The setup borders of the combined runs agree with the flop alone within 0.5 ps. The smallest lead
-is 197.4 ps, for falling D at tt, so no arrival up to the setup border goes unwarned at any point.
-At ss, 1.20 V and −40 °C a falling D warns from the start of the bisection, half a period before the
-edge, because the detector's falling-DD pulse there lasts 12 ns.
+is 197.4 ps, for falling D at tt, so no arrival up to the setup border goes unwarned at any point
+in a nominal cell. At ss, 1.20 V and −40 °C a falling D warns from the start of the bisection, half
+a period before the edge, because the detector's falling-DD pulse there lasts 12 ns.
 
 Our flop needs 31 to 56 ps of setup at tt and 773 to 1074 ps at ss, 1.20 V, −40 °C. The stand-in flop
 of the architecture, the kit's dfxtp_1 with 0.42 µm pass gates, needed 120 and 2584 ps for falling D.
@@ -608,7 +608,9 @@ Known shortfalls
   falling D at that point are bounds of the search.
 - t_flag at 1.20 V is scaled from the kit's 1.60 V figure, not simulated, and it lacks the pulse
   lost in a level shifter.
-- The mismatch spread was run at tt only. The sizing at 1.20 V rests on the window's spread and on
+- At ss, 1.20 V and −40 °C a rising D that misses setup corrupts the capture with no warning in some
+  mismatch samples, because the detector's rising-DD discharge fails there. The mismatch spread of
+  the lead was run at tt only. The sizing at 1.20 V rests on the window's spread and on
   nominal t_buf and setup.
 - With CLK through a kit clkbuf_1 at ss, 1.20 V and −40 °C, WIN is still high when the flop's CLK
   falls at a 20 ns period, the period of the specification's low-VDDL sweep rows.

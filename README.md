@@ -5,7 +5,7 @@ gewatch is a small standard-cell library for SKY130 built around the warning fli
 ASICs". A delayed copy of the data is watched inside a window that opens on the rising clock edge
 and closes a fixed gate delay later, so a late arrival raises WARN while the main flip-flop still
 captures correctly, at any clock period. A controller lowers the scaled supply until the first
-warning.
+warning. VDDL may range from 1.20 V to 1.80 V.
 
 Beside the flip-flop the library holds its window generators, a selectable delay line, and the level
 shifters and isolation cells that carry warnings to an always-on supply. Every layout is generated
