@@ -391,6 +391,11 @@ Faults reported later
      - critical
      - See R22.
      - Study row study_skew_lead_former_permit.
+   * - R28. The warning models ignored the window's borders
+     - At tt, 15 of 18 D arrivals and 5 of 14 DD arrivals warned otherwise than on the transistors.
+     - major
+     - Model borders from the Liberty.
+     - tests/test_warning_models.py, ge_wdff_1 a listed miss.
 
 Keeping the rows
 ----------------

@@ -78,6 +78,17 @@ class Pulse:
 
 
 @dataclass(frozen=True)
+class Opening:
+    """How long before the window that generator makes an edge of data may come and still set output,
+    with the clock high from before the data edge until the window has shut."""
+    clock: str
+    output: str
+    data: str
+    window: str
+    generator: str
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     inputs: tuple
@@ -100,6 +111,7 @@ class CellSpec:
     delayed: tuple = ()        # the inputs behind the delay line
     largest_step: float = 2e-12   # seconds, the longest time step of a sequential transient
     max_capacitance: dict = field(default_factory=dict)   # pF at every corner, where an output's load ends before its tables do
+    openings: tuple = ()
 
 
 # WARNING CELLS
@@ -177,6 +189,7 @@ CELLS = {
         load_points=(0, 1, 2, 2.5, 3),
         checks=window_checks("DD"),
         pulses=(Pulse("CLK", "WARN", "DD", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK"),),
+        openings=(Opening("CLK", "WARN", "DD", "WIN", "ge_wwgen_1"),),
         statetable=StateTable(("CLK", "WIN", "DD"), "IQ", WARNING_ROWS),
         capacitance_sides={"CLK": {"DD": 0, "WIN": 0}, "DD": {"CLK": 1, "WIN": 1}, "WIN": {"CLK": 1, "DD": 0}},
     ),
@@ -210,6 +223,7 @@ CELLS = {
         # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
         # nanosecond before the clock rises
         pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),
+        openings=(Opening("CLK", "WARN", "D", "WIN", "ge_wwgen_1"),),
         captures=tuple(Capture("D", "CLK", kind, "Q", {"WIN": 0}) for kind in ("setup_rising", "hold_rising")),
         phases=tuple(Phase("CLK", level, "D", "Q", {"WIN": 0}) for level in (1, 0)),
         statetable=StateTable(("CLK", "WIN", "D"), "IW", WARNING_ROWS),

@@ -693,6 +693,95 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     return "\n".join(lines)
 
 
+# EARLY BORDER OF THE WINDOW
+# The data edge reaches the detector through an edge pulse, and a register's data through t_buf
+# as well, so an edge that comes before the window opens can still set the output once it does.
+# The bracket reaches past the longest such lead at ss, 0.78 ns for a rising D.
+OPENING_SPAN = 2e-9
+
+
+def opening_run(name, output, vdd, moved):
+    """One transient of the early-border deck with the data edge x before the window opens."""
+    out = f"v({output.lower()})"
+    return [
+        "let pin = at_open - x",
+        *moved,
+        "tran $&step $&stop 0 $&step",
+        f"meas tran level find {out} at=$&look",
+        f"meas tran before find {out} at=$&quiet_at",
+        "print x level before",
+        f"echo {name}",
+    ]
+
+
+def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_slew, data_slew, load):
+    """The earliest edge of the data, each way, before the generator's window opens that still sets the
+    output, by bisection with the clock held high. The output is judged once the window has shut."""
+    generator = spec(opening.generator)
+    strangers = set(cell_spec.inputs) - {opening.clock, opening.data, opening.window}
+    if strangers or generator.inputs != (opening.clock,) or list(generator.outputs) != [opening.window]:
+        raise CharacteriseError(f"{cell_spec.name}: the early border needs {opening.generator} to drive "
+                                f"{opening.window} from {opening.clock} and no other input")
+    order = ports(netlist, cell_spec.name)
+    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
+    generator_order = ports(generator_netlist, generator.name)
+    generator_nodes = supply_nodes(generator_order, generator.inputs, generator.outputs)
+    vdd = corner.vdd
+    out, window_pin = (f"v({name.lower()})" for name in (opening.output, opening.window))
+    clock_ramp, data_ramp = (ramp_time(slew) * 1e-9 for slew in (clock_slew, data_slew))
+    step = step_size(clock_ramp, data_ramp, largest=cell_spec.largest_step)
+    clock = LEAD_START + OPENING_SPAN + data_ramp + clock_ramp / 2
+    settle = window(data_slew, load * 1e-12)
+    lines = [header(corner, netlist, f"{cell_spec.name} early border of {opening.data} at {corner.name}"),
+             f'.include "{Path(generator_netlist).resolve()}"',
+             f"Vdd vdd 0 {vdd}",
+             f"{source(opening.clock)} {opening.clock.lower()} 0 pwl(0 0 {clock - clock_ramp / 2:.6e} 0 "
+             f"{clock + clock_ramp / 2:.6e} {vdd})",
+             f"{source(opening.data)} {opening.data.lower()} 0 pwl(0 0)",
+             instance(cell_spec.name, order, nodes),
+             instance(generator.name, generator_order, generator_nodes).replace("Xdut", "Xgenerator", 1)]
+    lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
+    lines += [".control", "set num_threads=1"]
+    lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "look", "stop", "x", "good", "bad", "k",
+                                              "pin", "pin_from", "pin_to")]
+    lines += [f"let step = {step:.3e}", f"let quiet_at = {clock - clock_ramp / 2:.6e}"]
+    works = f"level >= {vdd * HIGH_SHARE} & before < {vdd * LOW_SHARE}"
+
+    # WINDOW
+    lines += [
+        f"tran {step:.3e} {clock + clock_ramp / 2 + WINDOW_SPAN:.6e} 0 {step:.3e}",
+        f"meas tran opened when {window_pin}={vdd / 2} rise=1",
+        f"meas tran shut when {window_pin}={vdd / 2} fall=1",
+        f"meas tran quiet max {out} from=0 to={clock + clock_ramp / 2 + WINDOW_SPAN:.6e}",
+        "print opened shut quiet",
+        "echo WINDOW 0",
+        "let at_open = opened",
+        "let at_shut = shut",
+        f"let look = at_shut + {settle:.6e}",
+        "let stop = look + 2e-12",
+        "destroy all",
+    ]
+    for e, edge in enumerate(("rise", "fall")):
+        target = 1 if edge == "rise" else 0
+        moved = [f"let pin_from = pin - {data_ramp / 2:.6e}",
+                 f"let pin_to = pin + {data_ramp / 2:.6e}",
+                 *alter_lines({opening.data: [(0.0, 1 - target), ("$&pin_from", 1 - target),
+                                              ("$&pin_to", target)]}, vdd)]
+        lines += [
+            "let x = 0",
+            *opening_run(f"NOMINAL {e}", opening.output, vdd, moved),
+            "destroy all",
+            "let good = 0",
+            f"let bad = {OPENING_SPAN:.6e}",
+            "let x = bad",
+            *opening_run(f"END {e}", opening.output, vdd, moved),
+            "destroy all",
+            *bisection_lines(opening_run(f"STEP {e} $&k", opening.output, vdd, moved), works),
+        ]
+    lines += ["echo DONE", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # REGISTER DECKS
 # A register's output follows the clock edge, not the data edge, so its setup, hold and clock
 # phases are timed from the clock. Each deck judges the node JUDGED, which is the output where
@@ -1258,6 +1347,45 @@ def parse_check(log, job, check, edge, corner, slews, load):
     return liberty.Table(list(slews), list(slews), rows)
 
 
+def parse_opening(log, job, opening, corner):
+    """The early border of each data edge in ns, how long before the window opens an edge still sets the
+    output."""
+    vdd = corner.vdd
+    where = f"{job.cell} {job.name} at {job.corner}"
+    measures = ("x", "level", "before")
+    wanted = {("WINDOW", 1): ("opened", "shut", "quiet"), ("NOMINAL", 1): measures, ("END", 1): measures,
+              ("STEP", 2): measures}
+    found = gather(log, job, where, lambda marker, key: wanted.get((marker, len(key))))
+    frame = block(found, "WINDOW", (0,), where)
+    if not 0 < frame["opened"] < frame["shut"]:
+        raise CharacteriseError(f"{where}: the window opens at {frame['opened']:.4g} s and shuts at "
+                                f"{frame['shut']:.4g} s")
+    if frame["quiet"] >= LOW_SHARE * vdd:
+        raise CharacteriseError(f"{where}: {opening.output} rises to {frame['quiet']:.3g} V with no edge of "
+                                f"{opening.data}")
+
+    def works(measured):
+        return measured["level"] >= HIGH_SHARE * vdd and measured["before"] < LOW_SHARE * vdd
+
+    borders = {}
+    for e, edge in enumerate(("rise", "fall")):
+        here = f"{where}, {edge} of {opening.data}"
+        start, end = block(found, "NOMINAL", (e,), here), block(found, "END", (e,), here)
+        if start["x"] != 0 or not works(start):
+            raise CharacteriseError(f"{here}: an edge as the window opens does not set {opening.output}")
+        if abs(end["x"] - OPENING_SPAN) > 1e-5 * OPENING_SPAN:
+            raise CharacteriseError(f"{here}: the early end ran at {end['x']:.6g} s, not at {OPENING_SPAN:.6g} s")
+        if works(end):
+            raise CharacteriseError(f"{here}: an edge {OPENING_SPAN * 1e9:g} ns before the window opens still "
+                                    f"sets {opening.output}")
+        steps = [block(found, "STEP", (e, k), here) for k in range(BISECTION_STEPS)]
+        borders[edge] = replay(0.0, OPENING_SPAN, steps, works, here) * 1e9
+    expected = 1 + 2 * (2 + BISECTION_STEPS)
+    if len(found) != expected:
+        raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
+    return borders
+
+
 def pulse_measures(marker, key):
     if marker == "WINDOW" and len(key) == 1:
         return ("opened", "shut", "closed", "quiet")
@@ -1441,7 +1569,7 @@ def jobs_for(cell_spec, corner, netlists, root):
                 sequential_arc_deck(cell_spec, arc, corner, netlist, arc_slews, arc_loads))
         else:
             add(("arc", arc, arc_slews, arc_loads), name, arc_deck(cell_spec, arc, corner, netlist, arc_slews, arc_loads))
-    if cell_spec.checks or cell_spec.pulses or cell_spec.captures or cell_spec.phases:
+    if cell_spec.checks or cell_spec.pulses or cell_spec.captures or cell_spec.phases or cell_spec.openings:
         grid = index_values(corner, cell_spec.kit_cell, cell_spec.load_points, CONSTRAINT_POINTS)[0]
     for capture in cell_spec.captures:
         for edge in ("rise", "fall"):
@@ -1461,6 +1589,13 @@ def jobs_for(cell_spec, corner, netlists, root):
         flag = flag_time(corner, pulse)
         add(("pulse", pulse, grid, (grid[0], flag, pulse_start(pulse))), f"pulse_{pulse.pin}",
             pulse_deck(cell_spec, pulse, corner, netlist, netlists[pulse.generator], grid, grid[0], loads[0], flag))
+    for opening in cell_spec.openings:
+        if opening.generator not in netlists:
+            raise CharacteriseError(f"{cell_spec.name}: the early border of {opening.data} needs a netlist of "
+                                    f"{opening.generator}")
+        add(("opening", opening, grid, loads[0]), f"opening_{opening.data}",
+            opening_deck(cell_spec, opening, corner, netlist, netlists[opening.generator], grid[1], grid[1],
+                         loads[0]))
     add(("capacitance", None, slews, loads), "capacitance", capacitance_deck(cell_spec, corner, netlist, slews[2], loads[0]))
     add(("leakage", None, slews, loads), "leakage", leakage_deck(cell_spec, corner, netlist))
     return made
@@ -1468,7 +1603,7 @@ def jobs_for(cell_spec, corner, netlists, root):
 
 def assemble(cell_spec, corner, results, area):
     timing, power, constraints, capacitance, leakage, slowest, loads = {}, {}, {}, None, None, {}, {}
-    widths = {}
+    widths, borders = {}, {}
     for (kind, subject, slews, extra), job, log in results:
         if kind == "arc":
             loads[subject.output] = max(loads.get(subject.output, 0.0), extra[-1])
@@ -1493,6 +1628,9 @@ def assemble(cell_spec, corner, results, area):
         elif kind == "phase":
             high, low = parse_phases(log, job, corner, slews)
             widths.setdefault(subject, []).append({"rise": high, "fall": low})
+        elif kind == "opening":
+            found = parse_opening(log, job, subject, corner)
+            borders[subject.data] = {f"warns_before_window_{edge}": value for edge, value in found.items()}
         elif kind == "capacitance":
             capacitance = parse_capacitance(log, job, cell_spec, corner)
         else:
@@ -1506,7 +1644,7 @@ def assemble(cell_spec, corner, results, area):
         held = [liberty.Constraint(related, kind, tables.get("rise"), tables.get("fall"))
                 for (constrained, related, kind), tables in constraints.items() if constrained == pin]
         inputs.append(liberty.InputPin(pin, capacitance[pin][0], capacitance[pin][1],
-                                       dict(cell_spec.pin_attributes.get(pin, {})), held,
+                                       {**cell_spec.pin_attributes.get(pin, {}), **borders.get(pin, {})}, held,
                                        min(slowest.get(pin, liberty.INPUT_MAX_TRANSITION), liberty.INPUT_MAX_TRANSITION)))
     node = cell_spec.statetable.node if cell_spec.statetable else None
     for output, limit in cell_spec.max_capacitance.items():
@@ -1581,7 +1719,7 @@ def main(argv=None):
     except AreaError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
-    helpers = [pulse.generator for name in args.cells for pulse in spec(name).pulses]
+    helpers = sorted({needed.generator for name in args.cells for needed in (*spec(name).pulses, *spec(name).openings)})
     netlists = {name: Path(args.netlists) / f"{name}.spice" for name in [*args.cells, *helpers]}
     for name, path in netlists.items():
         if not path.is_file():

@@ -151,6 +151,10 @@ OUTPUT_KEYS = {"direction", "function", "state_function", "max_capacitance", "ma
                "related_power_pin", "related_ground_pin"}
 SEQUENTIAL_GROUPS = {"latch", "ff_bank", "latch_bank", "bus", "bundle"}
 
+# Our own pin attributes, each declared by a define group. The window's early border in ns: how long
+# before WIN rises a rising or falling edge of the watched pin still sets WARN.
+PIN_DEFINES = ("warns_before_window_rise", "warns_before_window_fall")
+
 # Values a statetable row may hold in its inputs, its current state and its next state
 STATE_INPUTS = {"L", "H", "-", "R", "F", "~R", "~F", "L/H", "H/L"}
 STATE_NOW = {"L", "H", "-", "L/H", "H/L"}
@@ -367,6 +371,10 @@ def check_cell(cell):
         raise LibertyError(f"{where} has no output")
     if not cell.leakage:
         raise LibertyError(f"{where} has no leakage state")
+    for pin in cell.inputs:
+        for key in PIN_DEFINES:
+            if key in pin.attributes:
+                check_number(pin.attributes[key], f"{where} pin {pin.name} {key}")
     names = [pin.name for pin in cell.inputs + cell.outputs]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
@@ -531,6 +539,8 @@ def header_lines(corner, cells):
     ]
     for name, _, _ in SUPPLIES:
         lines.append(f'    voltage_map ("{name}", {number(0 if name in GROUNDS else corner.vdd)});')
+    used = {key for cell in cells for pin in cell.inputs for key in pin.attributes}
+    lines += [f'    define ("{name}", "pin", "float");' for name in PIN_DEFINES if name in used]
     for rows, columns in delay_shapes:
         lines += template_lines("lu_table_template", f"delay_template_{rows}x{columns}",
                                 ("input_net_transition", "total_output_net_capacitance"), rows, columns)
@@ -967,7 +977,11 @@ def read_cell_group(group):
             fall = pin.simple.get("fall_capacitance", total)
             if rise is None or fall is None:
                 raise LibertyError(f"{here} has no capacitance")
-            inputs.append(InputPin(pin.args[0], to_number(rise, here), to_number(fall, here), extras(pin, INPUT_KEYS),
+            attributes = extras(pin, INPUT_KEYS)
+            for key in PIN_DEFINES:
+                if key in attributes:
+                    attributes[key] = to_number(attributes[key], f"{here} {key}")
+            inputs.append(InputPin(pin.args[0], to_number(rise, here), to_number(fall, here), attributes,
                                    [read_constraint(timing, here) for timing in pin.all("timing")],
                                    to_number(pin.simple.get("max_transition", str(INPUT_MAX_TRANSITION)), here)))
         elif direction == "output":

@@ -11,6 +11,39 @@ class VerilogError(RuntimeError):
 
 # FUNCTIONAL MODELS
 
+def warning_body(data):
+    """The warning of a detector that watches data, with the window's borders from the Liberty.
+
+    An edge that comes before WIN rises still warns once it does, if it came at most the early border
+    before. An edge inside the window warns at once, and the warning is withdrawn when WIN falls sooner
+    after the edge than the late border. The withdrawal comes before the path delay has passed, so the
+    output never shows it. Delayed assignments keep the time, because Yosys reads no real variables.
+    """
+    lines = ["reg warn, armed, rose_recent, fell_recent;",
+             "initial begin",
+             "    warn = 1'b0;",
+             "    armed = 1'b0;",
+             "    rose_recent = 1'b0;",
+             "    fell_recent = 1'b0;",
+             "end"]
+    for edge, recent in (("rise", "rose_recent"), ("fall", "fell_recent")):
+        lines += [f"always @({'posedge' if edge == 'rise' else 'negedge'} {data}) begin",
+                  f"    {recent} <= 1'b1;",
+                  f"    {recent} <= #({{early_{edge}}}) 1'b0;",
+                  "    if (CLK === 1'b1 && WIN === 1'b1 && warn !== 1'b1) begin",
+                  "        warn <= 1'b1;",
+                  "        armed <= 1'b1;",
+                  f"        armed <= #({{late_{edge}}}) 1'b0;",
+                  "    end",
+                  "end"]
+    return lines + ["always @(posedge WIN)",
+                    "    if (CLK === 1'b1 && (rose_recent === 1'b1 || fell_recent === 1'b1)) warn <= 1'b1;",
+                    "always @(negedge WIN)",
+                    "    if (armed === 1'b1) warn <= 1'b0;",
+                    "always @(CLK)",
+                    "    if (CLK === 1'b0) warn <= 1'b0;"]
+
+
 MODELS = {
     "ge_isolo_1": {
         "about": "Isolation cell that clamps X low while ISO is high.",
@@ -33,33 +66,27 @@ MODELS = {
                  "assign WIN = window;"],
     },
     "ge_wdet_1": {
-        "about": "Warning detector, WARN set by a DD edge while WIN and CLK are high, cleared while CLK is low.",
+        "about": "Warning detector, WARN set by a DD edge shortly before or inside the window while CLK is high, "
+                 "cleared while CLK is low.",
         "inputs": ["CLK", "DD", "WIN"],
         "outputs": ["WARN"],
         "state": True,
-        "body": ["reg warn;",
-                 "initial warn = 1'b0;",
-                 "always @(posedge DD or negedge DD)",
-                 "    if (CLK === 1'b1 && WIN === 1'b1) warn <= 1'b1;",
-                 "always @(CLK)",
-                 "    if (CLK === 1'b0) warn <= 1'b0;",
-                 "assign WARN = warn;"],
+        "watched": "DD",
+        "body": [*warning_body("DD"), "assign WARN = warn;"],
     },
-    # Q powers up unknown, as the flop does. The detector watches D itself, and its paths carry t_buf.
+    # Q powers up unknown, as the flop does. The detector watches D itself, and its paths and borders
+    # carry t_buf.
     "ge_wdff_1": {
-        "about": "Warning flip-flop, Q = D at rising CLK, WARN set by a D edge while WIN and CLK are high, "
-                 "cleared while CLK is low.",
+        "about": "Warning flip-flop, Q = D at rising CLK, WARN set by a D edge shortly before or inside the "
+                 "window while CLK is high, cleared while CLK is low.",
         "inputs": ["CLK", "D", "WIN"],
         "outputs": ["Q", "WARN"],
         "state": True,
-        "body": ["reg q, warn;",
-                 "initial warn = 1'b0;",
+        "watched": "D",
+        "body": ["reg q;",
                  "always @(posedge CLK)",
                  "    q <= D;",
-                 "always @(posedge D or negedge D)",
-                 "    if (CLK === 1'b1 && WIN === 1'b1) warn <= 1'b1;",
-                 "always @(CLK)",
-                 "    if (CLK === 1'b0) warn <= 1'b0;",
+                 *warning_body("D"),
                  "assign Q = q;",
                  "assign WARN = warn;"],
     },
@@ -110,7 +137,8 @@ def path_delays(name, model, cell, source):
 
 
 def pulse_delays(name, model, cell, source):
-    """Window open and close delays from the middle point of the rising-edge arc."""
+    """Window open and close delays of the rising-edge arc at its middle slew and at its middle load, or
+    at the largest load within the output's max_capacitance where that is smaller."""
     where = f"{source} cell {name}"
     clock, output = model["pulse"]
     pins = {pin.name: pin for pin in cell.outputs}
@@ -119,9 +147,14 @@ def pulse_delays(name, model, cell, source):
     if len(arcs) != 1:
         raise VerilogError(f"{where} needs one rising_edge arc from {clock} to {output}, not {len(arcs)}")
     arc = arcs[0]
-    point = (middle(arc.cell_rise.index_1), middle(arc.cell_rise.index_2))
-    return {"open": f"{middle(middle(arc.cell_rise.values)):.10g}",
-            "close": f"{middle(middle(arc.cell_fall.values)):.10g}"}, point
+    loads = arc.cell_rise.index_2
+    legal = [k for k, load in enumerate(loads) if load <= pins[output].max_capacitance * (1 + 1e-9)]
+    if not legal:
+        raise VerilogError(f"{where}: every load of the arc from {clock} to {output} exceeds its max_capacitance")
+    row, column = (len(arc.cell_rise.index_1) - 1) // 2, min((len(loads) - 1) // 2, legal[-1])
+    point = (arc.cell_rise.index_1[row], loads[column])
+    return {"open": f"{arc.cell_rise.values[row][column]:.10g}",
+            "close": f"{arc.cell_fall.values[row][column]:.10g}"}, point
 
 
 # STATE PATHS AND TIMING CHECKS
@@ -205,6 +238,47 @@ def state_paths(name, model, cell, source):
     return paths + checks
 
 
+def window_borders(name, model, cell, source):
+    """The early and late borders of the window in ns for each edge of the watched pin: the early one
+    from the pin's warns_before_window attributes, the late one the hold against WIN falling, negated.
+    Each late border must be shorter than that edge's path delay to the warning."""
+    where = f"{source} cell {name}"
+    watched = model["watched"]
+    pins = {pin.name: pin for pin in cell.inputs}
+    if watched not in pins:
+        raise VerilogError(f"{where} has no pin {watched}")
+    pin = pins[watched]
+    holds = [constraint for constraint in pin.constraints
+             if constraint.kind == "hold_falling" and constraint.related_pin == "WIN"]
+    if len(holds) != 1:
+        raise VerilogError(f"{where}: pin {watched} has {len(holds)} holds against WIN falling, not one")
+    delays = {}
+    for output in cell.outputs:
+        for arc in output.timing:
+            if arc.related_pin == watched and arc.kind in EDGES:
+                delays["rise" if arc.kind == "rising_edge" else "fall"] = middle_value(arc.cell_rise, where)
+    borders = {}
+    for edge, table in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+        key = f"warns_before_window_{edge}"
+        try:
+            early = float(pin.attributes[key])
+        except KeyError:
+            raise VerilogError(f"{where}: pin {watched} has no {key}") from None
+        except (TypeError, ValueError):
+            raise VerilogError(f"{where}: pin {watched} {key} is {pin.attributes[key]!r}, not a number") from None
+        late = -middle_value(getattr(holds[0], table), f"{where}: pin {watched} {table}")
+        if not 0 <= early < 1e3:
+            raise VerilogError(f"{where}: pin {watched} {key} is {early}")
+        if edge not in delays:
+            raise VerilogError(f"{where}: no {edge} edge arc from {watched}")
+        if not 0 <= late < delays[edge]:
+            raise VerilogError(f"{where}: the late border of a {edge} of {watched}, {late:.4g} ns, lies outside "
+                               f"0 to its path delay, {delays[edge]:.4g} ns")
+        borders[f"early_{edge}"] = f"{early:.10g}"
+        borders[f"late_{edge}"] = f"{late:.10g}"
+    return borders
+
+
 # MODULES
 
 def render(name, cell=None, source=None):
@@ -223,12 +297,14 @@ def render(name, cell=None, source=None):
         if cell is None:
             raise VerilogError(f"the model of {name} takes its delays from a Liberty file")
         timing, (slew, load) = pulse_delays(name, model, cell, source)
-        lines.append(f"// Window delays at input transition {slew:.4g} ns and load {load:.4g} pF, "
-                     f"the middle point of each table of {source}.")
+        lines.append(f"// Window delays at input transition {slew:.4g} ns and load {load:.4g} pF, the middle slew of "
+                     f"each table of {source} and its middle load or the largest within max_capacitance.")
     elif model.get("state"):
         if cell is None:
             raise VerilogError(f"the model of {name} takes its delays and checks from a Liberty file")
         delays = state_paths(name, model, cell, source)
+        if "watched" in model:
+            timing = window_borders(name, model, cell, source)
         lines.append(f"// Path delays and timing checks at the middle point of each table of {source}.")
     elif cell is not None:
         delays, (slew, load) = path_delays(name, model, cell, source)

@@ -365,6 +365,86 @@ def test_max_capacitance_outside_the_tables_fails(limits):
         limited(limits)
 
 
+# EARLY BORDER OF THE WINDOW
+
+OPENING = spec("ge_wdet_1").openings[0]
+
+
+def opening_log(borders, nominal_works=True, end_works=False, quiet=0.002, drop=None):
+    """A planted early-border run whose cell warns for an edge up to borders[edge] seconds before the
+    window opens."""
+    blocks = ["Circuit: planted", printed("WINDOW 0", {"opened": 1.2e-9, "shut": 1.5e-9, "quiet": quiet},
+                                          ("opened", "shut", "quiet"))]
+
+    def measures(x, works):
+        return {"x": x, "level": 1.75 if works else 0.3, "before": 0.001}
+
+    for e, edge in enumerate(("rise", "fall")):
+        blocks.append(printed(f"NOMINAL {e}", measures(0.0, nominal_works)))
+        blocks.append(printed(f"END {e}", measures(c.OPENING_SPAN, end_works)))
+        good, bad = 0.0, c.OPENING_SPAN
+        for k in range(c.BISECTION_STEPS):
+            x = (good + bad) / 2
+            works = x <= borders[edge]
+            blocks.append(printed(f"STEP {e} {k}", measures(x, works)))
+            good, bad = (x, bad) if works else (good, x)
+    log = "\n".join(blocks + ["DONE"])
+    if drop:
+        log = log.replace(drop, "")
+    return log
+
+
+def parse_opening(log):
+    return c.parse_opening(log, job("opening_DD"), OPENING, TYPICAL)
+
+
+@pytest.mark.parametrize("rise, fall", [(258e-12, 230e-12), (230e-12, 258e-12)])
+def test_early_border_of_each_edge(rise, fall):
+    found = parse_opening(opening_log({"rise": rise, "fall": fall}))
+    step = c.OPENING_SPAN / 2 ** c.BISECTION_STEPS * 1e9
+    assert rise * 1e9 - step <= found["rise"] <= rise * 1e9
+    assert fall * 1e9 - step <= found["fall"] <= fall * 1e9
+
+
+def test_edge_as_the_window_opens_that_sets_nothing_fails():
+    with pytest.raises(c.CharacteriseError, match="as the window opens does not set WARN"):
+        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, nominal_works=False))
+
+
+def test_edge_at_the_early_end_that_still_warns_fails():
+    with pytest.raises(c.CharacteriseError, match="before the window opens still sets WARN"):
+        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, end_works=True))
+
+
+@pytest.mark.parametrize("quiet, fails", [(0.17, False), (0.19, True)])
+def test_warning_with_no_edge_fails(quiet, fails):
+    log = opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, quiet=quiet)
+    if fails:
+        with pytest.raises(c.CharacteriseError, match="with no edge of DD"):
+            parse_opening(log)
+    else:
+        parse_opening(log)
+
+
+@pytest.mark.parametrize("drop", ["STEP 1 9\n", "DONE", "tran1.before = 1.000000e-03\nSTEP 0 3\n"])
+def test_missing_opening_block_fails(drop):
+    with pytest.raises(c.CharacteriseError):
+        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, drop=drop))
+
+
+def test_garbled_opening_value_fails():
+    log = opening_log({"rise": 2.6e-10, "fall": 2.3e-10}).replace("tran1.level = 1.750000e+00", "tran1.level = high", 1)
+    with pytest.raises(c.CharacteriseError, match="level was not measured"):
+        parse_opening(log)
+
+
+def test_early_border_needs_the_generator():
+    from dataclasses import replace
+    alone = replace(spec("ge_wdet_1"), pulses=())
+    with pytest.raises(c.CharacteriseError, match="early border of DD needs a netlist of ge_wwgen_1"):
+        c.jobs_for(alone, TYPICAL, {"ge_wdet_1": ROOT / "cells" / "ge_wdet_1.cdl"}, Path("/nonexistent"))
+
+
 # SEQUENTIAL PARSING
 
 DETECTOR = spec("ge_wdet_1")
@@ -689,7 +769,7 @@ def test_detector_runs_one_process_for_each_table():
     names = [found.name for _, found in made]
     assert names == ["DD_WARN_rising_edge", "DD_WARN_falling_edge", "CLK_WARN_clear",
                      "setup_falling_DD_rise", "setup_falling_DD_fall", "hold_falling_DD_rise", "hold_falling_DD_fall",
-                     "pulse_CLK", "capacitance", "leakage"]
+                     "pulse_CLK", "opening_DD", "capacitance", "leakage"]
     assert len({found.folder for _, found in made}) == len(made)
     for key, found in made:
         assert found.deck.count("set num_threads=1") == 1
@@ -697,6 +777,9 @@ def test_detector_runs_one_process_for_each_table():
             assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 9
         if key[0] == "pulse":
             assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 12
+        if key[0] == "opening":
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 2
+            assert "Xgenerator" in found.deck
 
 
 @pytest.mark.parametrize("lead", CLEAR.leads)
@@ -1143,7 +1226,7 @@ def test_flop_runs_one_process_for_each_table():
         "CLK_Q_rising_edge_rise", "CLK_Q_rising_edge_fall", "D_WARN_rising_edge", "D_WARN_falling_edge",
         "CLK_WARN_clear", "setup_rising_D_rise", "setup_rising_D_fall", "hold_rising_D_rise", "hold_rising_D_fall",
         "phases_CLK", "setup_falling_D_rise", "setup_falling_D_fall", "hold_falling_D_rise", "hold_falling_D_fall",
-        "pulse_CLK", "capacitance", "leakage"]
+        "pulse_CLK", "opening_D", "capacitance", "leakage"]
     assert len({found.folder for _, found in made}) == len(made)
     for key, found in made:
         assert found.deck.count("set num_threads=1") == 1

@@ -173,10 +173,23 @@ def test_tables_with_other_middles_fail(which):
 
 # WINDOW PULSE
 
-def window_cell(kind="rising_edge"):
+def window_cell(kind="rising_edge", max_capacitance=0.0095):
     edge = TimingArc("CLK", "non_unate", None, table(0.1), table(0.2), table(0.4), table(0.3), kind)
     return Cell("ge_wwgen_1", 12.512, [InputPin("CLK", 0.0037, 0.0037, {"clock": "true"})],
-                [OutputPin("WIN", None, 0.0095, [edge], [])], [Leakage("!CLK", 0.02), Leakage("CLK", 0.03)])
+                [OutputPin("WIN", None, max_capacitance, [edge], [])], [Leakage("!CLK", 0.02), Leakage("CLK", 0.03)])
+
+
+@pytest.mark.parametrize("limit, column", [(0.0092028, 2), (0.0092, 1), (0.0034855, 1), (0.003, 0)])
+def test_window_delays_at_a_load_within_max_capacitance(limit, column):
+    text = verilog.render("ge_wwgen_1", window_cell(max_capacitance=limit), "probe.lib")
+    assert f"window <= #({0.1 + 0.1 * 2 + 0.01 * column:.10g}) 1'b1;" in text
+    assert f"window <= #({0.4 + 0.1 * 2 + 0.01 * column:.10g}) 1'b0;" in text
+    assert f"and load {LOADS[column]:.4g} pF" in text
+
+
+def test_window_with_every_load_over_max_capacitance_fails():
+    with pytest.raises(verilog.VerilogError, match="every load of the arc from CLK to WIN exceeds"):
+        verilog.render("ge_wwgen_1", window_cell(max_capacitance=0.0004), "probe.lib")
 
 
 def test_window_delays_are_the_table_middles():
@@ -228,7 +241,10 @@ def square(seed):
                  [[round(seed + 0.1 * i + 0.01 * j, 6) for j in range(3)] for i in range(3)])
 
 
-def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, pulse=True):
+EARLY = {"warns_before_window_rise": 0.45, "warns_before_window_fall": 0.35}
+
+
+def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, pulse=True, early=EARLY):
     rising = TimingArc("DD", "non_unate", None, table(0.11), table(0.12), None, None, "rising_edge")
     falling = TimingArc("DD", "non_unate", None, table(0.21), table(0.22), None, None, "falling_edge")
     clear_arc = TimingArc("CLK", "positive_unate", None, None, None, None, None, "clear")
@@ -236,13 +252,13 @@ def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, puls
         setattr(clear_arc, name, table(seed))
     constraints = [Constraint("WIN", "setup_falling", square(0.5), square(0.6))]
     if hold:
-        constraints.append(Constraint("WIN", "hold_falling", square(-0.7), square(-0.8)))
+        constraints.append(Constraint("WIN", "hold_falling", square(-0.3), square(-0.4)))
     clock = [Constraint("CLK", "min_pulse_width", Curve(list(CONSTRAINT_SLEWS), [0.91, 0.92, 0.93]), None)] if pulse else []
     table_of_states = StateTable(("CLK", "WIN", "DD"), "IQ", ("L - - : - : L", "H L - : - : N", "H H R : - : H",
                                                               "H H F : - : H", "H H L : - : N", "H H H : - : N"))
     return Cell("ge_wdet_1", 15.0144,
                 [InputPin("CLK", 0.0007, 0.0007, {"clock": "true"}, clock),
-                 InputPin("DD", 0.009, 0.009, {}, constraints),
+                 InputPin("DD", 0.009, 0.009, dict(early), constraints),
                  InputPin("WIN", 0.0012, 0.0012, {"clock": "true"})],
                 [OutputPin("WARN", None, 0.0095, [rising, falling, clear_arc], [], state_function="IQ")],
                 [Leakage("!CLK&!DD&!WIN&!WARN", 0.007)], statetable=table_of_states)
@@ -255,8 +271,8 @@ def test_detector_paths_and_checks_are_the_table_middles():
     assert f"(negedge DD => (WARN +: DD)) = {0.21 + middle:.10g};" in text
     assert f"(negedge CLK => (WARN +: CLK)) = {0.31 + middle:.10g};" in text
     square_middle = 0.1 + 0.01
-    assert f"$setuphold(negedge WIN, posedge DD, {0.5 + square_middle:.10g}, {-0.7 + square_middle:.10g});" in text
-    assert f"$setuphold(negedge WIN, negedge DD, {0.6 + square_middle:.10g}, {-0.8 + square_middle:.10g});" in text
+    assert f"$setuphold(negedge WIN, posedge DD, {0.5 + square_middle:.10g}, {-0.3 + square_middle:.10g});" in text
+    assert f"$setuphold(negedge WIN, negedge DD, {0.6 + square_middle:.10g}, {-0.4 + square_middle:.10g});" in text
     assert "$width(posedge CLK, 0.92, 0);" in text
 
 
@@ -339,6 +355,87 @@ def test_yosys_reads_the_detector_model(tmp_path):
     assert not re.search(r"(?i)\b(warning|error)\b", output), output
 
 
+# WINDOW BORDERS
+# In the stand-in cells a rising edge of the watched pin warns from 0.45 ns before WIN rises and a
+# falling one from 0.35 ns, and either until WIN falls less the holds' negated middles, 0.19 ns and
+# 0.29 ns.
+LATE = {"rise": 0.3 - 0.11, "fall": 0.4 - 0.11}
+OPENS, SHUTS = 3.0, 3.5
+
+
+def warned(tmp_path, name, cell, data, edge, at):
+    """Whether one edge of the watched pin at time at leaves WARN high just before CLK falls, with CLK
+    high from 2 ns to 6 ns and WIN high from OPENS to SHUTS."""
+    model = tmp_path / f"{name}.v"
+    model.write_text(verilog.render(name, cell, "probe.lib"))
+    ports = ".Q(q), .WARN(warn)" if name == "ge_wdff_1" else ".WARN(warn)"
+    start, final = ("1'b0", "1'b1") if edge == "rise" else ("1'b1", "1'b0")
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"""`timescale 1ns / 1ps
+module bench;
+    reg clk = 1'b0, win = 1'b0, {data.lower()} = {start};
+    wire q, warn;
+    {name} dut ({ports}, .CLK(clk), .{data}({data.lower()}), .WIN(win));
+    initial begin
+        fork
+            begin #2 clk = 1'b1; #4 clk = 1'b0; end
+            begin #{OPENS} win = 1'b1; #{SHUTS - OPENS} win = 1'b0; end
+            begin #{at} {data.lower()} = {final}; end
+            begin #5.9 $display("WARN %0d", warn); end
+        join
+        $finish;
+    end
+endmodule
+""")
+    subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "sim"), str(bench), str(model)],
+                   check=True)
+    output = subprocess.run([tool("vvp"), str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+    found = re.findall(r"^WARN (\w)$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return found[0] == "1"
+
+
+BORDER_CASES = [
+    *((edge, OPENS - EARLY[f"warns_before_window_{edge}"] + shift, shift > 0)
+      for edge in ("rise", "fall") for shift in (0.02, -0.02)),
+    *((edge, SHUTS - LATE[edge] + shift, shift < 0) for edge in ("rise", "fall") for shift in (0.02, -0.02)),
+]
+
+
+@pytest.mark.parametrize("edge, at, warns", BORDER_CASES)
+def test_detector_model_follows_the_window_borders(tmp_path, edge, at, warns):
+    assert warned(tmp_path, "ge_wdet_1", detector_cell(), "DD", edge, at) is warns
+
+
+@pytest.mark.parametrize("edge, at, warns", BORDER_CASES)
+def test_flop_model_follows_the_window_borders(tmp_path, edge, at, warns):
+    assert warned(tmp_path, "ge_wdff_1", flop_cell(), "D", edge, at) is warns
+
+
+def test_missing_early_border_fails():
+    with pytest.raises(verilog.VerilogError, match="has no warns_before_window_fall"):
+        verilog.render("ge_wdet_1", detector_cell(early={"warns_before_window_rise": 0.45}), "probe.lib")
+
+
+@pytest.mark.parametrize("value", ["soon", "-0.01"])
+def test_garbled_early_border_fails(value):
+    with pytest.raises(verilog.VerilogError, match="warns_before_window_rise"):
+        verilog.render("ge_wdet_1", detector_cell(early=dict(EARLY, warns_before_window_rise=value)), "probe.lib")
+
+
+@pytest.mark.parametrize("hold, fails", [(-0.43, False), (-0.45, True), (-0.11, False), (-0.09, True)])
+def test_late_border_between_zero_and_the_path_delay(hold, fails):
+    # A rising DD reaches WARN in 0.33 ns, and the hold's middle lies 0.11 ns above its first value
+    cell = detector_cell()
+    hold_group = [item for item in cell.inputs[1].constraints if item.kind == "hold_falling"][0]
+    hold_group.rise_constraint = square(hold)
+    if fails:
+        with pytest.raises(verilog.VerilogError, match="late border of a rise of DD"):
+            verilog.render("ge_wdet_1", cell, "probe.lib")
+    else:
+        verilog.render("ge_wdet_1", cell, "probe.lib")
+
+
 # WARNING FLIP-FLOP
 
 def flop_cell(clock_from="CLK"):
@@ -370,7 +467,7 @@ def test_flop_paths_and_checks_are_the_table_middles():
     assert "$width(posedge CLK, 0.92, 0);" in text and "$width(negedge CLK, 0.15, 0);" in text
     assert f"$setuphold(posedge CLK, posedge D, {0.15 + square_middle:.10g}, {-0.05 + square_middle:.10g});" in text
     assert f"$setuphold(posedge CLK, negedge D, {0.25 + square_middle:.10g}, {-0.09 + square_middle:.10g});" in text
-    assert f"$setuphold(negedge WIN, posedge D, {0.5 + square_middle:.10g}, {-0.7 + square_middle:.10g});" in text
+    assert f"$setuphold(negedge WIN, posedge D, {0.5 + square_middle:.10g}, {-0.3 + square_middle:.10g});" in text
     assert text.index("$setuphold(posedge CLK") < text.index("$setuphold(negedge WIN")
 
 

@@ -119,7 +119,9 @@ Operation
 While CLK is low the node is precharged and WARN is low, whatever DD and WIN do. After CLK rises,
 WIN opens t_open later and closes t_win after that. A DD edge whose pulse on P overlaps the window
 discharges the node and sets WARN, which then stays high until CLK falls and MPPRE precharges the
-node again. DD edges before the window, after it or while CLK is low leave WARN low.
+node again. A DD edge whose pulse has ended before WIN rises, one that comes too late in the window
+for the node to discharge, and one after the window leave WARN low. The pulse lets an edge up to
+the early border of Window borders before WIN rises warn, even one while CLK is still low.
 
 Figures at the four points
 --------------------------
@@ -271,6 +273,36 @@ shifter is not in it yet.
 DD accepts slews up to 0.28 ns at tt and 0.63 ns at ss (max_transition). A slower rising DD makes
 too short a pulse on P to discharge the node.
 
+Window borders
+~~~~~~~~~~~~~~
+
+A DD edge reaches the warning node through its pulse on P, so an edge shortly before WIN rises
+still warns once the window opens. The characteriser drives WIN from ge_wwgen_1, holds CLK high and
+bisects the earliest DD edge before WIN's rise at 50 % that still leaves WARN at 90 % once the window
+has shut, at a DD and CLK slew of 53 ps. The Liberty carries it on DD in two attributes of our own,
+declared by define groups, because a setup against WIN rising would make static timing flag every
+path that warns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Meaning
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - warns_before_window_rise
+     - earliest rising DD that warns, before WIN rises
+     - 257.8 ps
+     - 439.5 ps
+   * - warns_before_window_fall
+     - earliest falling DD that warns, before WIN rises
+     - 230.5 ps
+     - 367.2 ps
+
+The Verilog model warns for a DD edge at most that long before WIN rises, and for a DD edge inside the
+window that WIN outlasts by more than the hold against WIN falling, negated. Its window comes from the
+model of ge_wwgen_1.
+
 Static timing
 ~~~~~~~~~~~~~
 
@@ -303,3 +335,7 @@ Verification
   the node levels, WARN's hold to the falling clock and the keeper to their bounds.
 - tests/test_access.py finds room for a router's mcon on DD, WIN, CLK and WARN, and for its via1
   on DD, WIN and WARN. CLK's via is a listed miss.
+- tests/test_warning_models.py runs the extracted ge_wwgen_1 and ge_wdet_1 at tt with CLK from a
+  kit clkbuf_1 and DD from a buf_4, walks DD's arrival across the warned span and 150 ps beyond it on
+  a 50 ps grid, and bisects each border. The Verilog models of both cells give the same verdict at
+  every arrival more than 20 ps from a border.

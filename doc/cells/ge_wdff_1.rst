@@ -553,6 +553,36 @@ puts the last warned rising arrival 152.0 ps after the edge, where the bench bis
 falling D the figures are 184.4 and 192.0 ps. The Liberty setup of a rising D, 61.4 ps at a 53 ps
 slew, lies beside the bench's border of 55.8 ps at a 30 ps slew.
 
+Window borders
+~~~~~~~~~~~~~~
+
+A D edge reaches the detector t_buf later and then through the edge pulse, so an edge well before
+WIN rises still warns. The characteriser finds the earliest such edge as for ge_wdet_1 and the
+Liberty carries it on D in the same two attributes. The Verilog model warns for a D edge at most
+that long before WIN rises, and for a D edge inside the window that WIN outlasts by more than the
+hold against WIN falling, negated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Meaning
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - warns_before_window_rise
+     - earliest rising D that warns, before WIN rises
+     - 468.8 ps
+     - 804.7 ps
+   * - warns_before_window_fall
+     - earliest falling D that warns, before WIN rises
+     - 330.1 ps
+     - 517.6 ps
+
+Both borders are taken at a D slew of 53 ps, and t_buf slows with D's slew. With D from a kit buf_1,
+whose rising edge at D is slower, tests/test_warning_models.py finds the transistors' span for a
+rising D beginning 29 ps and ending 27 ps before the model's, so two arrivals more than 20 ps from a
+border disagree. That comparison is a listed miss. The falling D agrees.
+
 Static timing
 ~~~~~~~~~~~~~
 
