@@ -553,18 +553,26 @@ def pulse_run(name, output, vdd, start, judge, moved):
     ]
 
 
+def generator_instances(cell_spec, netlist, generator_name, generator_netlist, clock, data, window, purpose):
+    """The cell's instance and that of the generator whose window it watches. The generator must make
+    window from clock, and the cell may have no input besides clock, data and window."""
+    generator = spec(generator_name)
+    strangers = set(cell_spec.inputs) - {clock, data, window}
+    if strangers or generator.inputs != (clock,) or list(generator.outputs) != [window]:
+        raise CharacteriseError(f"{cell_spec.name}: {purpose} needs {generator_name} to drive {window} from "
+                                f"{clock} and no other input")
+    order = ports(netlist, cell_spec.name)
+    generator_order = ports(generator_netlist, generator.name)
+    return [instance(cell_spec.name, order, supply_nodes(order, cell_spec.inputs, cell_spec.outputs)),
+            instance(generator.name, generator_order,
+                     supply_nodes(generator_order, generator.inputs, generator.outputs)).replace("Xdut", "Xgenerator", 1)]
+
+
 def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data_slew, load, flag):
     """The shortest high phase of the clock at each of its slews, by two bisections for each data edge:
     first the data's setup against the generator's window, then the clock's width with data at that setup."""
-    generator = spec(pulse.generator)
-    strangers = set(cell_spec.inputs) - {pulse.pin, pulse.data, pulse.window}
-    if strangers or generator.inputs != (pulse.pin,) or list(generator.outputs) != [pulse.window]:
-        raise CharacteriseError(f"{cell_spec.name}: the pulse width needs {pulse.generator} to drive "
-                                f"{pulse.window} from {pulse.pin} and no other input")
-    order = ports(netlist, cell_spec.name)
-    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
-    generator_order = ports(generator_netlist, generator.name)
-    generator_nodes = supply_nodes(generator_order, generator.inputs, generator.outputs)
+    instances = generator_instances(cell_spec, netlist, pulse.generator, generator_netlist, pulse.pin, pulse.data,
+                                    pulse.window, "the pulse width")
     vdd = corner.vdd
     out, window_pin, data = (f"v({name.lower()})" for name in (pulse.output, pulse.window, pulse.data))
     data_ramp = ramp_time(data_slew) * 1e-9
@@ -573,8 +581,7 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
              f"Vdd vdd 0 {vdd}",
              f"{source(pulse.pin)} {pulse.pin.lower()} 0 pwl(0 0)",
              f"{source(pulse.data)} {pulse.data.lower()} 0 pwl(0 0)",
-             instance(cell_spec.name, order, nodes),
-             instance(generator.name, generator_order, generator_nodes).replace("Xdut", "Xgenerator", 1)]
+             *instances]
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += [".control", "set num_threads=1"]
     lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "at_closed", "late50", "late90", "x", "good",
@@ -717,15 +724,8 @@ def opening_run(name, output, vdd, moved):
 def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_slew, data_slew, load):
     """The earliest edge of the data, each way, before the generator's window opens that still sets the
     output, by bisection with the clock held high. The output is judged once the window has shut."""
-    generator = spec(opening.generator)
-    strangers = set(cell_spec.inputs) - {opening.clock, opening.data, opening.window}
-    if strangers or generator.inputs != (opening.clock,) or list(generator.outputs) != [opening.window]:
-        raise CharacteriseError(f"{cell_spec.name}: the early border needs {opening.generator} to drive "
-                                f"{opening.window} from {opening.clock} and no other input")
-    order = ports(netlist, cell_spec.name)
-    nodes = supply_nodes(order, cell_spec.inputs, cell_spec.outputs)
-    generator_order = ports(generator_netlist, generator.name)
-    generator_nodes = supply_nodes(generator_order, generator.inputs, generator.outputs)
+    instances = generator_instances(cell_spec, netlist, opening.generator, generator_netlist, opening.clock,
+                                    opening.data, opening.window, "the early border")
     vdd = corner.vdd
     out, window_pin = (f"v({name.lower()})" for name in (opening.output, opening.window))
     clock_ramp, data_ramp = (ramp_time(slew) * 1e-9 for slew in (clock_slew, data_slew))
@@ -738,8 +738,7 @@ def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_s
              f"{source(opening.clock)} {opening.clock.lower()} 0 pwl(0 0 {clock - clock_ramp / 2:.6e} 0 "
              f"{clock + clock_ramp / 2:.6e} {vdd})",
              f"{source(opening.data)} {opening.data.lower()} 0 pwl(0 0)",
-             instance(cell_spec.name, order, nodes),
-             instance(generator.name, generator_order, generator_nodes).replace("Xdut", "Xgenerator", 1)]
+             *instances]
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += [".control", "set num_threads=1"]
     lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "look", "stop", "x", "good", "bad", "k",
