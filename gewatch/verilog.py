@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -267,7 +268,7 @@ def window_borders(name, model, cell, source):
         except (TypeError, ValueError):
             raise VerilogError(f"{where}: pin {watched} {key} is {pin.attributes[key]!r}, not a number") from None
         late = -middle_value(getattr(holds[0], table), f"{where}: pin {watched} {table}")
-        if not 0 <= early < 1e3:
+        if not (math.isfinite(early) and early >= 0):
             raise VerilogError(f"{where}: pin {watched} {key} is {early}")
         if edge not in delays:
             raise VerilogError(f"{where}: no {edge} edge arc from {watched}")

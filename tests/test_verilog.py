@@ -417,7 +417,7 @@ def test_missing_early_border_fails():
         verilog.render("ge_wdet_1", detector_cell(early={"warns_before_window_rise": 0.45}), "probe.lib")
 
 
-@pytest.mark.parametrize("value", ["soon", "-0.01"])
+@pytest.mark.parametrize("value", ["soon", "-0.01", "inf"])
 def test_garbled_early_border_fails(value):
     with pytest.raises(verilog.VerilogError, match="warns_before_window_rise"):
         verilog.render("ge_wdet_1", detector_cell(early=dict(EARLY, warns_before_window_rise=value)), "probe.lib")
