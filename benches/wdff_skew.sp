@@ -15,7 +15,7 @@
 .param cclock=10f
 * Load on D beside the flop's pin, which slows D's edge, set with --at cdata=...
 .param cdata=1a
-* Clock period, set with --at period=...; at 0 it is 4 ns, and 20 ns below 1.55 V
+* Clock period, set with --at period=... At 0 the bench takes 4 ns, or 20 ns below 1.55 V.
 .param period=0
 
 * SUPPLIES
