@@ -392,10 +392,10 @@ Faults reported later
      - See R22.
      - Study row study_skew_lead_former_permit.
    * - R28. The warning models ignored the window's borders
-     - At tt, 15 of 18 D arrivals and 5 of 14 DD arrivals warned otherwise than on the transistors.
+     - At tt, 15 of 18 D and 5 of 14 DD arrivals warned otherwise than the transistors.
      - major
-     - Model borders from the Liberty.
-     - tests/test_warning_models.py, ge_wdff_1 a listed miss.
+     - Borders characterised behind kit drivers, carried into the models by the Liberty.
+     - tests/test_warning_models.py.
 
 Keeping the rows
 ----------------

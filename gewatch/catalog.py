@@ -79,13 +79,14 @@ class Pulse:
 
 @dataclass(frozen=True)
 class Opening:
-    """How long before the window that generator makes an edge of data may come and still set output,
-    with the clock high from before the data edge until the window has shut."""
+    """How long before the window that generator makes opens an edge of data may come and still set
+    output, and how long before it shuts one must come, with the clock high throughout."""
     clock: str
     output: str
     data: str
     window: str
     generator: str
+    driver: str      # the kit cell that drives data, whose slew moves both borders
 
 
 @dataclass(frozen=True)
@@ -189,7 +190,7 @@ CELLS = {
         load_points=(0, 1, 2, 2.5, 3),
         checks=window_checks("DD"),
         pulses=(Pulse("CLK", "WARN", "DD", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK"),),
-        openings=(Opening("CLK", "WARN", "DD", "WIN", "ge_wwgen_1"),),
+        openings=(Opening("CLK", "WARN", "DD", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__buf_4"),),
         statetable=StateTable(("CLK", "WIN", "DD"), "IQ", WARNING_ROWS),
         capacitance_sides={"CLK": {"DD": 0, "WIN": 0}, "DD": {"CLK": 1, "WIN": 1}, "WIN": {"CLK": 1, "DD": 0}},
     ),
@@ -223,7 +224,7 @@ CELLS = {
         # D reaches the detector t_buf after it changes, so the pulse's data edges may come a
         # nanosecond before the clock rises
         pulses=(Pulse("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__dfrtp_1", "CLK", 1e-9),),
-        openings=(Opening("CLK", "WARN", "D", "WIN", "ge_wwgen_1"),),
+        openings=(Opening("CLK", "WARN", "D", "WIN", "ge_wwgen_1", "sky130_fd_sc_hd__buf_1"),),
         captures=tuple(Capture("D", "CLK", kind, "Q", {"WIN": 0}) for kind in ("setup_rising", "hold_rising")),
         phases=tuple(Phase("CLK", level, "D", "Q", {"WIN": 0}) for level in (1, 0)),
         statetable=StateTable(("CLK", "WIN", "D"), "IW", WARNING_ROWS),

@@ -700,19 +700,29 @@ def pulse_deck(cell_spec, pulse, corner, netlist, generator_netlist, slews, data
     return "\n".join(lines)
 
 
-# EARLY BORDER OF THE WINDOW
+# BORDERS OF THE WINDOW
 # The data edge reaches the detector through an edge pulse, and a register's data through t_buf
-# as well, so an edge that comes before the window opens can still set the output once it does.
-# The bracket reaches past the longest such lead at ss, 0.78 ns for a rising D.
+# as well, so an edge that comes before the window opens can still set the output once it does,
+# and one shortly before the window shuts cannot. Both borders move with the data's slew, so the
+# data pin is driven by the kit cell that the catalog names for it. The early bracket reaches past
+# the longest lead at ss, 0.85 ns for a rising D.
 OPENING_SPAN = 2e-9
+DRIVER_ALLOWANCE = 5e-10
 
 
-def opening_run(name, output, vdd, moved):
-    """One transient of the early-border deck with the data edge x before the window opens."""
+def border_run(name, source_name, output, start):
+    """One transient of the border deck with the data pin's midpoint x before start, the window's
+    edge; the driver's input is placed the driver's delay earlier."""
     out = f"v({output.lower()})"
     return [
-        "let pin = at_open - x",
-        *moved,
+        f"let pin = {start} - x - drive",
+        "let pin_from = pin - source_ramp / 2",
+        "let pin_to = pin + source_ramp / 2",
+        f"if pin_from < {LEAD_START:.6e}",
+        "echo error: the data edge would come before the run begins",
+        "quit 1",
+        "end",
+        f"alter @{source_name}[pwl] = [ 0 $&pin_level_from $&pin_from $&pin_level_from $&pin_to $&pin_level_to ]",
         "tran $&step $&stop 0 $&step",
         f"meas tran level find {out} at=$&look",
         f"meas tran before find {out} at=$&quiet_at",
@@ -722,28 +732,34 @@ def opening_run(name, output, vdd, moved):
 
 
 def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_slew, data_slew, load):
-    """The earliest edge of the data, each way, before the generator's window opens that still sets the
-    output, by bisection with the clock held high. The output is judged once the window has shut."""
+    """The earliest edge of the data pin, each way, before the generator's window opens that still sets
+    the output, and the latest before it shuts, by bisection with the clock held high. The output is
+    judged once the window has shut."""
     instances = generator_instances(cell_spec, netlist, opening.generator, generator_netlist, opening.clock,
-                                    opening.data, opening.window, "the early border")
+                                    opening.data, opening.window, "the window's borders")
     vdd = corner.vdd
-    out, window_pin = (f"v({name.lower()})" for name in (opening.output, opening.window))
-    clock_ramp, data_ramp = (ramp_time(slew) * 1e-9 for slew in (clock_slew, data_slew))
-    step = step_size(clock_ramp, data_ramp, largest=cell_spec.largest_step)
-    clock = LEAD_START + OPENING_SPAN + data_ramp + clock_ramp / 2
+    data = opening.data.lower()
+    out, window_pin, pin = (f"v({name.lower()})" for name in (opening.output, opening.window, opening.data))
+    clock_ramp, source_ramp = (ramp_time(slew) * 1e-9 for slew in (clock_slew, data_slew))
+    step = step_size(clock_ramp, source_ramp, largest=cell_spec.largest_step)
+    clock = LEAD_START + OPENING_SPAN + DRIVER_ALLOWANCE + source_ramp + clock_ramp / 2
     settle = window(data_slew, load * 1e-12)
-    lines = [header(corner, netlist, f"{cell_spec.name} early border of {opening.data} at {corner.name}"),
+    lines = [header(corner, netlist, f"{cell_spec.name} window borders of {opening.data} at {corner.name}"),
              f'.include "{Path(generator_netlist).resolve()}"',
+             f'.include "{kit.standard_cells()}"',
              f"Vdd vdd 0 {vdd}",
              f"{source(opening.clock)} {opening.clock.lower()} 0 pwl(0 0 {clock - clock_ramp / 2:.6e} 0 "
              f"{clock + clock_ramp / 2:.6e} {vdd})",
-             f"{source(opening.data)} {opening.data.lower()} 0 pwl(0 0)",
+             f"{source(opening.data)} {data}_source 0 pwl(0 0)",
+             f"Xdriver {data}_source 0 0 vdd vdd {data} {opening.driver}",
              *instances]
     lines += [f"Cload{output.lower()} {output.lower()} 0 {load * 1e-12:.6e}" for output in cell_spec.outputs]
     lines += [".control", "set num_threads=1"]
     lines += [f"let {name} = 0" for name in ("at_open", "at_shut", "look", "stop", "x", "good", "bad", "k",
-                                              "pin", "pin_from", "pin_to")]
-    lines += [f"let step = {step:.3e}", f"let quiet_at = {clock - clock_ramp / 2:.6e}"]
+                                              "pin", "pin_from", "pin_to", "drive", "driven")]
+    lines += [f"let step = {step:.3e}", f"let quiet_at = {clock - clock_ramp / 2:.6e}",
+              f"let source_ramp = {source_ramp:.6e}"]
+    name = source(opening.data)
     works = f"level >= {vdd * HIGH_SHARE} & before < {vdd * LOW_SHARE}"
 
     # WINDOW
@@ -762,20 +778,37 @@ def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_s
     ]
     for e, edge in enumerate(("rise", "fall")):
         target = 1 if edge == "rise" else 0
-        moved = [f"let pin_from = pin - {data_ramp / 2:.6e}",
-                 f"let pin_to = pin + {data_ramp / 2:.6e}",
-                 *alter_lines({opening.data: [(0.0, 1 - target), ("$&pin_from", 1 - target),
-                                              ("$&pin_to", target)]}, vdd)]
         lines += [
+            f"let pin_level_from = {(1 - target) * vdd:.6g}",
+            f"let pin_level_to = {target * vdd:.6g}",
+
+            # The driver's delay, from its input's midpoint to the pin's, places every later edge
+            f"let pin_from = {LEAD_START:.6e}",
+            f"let pin_to = {LEAD_START + source_ramp:.6e}",
+            f"alter @{name}[pwl] = [ 0 $&pin_level_from $&pin_from $&pin_level_from $&pin_to $&pin_level_to ]",
+            f"tran $&step {LEAD_START + source_ramp + 1e-9:.6e} 0 $&step",
+            f"meas tran driven when {pin}={vdd / 2} cross=1",
+            "print driven",
+            f"echo PIN {e}",
+            f"let drive = driven - {LEAD_START + source_ramp / 2:.6e}",
+            "destroy all",
+
             "let x = 0",
-            *opening_run(f"NOMINAL {e}", opening.output, vdd, moved),
+            *border_run(f"NOMINAL {e} early", name, opening.output, "at_open"),
             "destroy all",
             "let good = 0",
             f"let bad = {OPENING_SPAN:.6e}",
             "let x = bad",
-            *opening_run(f"END {e}", opening.output, vdd, moved),
+            *border_run(f"END {e} early", name, opening.output, "at_open"),
             "destroy all",
-            *bisection_lines(opening_run(f"STEP {e} $&k", opening.output, vdd, moved), works),
+            *bisection_lines(border_run(f"STEP {e} early $&k", name, opening.output, "at_open"), works),
+
+            "let good = at_shut - at_open",
+            "let bad = 0",
+            "let x = bad",
+            *border_run(f"END {e} late", name, opening.output, "at_shut"),
+            "destroy all",
+            *bisection_lines(border_run(f"STEP {e} late $&k", name, opening.output, "at_shut"), works),
         ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -1347,13 +1380,13 @@ def parse_check(log, job, check, edge, corner, slews, load):
 
 
 def parse_opening(log, job, opening, corner):
-    """The early border of each data edge in ns, how long before the window opens an edge still sets the
-    output."""
+    """The window's borders for each edge of the data pin in ns: how long before the window opens an edge
+    may come and still set the output (early), and how long before it shuts an edge must come (late)."""
     vdd = corner.vdd
     where = f"{job.cell} {job.name} at {job.corner}"
     measures = ("x", "level", "before")
-    wanted = {("WINDOW", 1): ("opened", "shut", "quiet"), ("NOMINAL", 1): measures, ("END", 1): measures,
-              ("STEP", 2): measures}
+    wanted = {("WINDOW", 1): ("opened", "shut", "quiet"), ("PIN", 1): ("driven",), ("NOMINAL", 2): measures,
+              ("END", 2): measures, ("STEP", 3): measures}
     found = gather(log, job, where, lambda marker, key: wanted.get((marker, len(key))))
     frame = block(found, "WINDOW", (0,), where)
     if not 0 < frame["opened"] < frame["shut"]:
@@ -1362,27 +1395,33 @@ def parse_opening(log, job, opening, corner):
     if frame["quiet"] >= LOW_SHARE * vdd:
         raise CharacteriseError(f"{where}: {opening.output} rises to {frame['quiet']:.3g} V with no edge of "
                                 f"{opening.data}")
+    width = frame["shut"] - frame["opened"]
 
     def works(measured):
         return measured["level"] >= HIGH_SHARE * vdd and measured["before"] < LOW_SHARE * vdd
 
-    borders = {}
+    early, late = {}, {}
     for e, edge in enumerate(("rise", "fall")):
         here = f"{where}, {edge} of {opening.data}"
-        start, end = block(found, "NOMINAL", (e,), here), block(found, "END", (e,), here)
+        if block(found, "PIN", (e,), here)["driven"] <= 0:
+            raise CharacteriseError(f"{here}: the driver's output does not switch")
+        start = block(found, "NOMINAL", (e, "early"), here)
         if start["x"] != 0 or not works(start):
             raise CharacteriseError(f"{here}: an edge as the window opens does not set {opening.output}")
-        if abs(end["x"] - OPENING_SPAN) > 1e-5 * OPENING_SPAN:
-            raise CharacteriseError(f"{here}: the early end ran at {end['x']:.6g} s, not at {OPENING_SPAN:.6g} s")
-        if works(end):
-            raise CharacteriseError(f"{here}: an edge {OPENING_SPAN * 1e9:g} ns before the window opens still "
-                                    f"sets {opening.output}")
-        steps = [block(found, "STEP", (e, k), here) for k in range(BISECTION_STEPS)]
-        borders[edge] = replay(0.0, OPENING_SPAN, steps, works, here) * 1e9
-    expected = 1 + 2 * (2 + BISECTION_STEPS)
+        for kind, good, bad in (("early", 0.0, OPENING_SPAN), ("late", width, 0.0)):
+            end = block(found, "END", (e, kind), here)
+            if abs(end["x"] - bad) > 1e-5 * abs(good - bad):
+                raise CharacteriseError(f"{here}: the {kind} end ran at {end['x']:.6g} s, not at {bad:.6g} s")
+            if works(end):
+                raise CharacteriseError(f"{here}: an edge {bad * 1e9:g} ns before the window "
+                                        f"{'opens' if kind == 'early' else 'shuts'} still sets {opening.output}")
+            steps = [block(found, "STEP", (e, kind, k), here) for k in range(BISECTION_STEPS)]
+            border = replay(good, bad, steps, works, f"{here}, {kind} border") * 1e9
+            (early if kind == "early" else late)[edge] = border
+    expected = 1 + 2 * (2 + 2 + 2 * BISECTION_STEPS)
     if len(found) != expected:
         raise CharacteriseError(f"{where}: {len(found)} blocks, not {expected}")
-    return borders
+    return early, late
 
 
 def pulse_measures(marker, key):
@@ -1590,7 +1629,7 @@ def jobs_for(cell_spec, corner, netlists, root):
             pulse_deck(cell_spec, pulse, corner, netlist, netlists[pulse.generator], grid, grid[0], loads[0], flag))
     for opening in cell_spec.openings:
         if opening.generator not in netlists:
-            raise CharacteriseError(f"{cell_spec.name}: the early border of {opening.data} needs a netlist of "
+            raise CharacteriseError(f"{cell_spec.name}: the window's borders of {opening.data} need a netlist of "
                                     f"{opening.generator}")
         add(("opening", opening, grid, loads[0]), f"opening_{opening.data}",
             opening_deck(cell_spec, opening, corner, netlist, netlists[opening.generator], grid[1], grid[1],
@@ -1628,8 +1667,9 @@ def assemble(cell_spec, corner, results, area):
             high, low = parse_phases(log, job, corner, slews)
             widths.setdefault(subject, []).append({"rise": high, "fall": low})
         elif kind == "opening":
-            found = parse_opening(log, job, subject, corner)
-            borders[subject.data] = {f"warns_before_window_{edge}": value for edge, value in found.items()}
+            early, late = parse_opening(log, job, subject, corner)
+            borders[subject.data] = {**{f"warns_before_window_opens_{edge}": value for edge, value in early.items()},
+                                     **{f"warns_before_window_shuts_{edge}": value for edge, value in late.items()}}
         elif kind == "capacitance":
             capacitance = parse_capacitance(log, job, cell_spec, corner)
         else:

@@ -43,5 +43,9 @@ def spice_models(kit=KIT, root=None):
     return kit_file("libs.tech/combined/sky130.lib.spice", kit, root)
 
 
+def standard_cells(kit=KIT, root=None):
+    return kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kit, root)
+
+
 def kit_lef(kit=KIT, root=None):
     return kit_file("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", kit, root)

@@ -151,9 +151,11 @@ OUTPUT_KEYS = {"direction", "function", "state_function", "max_capacitance", "ma
                "related_power_pin", "related_ground_pin"}
 SEQUENTIAL_GROUPS = {"latch", "ff_bank", "latch_bank", "bus", "bundle"}
 
-# Our own pin attributes, each declared by a define group. The window's early border in ns: how long
-# before WIN rises a rising or falling edge of the watched pin still sets WARN.
-PIN_DEFINES = ("warns_before_window_rise", "warns_before_window_fall")
+# Our own pin attributes, each declared by a define group. The window's borders in ns: how long
+# before WIN rises a rising or falling edge of the watched pin may come and still set WARN, and how
+# long before WIN falls it must come.
+PIN_DEFINES = ("warns_before_window_opens_rise", "warns_before_window_opens_fall",
+               "warns_before_window_shuts_rise", "warns_before_window_shuts_fall")
 
 # Values a statetable row may hold in its inputs, its current state and its next state
 STATE_INPUTS = {"L", "H", "-", "R", "F", "~R", "~F", "L/H", "H/L"}

@@ -240,44 +240,38 @@ def state_paths(name, model, cell, source):
 
 
 def window_borders(name, model, cell, source):
-    """The early and late borders of the window in ns for each edge of the watched pin: the early one
-    from the pin's warns_before_window attributes, the late one the hold against WIN falling, negated.
-    Each late border must be shorter than that edge's path delay to the warning."""
+    """The early and late borders of the window in ns for each edge of the watched pin, from the pin's
+    warns_before_window attributes. Each late border must be shorter than that edge's path delay to
+    the warning, so that a withdrawn warning never reaches the output."""
     where = f"{source} cell {name}"
     watched = model["watched"]
     pins = {pin.name: pin for pin in cell.inputs}
     if watched not in pins:
         raise VerilogError(f"{where} has no pin {watched}")
     pin = pins[watched]
-    holds = [constraint for constraint in pin.constraints
-             if constraint.kind == "hold_falling" and constraint.related_pin == "WIN"]
-    if len(holds) != 1:
-        raise VerilogError(f"{where}: pin {watched} has {len(holds)} holds against WIN falling, not one")
     delays = {}
     for output in cell.outputs:
         for arc in output.timing:
             if arc.related_pin == watched and arc.kind in EDGES:
                 delays["rise" if arc.kind == "rising_edge" else "fall"] = middle_value(arc.cell_rise, where)
     borders = {}
-    for edge, table in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
-        key = f"warns_before_window_{edge}"
-        try:
-            early = float(pin.attributes[key])
-        except KeyError:
-            raise VerilogError(f"{where}: pin {watched} has no {key}") from None
-        except (TypeError, ValueError):
-            raise VerilogError(f"{where}: pin {watched} {key} is {pin.attributes[key]!r}, not a number") from None
-        late = -middle_value(getattr(holds[0], table), f"{where}: pin {watched} {table}")
-        if not (math.isfinite(early) and early >= 0):
-            raise VerilogError(f"{where}: pin {watched} {key} is {early}")
+    for edge in ("rise", "fall"):
+        for border, key in (("early", f"warns_before_window_opens_{edge}"), ("late", f"warns_before_window_shuts_{edge}")):
+            try:
+                value = float(pin.attributes[key])
+            except KeyError:
+                raise VerilogError(f"{where}: pin {watched} has no {key}") from None
+            except (TypeError, ValueError):
+                raise VerilogError(f"{where}: pin {watched} {key} is {pin.attributes[key]!r}, not a number") from None
+            if not (math.isfinite(value) and value >= 0):
+                raise VerilogError(f"{where}: pin {watched} {key} is {value}")
+            borders[f"{border}_{edge}"] = value
         if edge not in delays:
             raise VerilogError(f"{where}: no {edge} edge arc from {watched}")
-        if not 0 <= late < delays[edge]:
-            raise VerilogError(f"{where}: the late border of a {edge} of {watched}, {late:.4g} ns, lies outside "
-                               f"0 to its path delay, {delays[edge]:.4g} ns")
-        borders[f"early_{edge}"] = f"{early:.10g}"
-        borders[f"late_{edge}"] = f"{late:.10g}"
-    return borders
+        if borders[f"late_{edge}"] >= delays[edge]:
+            raise VerilogError(f"{where}: the late border of a {edge} of {watched}, {borders[f'late_{edge}']:.4g} ns, "
+                               f"is not shorter than its path delay, {delays[edge]:.4g} ns")
+    return {key: f"{value:.10g}" for key, value in borders.items()}
 
 
 # MODULES

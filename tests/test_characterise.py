@@ -365,60 +365,77 @@ def test_max_capacitance_outside_the_tables_fails(limits):
         limited(limits)
 
 
-# EARLY BORDER OF THE WINDOW
+# BORDERS OF THE WINDOW
 
 OPENING = spec("ge_wdet_1").openings[0]
+OPENED, SHUT = 1.2e-9, 1.5e-9
 
 
-def opening_log(borders, nominal_works=True, end_works=False, quiet=0.002, drop=None):
-    """A planted early-border run whose cell warns for an edge up to borders[edge] seconds before the
-    window opens."""
-    blocks = ["Circuit: planted", printed("WINDOW 0", {"opened": 1.2e-9, "shut": 1.5e-9, "quiet": quiet},
+def opening_log(early, late, nominal_works=True, early_end_works=False, late_end_works=False, quiet=0.002,
+                drop=None):
+    """A planted border run whose cell warns for an edge up to early[edge] seconds before the window opens
+    and from late[edge] seconds before it shuts."""
+    blocks = ["Circuit: planted", printed("WINDOW 0", {"opened": OPENED, "shut": SHUT, "quiet": quiet},
                                           ("opened", "shut", "quiet"))]
 
     def measures(x, works):
         return {"x": x, "level": 1.75 if works else 0.3, "before": 0.001}
 
     for e, edge in enumerate(("rise", "fall")):
-        blocks.append(printed(f"NOMINAL {e}", measures(0.0, nominal_works)))
-        blocks.append(printed(f"END {e}", measures(c.OPENING_SPAN, end_works)))
-        good, bad = 0.0, c.OPENING_SPAN
-        for k in range(c.BISECTION_STEPS):
-            x = (good + bad) / 2
-            works = x <= borders[edge]
-            blocks.append(printed(f"STEP {e} {k}", measures(x, works)))
-            good, bad = (x, bad) if works else (good, x)
+        blocks.append(printed(f"PIN {e}", {"driven": 1.2e-10}, ("driven",)))
+        blocks.append(printed(f"NOMINAL {e} early", measures(0.0, nominal_works)))
+        for kind, good, bad, end_works, border in (("early", 0.0, c.OPENING_SPAN, early_end_works, early[edge]),
+                                                   ("late", SHUT - OPENED, 0.0, late_end_works, late[edge])):
+            blocks.append(printed(f"END {e} {kind}", measures(bad, end_works)))
+            for k in range(c.BISECTION_STEPS):
+                x = (good + bad) / 2
+                works = x <= border if kind == "early" else x >= border
+                blocks.append(printed(f"STEP {e} {kind} {k}", measures(x, works)))
+                good, bad = (x, bad) if works else (good, x)
     log = "\n".join(blocks + ["DONE"])
     if drop:
         log = log.replace(drop, "")
     return log
 
 
+EARLY_TIMES = {"rise": 2.6e-10, "fall": 2.3e-10}
+LATE_TIMES = {"rise": 7.2e-11, "fall": 1.39e-10}
+
+
 def parse_opening(log):
     return c.parse_opening(log, job("opening_DD"), OPENING, TYPICAL)
 
 
-@pytest.mark.parametrize("rise, fall", [(258e-12, 230e-12), (230e-12, 258e-12)])
-def test_early_border_of_each_edge(rise, fall):
-    found = parse_opening(opening_log({"rise": rise, "fall": fall}))
-    step = c.OPENING_SPAN / 2 ** c.BISECTION_STEPS * 1e9
-    assert rise * 1e9 - step <= found["rise"] <= rise * 1e9
-    assert fall * 1e9 - step <= found["fall"] <= fall * 1e9
+@pytest.mark.parametrize("order", [1, -1])
+def test_borders_of_each_edge(order):
+    early = dict(zip(("rise", "fall"), (2.58e-10, 2.30e-10)[::order]))
+    late = dict(zip(("rise", "fall"), (0.72e-10, 1.39e-10)[::order]))
+    found_early, found_late = parse_opening(opening_log(early, late))
+    early_step = c.OPENING_SPAN / 2 ** c.BISECTION_STEPS * 1e9
+    late_step = (SHUT - OPENED) / 2 ** c.BISECTION_STEPS * 1e9
+    for edge in ("rise", "fall"):
+        assert early[edge] * 1e9 - early_step <= found_early[edge] <= early[edge] * 1e9
+        assert late[edge] * 1e9 <= found_late[edge] <= late[edge] * 1e9 + late_step
 
 
 def test_edge_as_the_window_opens_that_sets_nothing_fails():
     with pytest.raises(c.CharacteriseError, match="as the window opens does not set WARN"):
-        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, nominal_works=False))
+        parse_opening(opening_log(EARLY_TIMES, LATE_TIMES, nominal_works=False))
 
 
 def test_edge_at_the_early_end_that_still_warns_fails():
     with pytest.raises(c.CharacteriseError, match="before the window opens still sets WARN"):
-        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, end_works=True))
+        parse_opening(opening_log(EARLY_TIMES, LATE_TIMES, early_end_works=True))
+
+
+def test_edge_as_the_window_shuts_that_still_warns_fails():
+    with pytest.raises(c.CharacteriseError, match="0 ns before the window shuts still sets WARN"):
+        parse_opening(opening_log(EARLY_TIMES, LATE_TIMES, late_end_works=True))
 
 
 @pytest.mark.parametrize("quiet, fails", [(0.17, False), (0.19, True)])
 def test_warning_with_no_edge_fails(quiet, fails):
-    log = opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, quiet=quiet)
+    log = opening_log(EARLY_TIMES, LATE_TIMES, quiet=quiet)
     if fails:
         with pytest.raises(c.CharacteriseError, match="with no edge of DD"):
             parse_opening(log)
@@ -426,22 +443,23 @@ def test_warning_with_no_edge_fails(quiet, fails):
         parse_opening(log)
 
 
-@pytest.mark.parametrize("drop", ["STEP 1 9\n", "DONE", "tran1.before = 1.000000e-03\nSTEP 0 3\n"])
-def test_missing_opening_block_fails(drop):
+@pytest.mark.parametrize("drop", ["STEP 1 late 9\n", "PIN 1\n", "DONE",
+                                  "tran1.before = 1.000000e-03\nSTEP 0 early 3\n"])
+def test_missing_border_block_fails(drop):
     with pytest.raises(c.CharacteriseError):
-        parse_opening(opening_log({"rise": 2.6e-10, "fall": 2.3e-10}, drop=drop))
+        parse_opening(opening_log(EARLY_TIMES, LATE_TIMES, drop=drop))
 
 
-def test_garbled_opening_value_fails():
-    log = opening_log({"rise": 2.6e-10, "fall": 2.3e-10}).replace("tran1.level = 1.750000e+00", "tran1.level = high", 1)
+def test_garbled_border_value_fails():
+    log = opening_log(EARLY_TIMES, LATE_TIMES).replace("tran1.level = 1.750000e+00", "tran1.level = high", 1)
     with pytest.raises(c.CharacteriseError, match="level was not measured"):
         parse_opening(log)
 
 
-def test_early_border_needs_the_generator():
+def test_borders_need_the_generator():
     from dataclasses import replace
     alone = replace(spec("ge_wdet_1"), pulses=())
-    with pytest.raises(c.CharacteriseError, match="early border of DD needs a netlist of ge_wwgen_1"):
+    with pytest.raises(c.CharacteriseError, match="window.s borders of DD need a netlist of ge_wwgen_1"):
         c.jobs_for(alone, TYPICAL, {"ge_wdet_1": ROOT / "cells" / "ge_wdet_1.cdl"}, Path("/nonexistent"))
 
 
@@ -778,8 +796,8 @@ def test_detector_runs_one_process_for_each_table():
         if key[0] == "pulse":
             assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 12
         if key[0] == "opening":
-            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 2
-            assert "Xgenerator" in found.deck
+            assert found.deck.count(f"while k < {c.BISECTION_STEPS}") == 4
+            assert "Xgenerator" in found.deck and "sky130_fd_sc_hd__buf_4" in found.deck
 
 
 @pytest.mark.parametrize("lead", CLEAR.leads)

@@ -70,7 +70,8 @@ def detector_cell():
         "ge_probe_wdet_1", 15.0144,
         [InputPin("CLK", 0.00043, 0.00043, {"clock": "true"},
                   [Constraint("CLK", "min_pulse_width", Curve(list(GRID), [0.64, 0.65, 0.70]), None)]),
-         InputPin("DD", 0.0043, 0.0038, {"warns_before_window_rise": 0.258, "warns_before_window_fall": 0.23},
+         InputPin("DD", 0.0043, 0.0038, {"warns_before_window_opens_rise": 0.258, "warns_before_window_opens_fall": 0.23,
+                                         "warns_before_window_shuts_rise": 0.072, "warns_before_window_shuts_fall": 0.139},
                   [Constraint("WIN", "setup_falling", constraint(0.08), constraint(0.15)),
                    Constraint("WIN", "hold_falling", constraint(-0.05), constraint(-0.12))], 0.2823108),
          InputPin("WIN", 0.00053, 0.00055, {"clock": "true"})],
@@ -404,23 +405,24 @@ def test_detector_writes_each_arc_in_its_form():
 
 def test_window_borders_are_declared_once():
     text = liberty.format_library(TYPICAL, [detector_cell(), flop_cell()])
-    assert text.count('define ("warns_before_window_rise", "pin", "float");') == 1
-    assert text.count('define ("warns_before_window_fall", "pin", "float");') == 1
+    for name in liberty.PIN_DEFINES:
+        assert text.count(f'define ("{name}", "pin", "float");') == 1
     data = text[text.index('pin ("DD")'):text.index('pin ("WIN")')]
-    assert "warns_before_window_rise : 0.2580000000;" in data
+    assert "warns_before_window_opens_rise : 0.2580000000;" in data
+    assert "warns_before_window_shuts_fall : 0.1390000000;" in data
     assert "define" not in liberty.format_library(TYPICAL, probe_cells())
 
 
 def test_window_border_that_is_no_number_is_refused():
     cell = detector_cell()
-    cell.inputs[1].attributes["warns_before_window_fall"] = "soon"
-    refused(cell, "warns_before_window_fall: 'soon' is not a number")
+    cell.inputs[1].attributes["warns_before_window_shuts_fall"] = "soon"
+    refused(cell, "warns_before_window_shuts_fall: 'soon' is not a number")
 
 
 def test_garbled_window_border_fails_to_read():
     text = liberty.format_library(TYPICAL, [detector_cell()]).replace(
-        "warns_before_window_rise : 0.2580000000;", "warns_before_window_rise : soon;")
-    with pytest.raises(LibertyError, match="warns_before_window_rise"):
+        "warns_before_window_opens_rise : 0.2580000000;", "warns_before_window_opens_rise : soon;")
+    with pytest.raises(LibertyError, match="warns_before_window_opens_rise"):
         liberty.read_library(text)
 
 

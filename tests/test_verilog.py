@@ -241,10 +241,11 @@ def square(seed):
                  [[round(seed + 0.1 * i + 0.01 * j, 6) for j in range(3)] for i in range(3)])
 
 
-EARLY = {"warns_before_window_rise": 0.45, "warns_before_window_fall": 0.35}
+BORDERS = {"warns_before_window_opens_rise": 0.45, "warns_before_window_opens_fall": 0.35,
+           "warns_before_window_shuts_rise": 0.19, "warns_before_window_shuts_fall": 0.29}
 
 
-def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, pulse=True, early=EARLY):
+def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, pulse=True, borders=BORDERS):
     rising = TimingArc("DD", "non_unate", None, table(0.11), table(0.12), None, None, "rising_edge")
     falling = TimingArc("DD", "non_unate", None, table(0.21), table(0.22), None, None, "falling_edge")
     clear_arc = TimingArc("CLK", "positive_unate", None, None, None, None, None, "clear")
@@ -258,7 +259,7 @@ def detector_cell(clear_tables=("cell_fall", "fall_transition"), hold=True, puls
                                                               "H H F : - : H", "H H L : - : N", "H H H : - : N"))
     return Cell("ge_wdet_1", 15.0144,
                 [InputPin("CLK", 0.0007, 0.0007, {"clock": "true"}, clock),
-                 InputPin("DD", 0.009, 0.009, dict(early), constraints),
+                 InputPin("DD", 0.009, 0.009, dict(borders), constraints),
                  InputPin("WIN", 0.0012, 0.0012, {"clock": "true"})],
                 [OutputPin("WARN", None, 0.0095, [rising, falling, clear_arc], [], state_function="IQ")],
                 [Leakage("!CLK&!DD&!WIN&!WARN", 0.007)], statetable=table_of_states)
@@ -357,9 +358,7 @@ def test_yosys_reads_the_detector_model(tmp_path):
 
 # WINDOW BORDERS
 # In the stand-in cells a rising edge of the watched pin warns from 0.45 ns before WIN rises and a
-# falling one from 0.35 ns, and either until WIN falls less the holds' negated middles, 0.19 ns and
-# 0.29 ns.
-LATE = {"rise": 0.3 - 0.11, "fall": 0.4 - 0.11}
+# falling one from 0.35 ns, and either until 0.19 ns and 0.29 ns before WIN falls.
 OPENS, SHUTS = 3.0, 3.5
 
 
@@ -396,9 +395,10 @@ endmodule
 
 
 BORDER_CASES = [
-    *((edge, OPENS - EARLY[f"warns_before_window_{edge}"] + shift, shift > 0)
+    *((edge, OPENS - BORDERS[f"warns_before_window_opens_{edge}"] + shift, shift > 0)
       for edge in ("rise", "fall") for shift in (0.02, -0.02)),
-    *((edge, SHUTS - LATE[edge] + shift, shift < 0) for edge in ("rise", "fall") for shift in (0.02, -0.02)),
+    *((edge, SHUTS - BORDERS[f"warns_before_window_shuts_{edge}"] + shift, shift < 0)
+      for edge in ("rise", "fall") for shift in (0.02, -0.02)),
 ]
 
 
@@ -412,23 +412,23 @@ def test_flop_model_follows_the_window_borders(tmp_path, edge, at, warns):
     assert warned(tmp_path, "ge_wdff_1", flop_cell(), "D", edge, at) is warns
 
 
-def test_missing_early_border_fails():
-    with pytest.raises(verilog.VerilogError, match="has no warns_before_window_fall"):
-        verilog.render("ge_wdet_1", detector_cell(early={"warns_before_window_rise": 0.45}), "probe.lib")
+def test_missing_border_fails():
+    partial = {key: value for key, value in BORDERS.items() if key != "warns_before_window_shuts_fall"}
+    with pytest.raises(verilog.VerilogError, match="has no warns_before_window_shuts_fall"):
+        verilog.render("ge_wdet_1", detector_cell(borders=partial), "probe.lib")
 
 
 @pytest.mark.parametrize("value", ["soon", "-0.01", "inf"])
-def test_garbled_early_border_fails(value):
-    with pytest.raises(verilog.VerilogError, match="warns_before_window_rise"):
-        verilog.render("ge_wdet_1", detector_cell(early=dict(EARLY, warns_before_window_rise=value)), "probe.lib")
+def test_garbled_border_fails(value):
+    with pytest.raises(verilog.VerilogError, match="warns_before_window_opens_rise"):
+        verilog.render("ge_wdet_1", detector_cell(borders=dict(BORDERS, warns_before_window_opens_rise=value)),
+                       "probe.lib")
 
 
-@pytest.mark.parametrize("hold, fails", [(-0.43, False), (-0.45, True), (-0.11, False), (-0.09, True)])
-def test_late_border_between_zero_and_the_path_delay(hold, fails):
-    # A rising DD reaches WARN in 0.33 ns, and the hold's middle lies 0.11 ns above its first value
-    cell = detector_cell()
-    hold_group = [item for item in cell.inputs[1].constraints if item.kind == "hold_falling"][0]
-    hold_group.rise_constraint = square(hold)
+@pytest.mark.parametrize("late, fails", [(0.32, False), (0.34, True)])
+def test_late_border_shorter_than_the_path_delay(late, fails):
+    # A rising DD reaches WARN in 0.33 ns in the stand-in
+    cell = detector_cell(borders=dict(BORDERS, warns_before_window_shuts_rise=late))
     if fails:
         with pytest.raises(verilog.VerilogError, match="late border of a rise of DD"):
             verilog.render("ge_wdet_1", cell, "probe.lib")

@@ -724,17 +724,7 @@ def test_transistor_borders_are_bisected(transistors, pair):
                 assert run.arrival == pytest.approx(run.requested, abs=PLACEMENT_PS)
 
 
-MISSES = {
-    FLOP.cell: "The model takes the window's borders for D at the Liberty's 53 ps slew, and a buf_1's rising edge "
-               "on D is slower, so the transistors' span for a rising D begins and ends 27 to 29 ps before the "
-               "model's.",
-}
-
-
-@pytest.mark.parametrize("pair", [
-    pytest.param(pair, marks=[pytest.mark.xfail(strict=True, raises=ModelDisagreement, reason=MISSES[pair.cell])]
-                 if pair.cell in MISSES else [], id=pair.cell)
-    for pair in (FLOP, DETECTOR)])
+@pytest.mark.parametrize("pair", [FLOP, DETECTOR], ids=lambda pair: pair.cell)
 def test_models_warn_where_the_transistors_do(transistors, pair, tmp_path):
     _, runs, found = transistors[pair.cell]
     verdicts = model_verdicts(pair, runs, shipped_models(pair), tmp_path, flag_ps())

@@ -25,11 +25,11 @@ module ge_wdet_1 (WARN, CLK, DD, WIN);
     end
     always @(posedge DD) begin
         rose_recent <= 1'b1;
-        rose_recent <= #(0.2578125) 1'b0;
+        rose_recent <= #(0.26171875) 1'b0;
         if (CLK === 1'b1 && WIN === 1'b1 && warn !== 1'b1) begin
             warn <= 1'b1;
             armed <= 1'b1;
-            armed <= #(0.07301362135) 1'b0;
+            armed <= #(0.07147568555) 1'b0;
         end
     end
     always @(negedge DD) begin
@@ -38,7 +38,7 @@ module ge_wdet_1 (WARN, CLK, DD, WIN);
         if (CLK === 1'b1 && WIN === 1'b1 && warn !== 1'b1) begin
             warn <= 1'b1;
             armed <= 1'b1;
-            armed <= #(0.1473255664) 1'b0;
+            armed <= #(0.1393447998) 1'b0;
         end
     end
     always @(posedge WIN)

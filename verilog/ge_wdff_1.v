@@ -29,20 +29,20 @@ module ge_wdff_1 (Q, WARN, CLK, D, WIN);
     end
     always @(posedge D) begin
         rose_recent <= 1'b1;
-        rose_recent <= #(0.46875) 1'b0;
+        rose_recent <= #(0.49609375) 1'b0;
         if (CLK === 1'b1 && WIN === 1'b1 && warn !== 1'b1) begin
             warn <= 1'b1;
             armed <= 1'b1;
-            armed <= #(0.2730839283) 1'b0;
+            armed <= #(0.3019171113) 1'b0;
         end
     end
     always @(negedge D) begin
         fell_recent <= 1'b1;
-        fell_recent <= #(0.330078125) 1'b0;
+        fell_recent <= #(0.328125) 1'b0;
         if (CLK === 1'b1 && WIN === 1'b1 && warn !== 1'b1) begin
             warn <= 1'b1;
             armed <= 1'b1;
-            armed <= #(0.2406675548) 1'b0;
+            armed <= #(0.2383211074) 1'b0;
         end
     end
     always @(posedge WIN)

@@ -210,6 +210,8 @@ Known shortfalls
 - WARN has no internal_power group in the Liberty, so power analysis sees only the cell's
   leakage. The characteriser measures the energy of combinational arcs and of the window
   generator's arc, but not yet of the DD and CLK arcs of a state table.
+- The Verilog model's window borders hold for DD driven by a kit buf_4. Both borders move with DD's
+  slew, so a weaker or stronger driver moves the transistors' borders away from the model's.
 - CLK takes an mcon but no via1. The free met1 beside the precharge pad is 230 nm wide, 30 nm
   short of the via's 260 nm landing, and it is closed on every other side, so a router cannot take
   CLK up to met2 inside the cell.
@@ -276,12 +278,14 @@ too short a pulse on P to discharge the node.
 Window borders
 ~~~~~~~~~~~~~~
 
-A DD edge reaches the warning node through its pulse on P, so an edge shortly before WIN rises
-still warns once the window opens. The characteriser drives WIN from ge_wwgen_1, holds CLK high and
-bisects the earliest DD edge before WIN's rise at 50 % that still leaves WARN at 90 % once the window
-has shut, at a DD and CLK slew of 53 ps. The Liberty carries it on DD in two attributes of our own,
-declared by define groups, because a setup against WIN rising would make static timing flag every
-path that warns.
+A DD edge reaches the warning node through its pulse on P. An edge shortly before WIN rises still
+warns once the window opens, and an edge shortly before WIN falls leaves the node too little time
+to discharge. The characteriser finds both borders with ge_wwgen_1 driving WIN, CLK held high and
+DD driven by the kit's sky130_fd_sc_hd__buf_4 from a 53 ps ramp, since both move with DD's slew and
+DD's 15.1 fF wants a strong driver. It bisects the earliest DD edge before WIN's rise and the latest
+before WIN's fall, at DD's 50 %, that still leave WARN at 90 % once the window has shut. The Liberty
+carries them on DD in four attributes of our own, declared by define groups, because a setup against
+WIN rising would make static timing flag every path that warns.
 
 .. list-table::
    :header-rows: 1
@@ -290,18 +294,26 @@ path that warns.
      - Meaning
      - tt_025C_1v80
      - ss_100C_1v60
-   * - warns_before_window_rise
+   * - warns_before_window_opens_rise
      - earliest rising DD that warns, before WIN rises
-     - 257.8 ps
-     - 439.5 ps
-   * - warns_before_window_fall
+     - 261.7 ps
+     - 447.3 ps
+   * - warns_before_window_opens_fall
      - earliest falling DD that warns, before WIN rises
      - 230.5 ps
-     - 367.2 ps
+     - 365.2 ps
+   * - warns_before_window_shuts_rise
+     - latest rising DD that warns, before WIN falls
+     - 71.5 ps
+     - 124.9 ps
+   * - warns_before_window_shuts_fall
+     - latest falling DD that warns, before WIN falls
+     - 139.3 ps
+     - 211.2 ps
 
-The Verilog model warns for a DD edge at most that long before WIN rises, and for a DD edge inside the
-window that WIN outlasts by more than the hold against WIN falling, negated. Its window comes from the
-model of ge_wwgen_1.
+The Verilog model warns for a DD edge at most the early border before WIN rises, and for a DD edge
+inside the window that WIN outlasts by more than the late border. Its window comes from the model of
+ge_wwgen_1, whose delays are taken at WIN's largest table load within its max_capacitance.
 
 Static timing
 ~~~~~~~~~~~~~

@@ -557,10 +557,10 @@ Window borders
 ~~~~~~~~~~~~~~
 
 A D edge reaches the detector t_buf later and then through the edge pulse, so an edge well before
-WIN rises still warns. The characteriser finds the earliest such edge as for ge_wdet_1 and the
-Liberty carries it on D in the same two attributes. The Verilog model warns for a D edge at most
-that long before WIN rises, and for a D edge inside the window that WIN outlasts by more than the
-hold against WIN falling, negated.
+WIN rises still warns, and one too near WIN's fall does not. The characteriser finds both borders as
+for ge_wdet_1, with D driven by the kit's sky130_fd_sc_hd__buf_1, since t_buf slows with D's slew.
+The Liberty carries them on D in the same four attributes, and the Verilog model uses them as the
+detector's does.
 
 .. list-table::
    :header-rows: 1
@@ -569,19 +569,22 @@ hold against WIN falling, negated.
      - Meaning
      - tt_025C_1v80
      - ss_100C_1v60
-   * - warns_before_window_rise
+   * - warns_before_window_opens_rise
      - earliest rising D that warns, before WIN rises
-     - 468.8 ps
-     - 804.7 ps
-   * - warns_before_window_fall
+     - 496.1 ps
+     - 847.7 ps
+   * - warns_before_window_opens_fall
      - earliest falling D that warns, before WIN rises
-     - 330.1 ps
-     - 517.6 ps
-
-Both borders are taken at a D slew of 53 ps, and t_buf slows with D's slew. With D from a kit buf_1,
-whose rising edge at D is slower, tests/test_warning_models.py finds the transistors' span for a
-rising D beginning 29 ps and ending 27 ps before the model's, so two arrivals more than 20 ps from a
-border disagree. That comparison is a listed miss. The falling D agrees.
+     - 328.1 ps
+     - 515.6 ps
+   * - warns_before_window_shuts_rise
+     - latest rising D that warns, before WIN falls
+     - 301.9 ps
+     - 521.3 ps
+   * - warns_before_window_shuts_fall
+     - latest falling D that warns, before WIN falls
+     - 238.3 ps
+     - 362.6 ps
 
 Static timing
 ~~~~~~~~~~~~~
@@ -623,6 +626,10 @@ Verification
 - tests/test_study_benches.py runs the three study benches with stand-in cells whose borders are
   known, just inside and past each limit, with either edge the worse, and with a broken input.
 - tests/test_access.py finds room for a router's via on D, CLK, WIN, Q and WARN.
+- tests/test_warning_models.py runs the extracted ge_wwgen_1 and ge_wdff_1 at tt with CLK from a
+  kit clkbuf_1 and D from a buf_1, walks D's arrival across the warned span and 150 ps beyond it on a
+  50 ps grid, and bisects each border. The Verilog models of both cells give the same verdict at
+  every arrival more than 20 ps from a border.
 
 Known shortfalls
 ----------------
@@ -644,6 +651,8 @@ Known shortfalls
   nominal t_buf and setup.
 - With CLK through a kit clkbuf_1 at ss, 1.20 V and −40 °C, WIN is still high when the flop's CLK
   falls at a 20 ns period, the period of the specification's low-VDDL sweep rows.
+- The Verilog model's window borders hold for D driven by a kit buf_1. Both borders move with D's
+  slew, so a weaker or stronger driver moves the transistors' borders away from the model's.
 - WARN and Q have no internal_power group, so power analysis sees the cell's leakage only.
 - The characterisation of both corners exceeds its CI budget of 15 minutes on two cores. In a
   clean clone's ``.ci/run`` held to two cores (``taskset -c 0,1``) the views stage took 1130 s, of
