@@ -710,9 +710,9 @@ OPENING_SPAN = 2e-9
 DRIVER_ALLOWANCE = 5e-10
 
 
-def border_run(name, source_name, output, start):
+def border_run(name, moved, output, start):
     """One transient of the border deck with the data pin's midpoint x before start, the window's
-    edge; the driver's input is placed the driver's delay earlier."""
+    edge; the driver's input is placed the driver's delay earlier, and moved gives it its points."""
     out = f"v({output.lower()})"
     return [
         f"let pin = {start} - x - drive",
@@ -722,7 +722,7 @@ def border_run(name, source_name, output, start):
         "echo error: the data edge would come before the run begins",
         "quit 1",
         "end",
-        f"alter @{source_name}[pwl] = [ 0 $&pin_level_from $&pin_from $&pin_level_from $&pin_to $&pin_level_to ]",
+        *moved,
         "tran $&step $&stop 0 $&step",
         f"meas tran level find {out} at=$&look",
         f"meas tran before find {out} at=$&quiet_at",
@@ -759,7 +759,6 @@ def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_s
                                               "pin", "pin_from", "pin_to", "drive", "driven")]
     lines += [f"let step = {step:.3e}", f"let quiet_at = {clock - clock_ramp / 2:.6e}",
               f"let source_ramp = {source_ramp:.6e}"]
-    name = source(opening.data)
     works = f"level >= {vdd * HIGH_SHARE} & before < {vdd * LOW_SHARE}"
 
     # WINDOW
@@ -778,14 +777,12 @@ def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_s
     ]
     for e, edge in enumerate(("rise", "fall")):
         target = 1 if edge == "rise" else 0
+        moved = alter_lines({opening.data: [(0.0, 1 - target), ("$&pin_from", 1 - target), ("$&pin_to", target)]}, vdd)
         lines += [
-            f"let pin_level_from = {(1 - target) * vdd:.6g}",
-            f"let pin_level_to = {target * vdd:.6g}",
-
             # The driver's delay, from its input's midpoint to the pin's, places every later edge
             f"let pin_from = {LEAD_START:.6e}",
             f"let pin_to = {LEAD_START + source_ramp:.6e}",
-            f"alter @{name}[pwl] = [ 0 $&pin_level_from $&pin_from $&pin_level_from $&pin_to $&pin_level_to ]",
+            *moved,
             f"tran $&step {LEAD_START + source_ramp + 1e-9:.6e} 0 $&step",
             f"meas tran driven when {pin}={vdd / 2} cross=1",
             "print driven",
@@ -794,21 +791,21 @@ def opening_deck(cell_spec, opening, corner, netlist, generator_netlist, clock_s
             "destroy all",
 
             "let x = 0",
-            *border_run(f"NOMINAL {e} early", name, opening.output, "at_open"),
+            *border_run(f"NOMINAL {e} early", moved, opening.output, "at_open"),
             "destroy all",
             "let good = 0",
             f"let bad = {OPENING_SPAN:.6e}",
             "let x = bad",
-            *border_run(f"END {e} early", name, opening.output, "at_open"),
+            *border_run(f"END {e} early", moved, opening.output, "at_open"),
             "destroy all",
-            *bisection_lines(border_run(f"STEP {e} early $&k", name, opening.output, "at_open"), works),
+            *bisection_lines(border_run(f"STEP {e} early $&k", moved, opening.output, "at_open"), works),
 
             "let good = at_shut - at_open",
             "let bad = 0",
             "let x = bad",
-            *border_run(f"END {e} late", name, opening.output, "at_shut"),
+            *border_run(f"END {e} late", moved, opening.output, "at_shut"),
             "destroy all",
-            *bisection_lines(border_run(f"STEP {e} late $&k", name, opening.output, "at_shut"), works),
+            *bisection_lines(border_run(f"STEP {e} late $&k", moved, opening.output, "at_shut"), works),
         ]
     lines += ["echo DONE", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -15,7 +15,6 @@ from gewatch.catalog import spec
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "warning_models"
 TYPICAL = liberty.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
-KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Times are in picoseconds outside the decks and the benches. An arrival is the data pin's 50 %
 # crossing less the cell's CLK pin's 50 % crossing.
@@ -132,7 +131,7 @@ def pair_deck(pair, netlists, flag):
     lines = [
         f"* {pair.cell} behind ge_wwgen_1 among kit cells, warned arrivals of {pair.data}",
         f'.lib "{kit.spice_models()}" {TYPICAL.process}',
-        f'.include "{kit.kit_file(KIT_CELLS)}"',
+        f'.include "{kit.standard_cells()}"',
         f'.include "{Path(generator).resolve()}"',
         f'.include "{Path(cell).resolve()}"',
         f".temp {TYPICAL.temp}",
