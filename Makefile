@@ -7,7 +7,7 @@ TYPICAL := build/lib/gewatch__tt_025C_1v80.lib
 SOURCES := $(wildcard gewatch/*.py gewatch/cells/*.py)
 CHARACTERISER := gewatch/characterise.py gewatch/liberty.py gewatch/catalog.py
 
-.PHONY: all setup gds lef lib verilog views install-views test signoff clean
+.PHONY: all setup gds lef lib verilog views install-views test implants signoff clean
 
 all: views signoff
 
@@ -75,7 +75,11 @@ install-views: lef lib verilog
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+# The kit's KLayout deck and Magic leave nsd.5a and psd.5a unchecked.
+implants: $(GDS)
+	$(PYTHON) -m gewatch.implants --rows $(GDS)
+
+signoff: views implants
 	signoff run signoff/gewatch.toml
 
 clean:

@@ -9,9 +9,9 @@ the findings of the review of the revised plan whose parts are built. For each w
 run that covers it. Where that check belongs to a part that is not built yet, we say so and name
 what will cover it.
 
-Three cells are drawn today, ge_isolo_1 (6 sites), ge_wwgen_1 (10 sites) and ge_wdet_1 (12 sites),
-with their gates at a contacted pitch of 0.42 µm, and signoff's drc, abutment, lvs, pex, lef and
-original checks pass for each. Our own tests of the layout are these.
+Four cells are drawn today, ge_isolo_1 (6 sites), ge_wwgen_1 (10 sites), ge_wdet_1 (12 sites) and
+ge_wdff_1 (35 sites), with their gates at a contacted pitch of 0.42 µm, and signoff's drc, abutment,
+lvs, pex, lef and original checks pass for each. Our own tests of the layout are these.
 
 - tests/test_rules.py reads each rule's cited line from the kit file. A wrong line, a value 0.005 µm
   off and a missing kit file fail.
@@ -22,6 +22,14 @@ original checks pass for each. Our own tests of the layout are these.
 - tests/test_access.py finds, for every signal pin, room for an mcon and its met1 landing clear of
   the cell's own met1, and room for a via1 whose met1 landing joins the mcon's over free met1 inside
   the cell. ge_wwgen_1's CLK has no mcon room and ge_wdet_1's CLK no via room, both listed misses.
+- gewatch/implants.py holds nsdm and psdm to 0.125 µm past every diffusion and tap that they dope
+  (nsd.5a and psd.5a), save a side that butts a tap or diffusion of the other implant. The kit's
+  KLayout deck has no such rule and Magic derives the implants itself, so signoff's drc and
+  abutment leave it out. ``make`` runs the check on each cell alone and in rows that abut every pair
+  of drawn cells and the kit's tapvpwrvgnd_1, inv_1 and dfxtp_1, in both flips and with the mirrored
+  row above. tests/test_implants.py gives it cases 5 nm short on each side, a butted tap, a
+  neighbour's implant over a diffusion and unreadable files, and the fault driver_implant_short
+  lowers the implant over t_buf's driver in ge_wdff_1 for it to catch.
 
 Each cell's area is judged by signoff's goals check on its LEF outline, against the binding areas
 of the specification, which are exactly the site counts of the plan.

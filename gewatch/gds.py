@@ -2,14 +2,33 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from .cells import GENERATORS, build
+from .primitives import DBU
+
+
+def read(gds, error):
+    """The layout of a GDS file drawn at the library's database unit; a missing file, an
+    unreadable one or another unit raises error."""
+    path = Path(gds)
+    if not path.is_file():
+        raise error(f"GDS file {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"cannot read GDS file {path}: {problem}") from None
+    if abs(layout.dbu - DBU) > 1e-9:
+        raise error(f"{path}: database unit is {layout.dbu} um, expected {DBU} um")
+    return layout
 
 
 def write(name, folder):
     built = build(name)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    options = __import__("klayout.db", fromlist=["db"]).SaveLayoutOptions()
+    options = db.SaveLayoutOptions()
     options.write_context_info = False
     built.layout.write(str(path), options)
     return path

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, layers
+from .gds import read
 from .layers import layer
 
 
@@ -107,15 +108,7 @@ def polygon_key(polygon):
 # GDS INPUT
 def read_layout(gds, cell):
     path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"GDS file {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"cannot read GDS file {path}: {error}") from None
-    if abs(layout.dbu - DBU) > 1e-9:
-        raise LefError(f"{path}: database unit is {layout.dbu} um, expected {DBU} um")
+    layout = read(path, LefError)
     tops = sorted(top.name for top in layout.top_cells())
     if tops != [cell]:
         found = ", ".join(tops) or "none"

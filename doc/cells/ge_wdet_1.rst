@@ -335,6 +335,8 @@ Verification
 
 - signoff's drc, abutment, lvs, pex, lef and original checks pass, and its goals check holds the
   outline to 12 sites.
+- Our implant check, ``make implants``, finds nsdm and psdm wide enough (nsd.5a, psd.5a) in the
+  cell alone and abutted, which signoff's drc does not check.
 - signoff's logic, liberty and arcs checks pass at tt_025C_1v80 and ss_100C_1v60. The arcs check
   simulates the delays, slews, capacitances, leakage and each setup and hold (working at its value
   and disturbed 30 % inside it). It notes the CLK pulse width as not simulated, since no input

@@ -606,6 +606,8 @@ Verification
 
 - signoff's drc, abutment, lvs, pex, lef and original checks pass. Its goals check fails on the
   area, 35 sites against 32, which stays open in signoff/pending.
+- Our implant check, ``make implants``, finds nsdm and psdm wide enough (nsd.5a, psd.5a) in the
+  cell alone and abutted, which signoff's drc does not check.
 - signoff's logic, liberty and arcs checks pass at tt_025C_1v80 and ss_100C_1v60, with the inputs
   limited to ``CLK | !WIN`` (signoff/gewatch.toml): WIN comes from a generator on the same clock
   and is high only while CLK is high. Held high through a rising CLK instead, it lets D's delayed

@@ -176,6 +176,10 @@ def buffer_strip(canvas, b):
     origin = inverter + 405
 
     # DRIVER
+    # The driver's n-fingers rise above the row's implant, so the implant rises over them.
+    implant = p.nm("sdm.diff_enclosure")
+    canvas.box("nsdm", b - implant, t.N_BOTTOM, last + 125 + implant, n_top("MNBUF3") + implant)
+
     bar = 1100
     starts = [b] + contacts[1:]
     for i in range(3):

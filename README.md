@@ -18,7 +18,7 @@ abut the kit's cells.
 Two commands do everything, and each sets itself up on first use.
 
 ```
-make        # rebuild GDS, LEF, Liberty and Verilog, then run signoff
+make        # rebuild GDS, LEF, Liberty and Verilog, check the implants, then run signoff
 make test   # the tests
 ```
 
@@ -26,6 +26,8 @@ They need the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, OpenROAD, Y
 `signoff` on the machine, and a Python 3.10 or newer to make the project's environment in `.venv`
 from `pyproject.toml`. `signoff` is the project's sign-off tool, and only a run whose last line is
 SIGNOFF PASS is signed off. While `signoff/pending` holds rows, `make` ends with SIGNOFF OPEN.
+Before signoff, `make` runs our check of the implants' enclosure of diffusion (`make implants`),
+a rule that the kit's KLayout deck and Magic do not check.
 
 ## Views
 
