@@ -16,7 +16,6 @@ class LefError(RuntimeError):
 
 
 # CELL GRID
-DBU = 0.001
 SITE_WIDTH = 460
 ROW_HEIGHT = 2720
 RAIL_HALF_WIDTH = 240
